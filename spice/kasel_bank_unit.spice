@@ -23,9 +23,9 @@ XCB B TN sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 * series loss at Q = 118 (block, code 63, tt) and 68 at slow_hot against the targets 50 and 30,
 * while its junctions (one strip each side, 8 x 0.29 um) keep the off residual near 2.9 fF.
 XMS A G B VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Plate bias: lvt, gate at VDD, so it is on from both ends (VDD - V_MID = 0.87-1.18 V over the
-* four corners against its Vt with body effect) and the plate's mean sits 0.11-0.12 V above the
-* rail at fast_hot and tt, 0.21 V at slow_cold, instead of pumping up to a clamp. W at its minimum: at 2 GHz a channel with its gate
+* Plate bias: lvt, gate at VDD, so it is on from both ends (VDD - V_MID = 0.85-1.12 V over the
+* four corners against its Vt with body effect) and the plate's mean sits 0.1-0.2 V above the
+* rail (block runs at fast_hot, tt and slow_cold), instead of pumping up to a clamp. W at its minimum: at 2 GHz a channel with its gate
 * grounded is an RC line whose loss grows with W and not with L. L = 2 um: the lumped model and the
 * same device cut in 8 pieces agree within 16 % on the bank's code-0 loss at tt and fast_hot
 * (40 % at slow_hot; a longer L would look lossless to the lumped model only).
@@ -63,7 +63,7 @@ XMP2 G GN VDD VDD sky130_fd_pr__pfet_01v8 w={wup} l=0.15 nf=1 ad={wup*0.29} as={
 * DP = NOT DN drives the rail pull-down.
 XMN3 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP3 DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Rail pass to V_MID when off: lvt, since at slow_cold its Vgs is only VDD - V_MID = 0.88 V;
+* Rail pass to V_MID when off: lvt, since at slow_cold its Vgs is only VDD - V_MID, about 0.85 V;
 * W/L = 0.2 a cell, so every rail charges its plates at about the same rate.
 XMPS RAIL DN VMID VSS sky130_fd_pr__nfet_01v8_lvt w={wrl} l={lrl} nf=1 ad={wrl*0.29} as={wrl*0.29} pd={2*wrl+0.58} ps={2*wrl+0.58}
 * On level: pull-down against a long pfet pull-up from VDD (2-6 uA a bit that is on) sets the
@@ -75,28 +75,31 @@ XMPU RAIL DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218
 .ends kasel_bank_drv
 
 * ---------------------------------------------------------------------------------------------
-* V_MID generator: 0.71-0.80 V over the four corners (op), 1.1-3.4 uA from VDD.
+* V_MID generator: 0.72-0.86 V over the four corners (op), 7.5-25 uA from VDD.
 * A string VDD - MPT - VREF - MNR - VX - MNB - VSS sets VX at an nfet Vgs; the followers MNF1/2
 * copy MNR at the same current density (their sinks MNS1/2 mirror MNB), so V_MID follows VX
-* (0.02-0.09 V above it: the followers see the larger drain voltage).
+* (a little above it: the followers see the larger drain voltage).
+* Start-up: the string alone charges VREF in microseconds, so a MIM from VDD presets VREF during
+* the supply ramp (about 0.65 of VDD against the followers' gates); V_MID is within 0.18 V of its
+* level 30 ns after the start of a 20 ns ramp at every corner and overshoots by at most 0.15 V at
+* fast_hot (block runs of this sub-circuit with 3 pF on V_MID).
 * Only the swing-side node V_MID reaches the plates (through the rails); no node here swings with
 * the tank, so the pfet is allowed.
 .subckt kasel_bank_vmid VDD VSS VMID
-* String current source: long pfet, gate at VSS (L = 15 um; the L = 20 um bin fails at ss).
-XMPT VREF VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* String current source: pfet, gate at VSS, W/L = 0.42/2: 2.5-8 uA.
+XMPT VREF VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Replica of one follower: wide lvt, in weak inversion at the string's current, so a droop of
 * V_MID turns the followers on exponentially.
 XMNR VREF VREF VX VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-* Level: nfet diode, W/L = 0.42/2: VX = 0.68-0.73 V over the four corners.
-XMNB VX VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Level: nfet diode, W/L = 2/2 at the string's current: VX about 0.7 V.
+XMNB VX VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Followers, two copies of the replica, each with a copy of MNB as its sink.
 XMNF1 VDD VREF VMID VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=1 ad=58 as=58 pd=400.58 ps=400.58
 XMNF2 VDD VREF VMID VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XMNS1 VMID VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNS2 VMID VX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Bypasses: V_MID 6.0 pF holds the rails while the plates pump up as the swing starts and when
-* bits turn off (V_MID still sags 0.03-0.06 V at code 0 under swing, bank_swing and corner runs);
-* VREF 4.0 pF against the followers' gates.
+XMNS1 VMID VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNS2 VMID VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* V_MID bypass, 6.0 pF: holds the rails while the plates pump up as the swing starts and when bits
+* turn off. VREF: 0.65 pF to VDD, the start-up preset and the followers' gate bypass.
 XCM VMID VSS sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
-XCR VREF VSS sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+XCC VDD VREF sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 .ends kasel_bank_vmid

@@ -1,7 +1,7 @@
 * kasel_buf: differential source-follower buffer of the Kasel oscillator. Hand-written.
 * Ports: TP TN (tank), VBP (tail mirror gate), OUTP OUTN (to the divider, 20 fF a side), VDD, VSS.
 * The followers' gates are AC-coupled from the tank and biased at VB = Vgs(MNB2) + VBN, so the
-* output common mode equals VBN, the Vgs of an lvt diode (~0.6 V), at every supply.
+* output common mode sits just under VBN, the Vgs of an lvt diode (~0.6 V), at every supply.
 .subckt kasel_buf TP TN VBP OUTP OUTN VDD VSS
 * Bias branch: 1/4 of the 150 uA reference (W 20 against the tail diode's 80, same L).
 XMPB VB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
@@ -9,7 +9,7 @@ XMPB VB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.
 * VB - VBN is ~40 mV under Vgs_f, so the output common mode sits just under VBN and VB stays
 * low enough (1.25-1.4 V) that the gate's peak stays near VDD at 1.62 V.
 XMNB2 VB VB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
-* Sink diode, lvt, L = 0.5 um for matching with the sinks; VBN (~0.6 V) is the output common mode,
+* Sink diode, lvt, the sinks' L (0.3 um) for matching; VBN (~0.6 V) is the output common mode,
 * low enough that VB = VBN + Vgs_f (~1.25 V) plus the gate swing stays below VDD at 1.62 V.
 XMNB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Followers: lvt, minimum L, W = 40 um: 0.24 mA at ~6 uA/um, gm ~ 3.5 mS, so the 20 fF load

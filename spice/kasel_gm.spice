@@ -13,12 +13,13 @@ XMN2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=32 ad=23.2 as=24.
 * 6 uA/um, tt), so W = 240 um keeps |Vgs| near 1.1 V at slow-cold and VTOP below 1.4 V there.
 XMP1 TP GP1 VTOP VTOP sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=133.9 ps=139.5
 XMP2 TN GP2 VTOP VTOP sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=133.9 ps=139.5
-* Coupling MIMs, 0.44 pF each against the PMOS gate's ~0.35 pF: ~0.55 of the opposite node's swing
+* Coupling MIMs, ~0.15 pF each against the PMOS gate's ~0.3 pF: ~0.35 of the opposite node's swing
 * reaches the gate, so the gate stays inside the range where its bias device conducts both ways
 * (below VTOP - Vt_lvt) and above about -0.1 V (no n+ junction forward).
 XCC1 TN GP1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCC2 TP GP2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* V_G about 0.25 x VTOP (~0.3 V): low, so VTOP stays low; the gate swings about V_G +/- 0.35 V.
+* V_G about 0.17 x VTOP (0.14-0.18 V in oscillation in the trim transients at slow_hot and
+* fast_hot): low, so VTOP stays low; the gate swings about V_G.
 * Divider of long-channel NMOS gated by VTOP, ~50 uA taken from the tail, so V_G is
 * a ~20 kOhm source: the gates' charge settles through it in a few ns. No bypass on V_G: the
 * two gates' ripple reaches it in antiphase and cancels, and a bypass would make V_G settle slowly.
@@ -26,8 +27,10 @@ XMR1 VTOP VTOP VG VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 XMR2 VG VTOP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Gate bias devices: lvt, gated by VTOP (~0.9 V above V_G): on over the whole gate swing, so they
 * conduct both ways and the gate's mean, not its peak, sits at V_G (a device off at the top of the
-* swing rectifies it and pumps the gate up). W/L = 0.42/0.5: ~12 kOhm, tank loading ~100 kOhm
-* (0.4 % of the tank's loss); with the gate's ~0.45 pF it settles in about 6 ns.
-XMB1 GP1 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2 GP2 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* swing rectifies it and pumps the gate up). W/L = 4/0.5: ~1.3 kOhm, seen from the tank through
+* the coupling about 10 kOhm a side (~2 % of the tank's loss); with the gate's ~0.45 pF it settles
+* in under 1 ns, so the gate's mean follows the amplitude inside a 40 ns trim transient (at
+* W = 0.42 it crept for ~30 ns and left the envelope 1 % unsettled at slow_hot).
+XMB1 GP1 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 GP2 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends kasel_gm

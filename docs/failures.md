@@ -1,0 +1,98 @@
+# Design failures
+
+Each failure met while designing Kasel: what was seen (and in which run), its cause, and the fix.
+Runs are `signoff sim signoff/kasel.toml BENCH --corner C` unless named otherwise; scratch decks
+were plain ngspice runs of the blocks with the kit's `.lib`.
+
+## kasel_gm: the PMOS gates rectified their own swing
+- Seen: first whole-circuit transient (scratch deck, tt, ideal coil and a fixed capacitor for the
+  bank): PMOS gate mean 0.68 V against V_G = 0.33 V, VTOP 1.47 V in oscillation against 1.0 V at
+  the operating point, leaving 0.33 V for the tail at 1.8 V.
+- Cause: 1.2 pF coupling MIMs passed ~0.75 of the tank swing to the gates (+/-0.6 V); the gate bias
+  device, an NMOS gated by VTOP, turned off at the top of that swing and conducted only at the
+  bottom, so it pumped the gates up (the same mechanism as an NMOS pull-up on a bank plate).
+- Fix: coupling MIMs cut to 0.15 pF (~0.35 of the swing reaches the gate) and lvt bias devices, so
+  the device conducts over the whole gate swing.
+
+## kasel_gm: the envelope settled over ~100 ns
+- Seen: tran at tt failed its settled-envelope check (-0.52 % across the last 40 cycles at 300 ns);
+  VTOP drifted from 1.54 to 1.24 V over the run.
+- Cause: V_G came from a ~200 kOhm divider with a 0.5 pF bypass, and the gates' charge returned
+  through it: a time constant of ~100 ns.
+- Fix: no bypass on V_G (the two gates' ripple cancels on it), a ~20 kOhm divider (50 uA) and
+  gate bias devices of L = 0.5 um; the 40 ns pushing transients then settle within 25 ns.
+
+## kasel_buf: the follower gates rose above VDD
+- Seen: scratch deck at tt: follower gate bias VB = 1.64 V and gate peaks at 2.07 V, over VDD.
+- Cause: VB was two regular-Vt diodes stacked; with the gate swing on top, the p+ of the PMOS gate
+  bias device (n-well at VDD) was forward biased.
+- Fix: lvt sink diode at a lower current density and an lvt level-shift device at half the
+  followers' density; VB 1.3 V at tt. The tran bench now prints the buffer gates' highest point
+  above VDD and fails when it exceeds 0.3 V.
+
+## kasel_tail: a gate filter with no body terminal
+- Seen: the first kasel_tail had an NMOS pass device between IREF and VBP (an RC filter on the
+  mirror gate); the block's ports (VDD IREF VTOP VBP) give it no VSS for its body.
+- Fix: IREF and VBP are one net joined by the drawn met1 strap (the kit's metal resistor model);
+  the bypass MIM and the diode's 1/gm filter the reference.
+
+## kasel_bank: loss, turn-off and rail faults (block runs of benches/bank_ac.sp and bank_swing.sp)
+- Code-0 loss hidden in the lumped model: a long plate-bias channel looked nearly lossless, but the
+  same device cut in 8 series pieces showed 2-4 x the loss (a channel with its gate at AC ground is
+  an RC line at 2 GHz). Fix: minimum W, L = 2 um, where the two agree within 16 % at tt; the
+  bank's code-0 Q is 17 at tt (Rp 2.8 kOhm differential), listed below as open.
+- Plates swung to -0.5 V on turn-off (63 to 0 at fast_hot): the switch opened while the plates were
+  still near VSS. Fix: the driver holds the switch gate high for 12-21 ns while the rail rises.
+- Switch gate bootstrapped to 2.61 V while undriven during a code change. Fix: the gate is driven
+  until after a delay stage (9 mV overshoot left).
+- On plates dipped to -13 mV under a 1.98 V gate at code 63 (terminal pair above 1.98 V). Fix: the
+  on rail is held at 13-41 mV by a small divider.
+- V_MID fell from 0.79 to 0.32 V on a full turn-off. Fix: wider followers and larger bypasses; it
+  still sags 0.25-0.3 V for ~25-30 ns after a code change (listed below as open).
+- The rail pass device barely conducted at slow_cold (nfet at Vgs 0.88 V). Fix: lvt.
+- pfet_01v8 w=0.42 l=20 stops ngspice at ss ("Pclm is not positive"). Fix: l = 15 um.
+
+## kasel_bank: V_MID took microseconds to come up from a supply ramp
+- Seen: tran at tt (supply ramp, code 32) failed its swing rule: the off switches' Vgs reached
+  0.21 V, because the off plates sat at ~0.19 V and swung to -0.21 V. V_MID was 0.15 V at 150 ns
+  against its 0.75 V operating point. The block benches had started from the operating point and
+  never saw it.
+- Cause: the V_MID string ran at 1-3 uA and charged a 4 pF VREF bypass: a slew of ~0.5 V/us.
+- Fix: string at 2.5-8 uA (pfet L 15 to 2 um, level diodes 0.42 to 2 um wide), and the VREF bypass
+  moved from VSS to VDD (0.65 pF), so the supply ramp presets VREF near its level. V_MID is within
+  0.18 V of its level 30 ns after the ramp starts at every corner (block runs); tran at tt then
+  passed every swing rule (plate lowest point -0.014 V).
+
+## kasel_gm: the PMOS gates' mean crept for ~30 ns after a kick
+- Seen: trim at slow_hot and fast_hot: the 40 ns transients from a kick failed the settled-envelope
+  check (+0.98 % and +0.64 % across the last 20 cycles); the amplitude reached 0.72 V in 2 ns and
+  then crept up while VTOP rose 80 mV.
+- Cause: the gate bias devices (lvt, W/L 0.42/0.5, ~12 kOhm) against the gate's ~0.45 pF let the
+  gate's mean follow the growing swing only slowly, and VTOP followed it.
+- Fix: W/L 4/0.5 (~1.3 kOhm, still ~2 % of the tank's loss); the same transients then settled to
+  0.15 % and 0.07 % (scratch runs of the trim deck at code 32).
+
+## Benches and measurement
+- The tester search first decided on a NaN-free but unsettled frequency in no case; the settle
+  check was there from the start (R3). The ideal LC ring (tests/cases/lc_ring.cir) showed that a
+  5 ps step leaves the half-step rerun only 0.008 MHz inside its 0.5 MHz limit, so frequency
+  transients use a 4 ps maximum step.
+- The Leeson noise factor first came out at 78 at tt (trim, first run): the tank's noise was taken
+  as the whole circuit's Norton noise less the core's, a difference of two numbers 7 % apart
+  read from grids of different density. Fix: the core's Norton noise and the whole circuit's on
+  the same linear grid around f0, the tank's by Nyquist on its conductance; the whole-circuit
+  figure is kept as a printed cross-check (noise_check).
+
+## Open (not met yet, in signoff/pending where a row judges it)
+- Bank code-0 Q 17 at tt: the plate bias devices' channel loss. It costs ~10 % of the tank's Rp at
+  code 32; start-up and amplitude rows still pass at tt.
+- Bank code change: plates settle in 24-31 ns, and during a 63 to 0 step at fast_hot a switch
+  terminal pair reaches 2.008 V for a few ns (benches/bank_swing.sp, last run after the V_MID
+  change; 2.01-2.07 V in earlier runs). The trim logic waits 3.2 us after each code change; the
+  overshoot breaks rule (b) briefly and is not yet judged by a row.
+- The plan's design targets missed where no locked row fails (full signoff run, schematic): tank
+  amplitude 1.149 V at tt against 1.2 V, phase noise -116.1 dBc/Hz at tt against -121 (the
+  stretch row) and -113.1 to -113.7 at the hot corners against -115, start-up ratio 2.23 at
+  slow_hot code 63 against 2.3. The core's noise factor is 8-15 against the plan's 3-5, and the
+  amplitude at fast_hot (0.818 V) is 2 % above its row's 0.8 V: VTOP (0.89 V there) limits the
+  swing.
