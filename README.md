@@ -71,7 +71,9 @@ Per corner (same run; the trim bench's chosen code and the tran bench at code 32
 | slow_hot | 11 | 1.9970 GHz | 0.917 V | -113.7 (-115.2) | 8.3 | 4.63 | 1.851 GHz | 0.478 V | 5.76 mW | 55.0 ns | 3.32 / 2.23 | 0.431 V |
 | fast_hot | 50 | 1.9993 GHz | 0.818 V | -113.1 (-114.4) | 11.6 | 6.66 | 2.106 GHz | 0.435 V | 7.42 mW | 31.8 ns | 4.44 / 3.74 | 0.948 V |
 
-Frequency span at tt (trim transients, codes 0 and 63): 2.197 to 1.794 GHz. The design-review
+Frequency span at tt (trim transients, codes 0 and 63): 2.197 to 1.794 GHz. Pushing, whose row
+is at tt only, was also run once at the other corners (`signoff sim signoff/kasel.toml pushing
+--corner slow_cold,slow_hot,fast_hot`, same sources): 20.4, 7.2 and 1.8 MHz/V. The design-review
 runs and their results are in `docs/review.md`; each design failure met, with cause and fix, in
 `docs/failures.md`.
 
