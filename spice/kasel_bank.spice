@@ -33,7 +33,7 @@ XCB B TN sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 XMS A G B VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Plate bias: lvt, gate at VDD, so it is on from both ends (VDD - V_MID = 0.85-1.12 V over the
 * four corners against its Vt with body effect) and the plate's mean sits 0.1-0.2 V above the
-* rail (block runs at fast_hot, tt and slow_cold), instead of pumping up to a clamp. W at its minimum: at 2 GHz a channel with its gate
+* rail (block runs at fast_hot, tt and slow_cold, with the earlier V_MID of 0.71-0.80 V), instead of pumping up to a clamp. W at its minimum: at 2 GHz a channel with its gate
 * grounded is an RC line whose loss grows with W and not with L. L = 2 um: the lumped model and the
 * same device cut in 8 pieces agree within 16 % on the bank's code-0 loss at tt and fast_hot
 * (40 % at slow_hot; a longer L would look lossless to the lumped model only).
@@ -86,11 +86,11 @@ XMPU RAIL DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218
 * V_MID generator: 0.72-0.86 V over the four corners (op), 7.5-25 uA from VDD.
 * A string VDD - MPT - VREF - MNR - VX - MNB - VSS sets VX at an nfet Vgs; the followers MNF1/2
 * copy MNR at the same current density (their sinks MNS1/2 mirror MNB), so V_MID follows VX
-* (a little above it: the followers see the larger drain voltage).
+* (0.01-0.07 V above it: the followers see the larger drain voltage).
 * Start-up: the string alone charges VREF in microseconds, so a MIM from VDD presets VREF during
 * the supply ramp (about 0.65 of VDD against the followers' gates); V_MID is within 0.18 V of its
 * level 30 ns after the start of a 20 ns ramp at every corner and overshoots by at most 0.15 V at
-* fast_hot (block runs of this sub-circuit with 3 pF on V_MID).
+* fast_hot (block runs of this sub-circuit with 3 pF on V_MID and an extra 18 fF on VREF).
 * Only the swing-side node V_MID reaches the plates (through the rails); no node here swings with
 * the tank, so the pfet is allowed.
 .subckt kasel_bank_vmid VDD VSS VMID
@@ -99,7 +99,7 @@ XMPT VREF VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.121
 * Replica of one follower: wide lvt, in weak inversion at the string's current, so a droop of
 * V_MID turns the followers on exponentially.
 XMNR VREF VREF VX VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-* Level: nfet diode, W/L = 2/2 at the string's current: VX about 0.7 V.
+* Level: nfet diode, W/L = 2/2 at the string's current: VX = 0.70-0.78 V over the four corners.
 XMNB VX VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Followers, two copies of the replica, each with a copy of MNB as its sink.
 XMNF1 VDD VREF VMID VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=1 ad=58 as=58 pd=400.58 ps=400.58

@@ -37,9 +37,9 @@ layout and the planted faults are not built yet; they stand in `signoff/pending`
 
 ## Results
 
-Schematic (no layout extracted), from `signoff run signoff/kasel.toml` on 2026-12-24 at the commit
-that carries this table (its `build/signoff/kasel/spec/table.md`); worst over the four corners
-tt, slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 105 C), fast_hot (ff, 1.98 V, 105 C),
+Schematic (no layout extracted), from `signoff run signoff/kasel.toml` on 2026-12-24 (its
+`build/signoff/kasel/spec/table.md`; `.ci/run` on a clean clone of commit a13feee gave the same
+table); worst over the four corners tt, slow_cold (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 105 C), fast_hot (ff, 1.98 V, 105 C),
 and over 12 (start-up) and 6 (trim) fixed-seed mismatch samples at tt. Phase-noise figures are
 estimates from .noise (ngspice has no periodic noise analysis).
 

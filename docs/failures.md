@@ -48,9 +48,11 @@ were plain ngspice runs of the blocks with the kit's `.lib`.
 - On plates dipped to -13 mV under a 1.98 V gate at code 63 (terminal pair above 1.98 V). Fix: the
   on rail is held at 13-41 mV by a small divider.
 - V_MID fell from 0.79 to 0.32 V on a full turn-off. Fix: wider followers and larger bypasses; it
-  still sags 0.25-0.3 V for ~25-30 ns after a code change (listed below as open).
+  still sagged 0.25-0.3 V for ~25-30 ns after a code change (not re-measured after the V_MID
+  change below; the bank_swing step run now ends with V_MID at 0.807 V).
 - The rail pass device barely conducted at slow_cold (nfet at Vgs 0.88 V). Fix: lvt.
-- pfet_01v8 w=0.42 l=20 stops ngspice at ss ("Pclm is not positive"). Fix: l = 15 um.
+- pfet_01v8 w=0.42 l=20 stops ngspice at ss ("Pclm is not positive"). Fix: l = 15 um (since
+  cut to 2 um, below).
 
 ## kasel_bank: V_MID took microseconds to come up from a supply ramp
 - Seen: tran at tt (supply ramp, code 32) failed its swing rule: the off switches' Vgs reached
@@ -73,10 +75,9 @@ were plain ngspice runs of the blocks with the kit's `.lib`.
   0.15 % and 0.07 % (scratch runs of the trim deck at code 32).
 
 ## Benches and measurement
-- The tester search first decided on a NaN-free but unsettled frequency in no case; the settle
-  check was there from the start (R3). The ideal LC ring (tests/cases/lc_ring.cir) showed that a
-  5 ps step leaves the half-step rerun only 0.008 MHz inside its 0.5 MHz limit, so frequency
-  transients use a 4 ps maximum step.
+- The time step: the ideal LC ring (tests/cases/lc_ring.cir) showed that a 5 ps step leaves the
+  half-step rerun only 0.008 MHz inside its 0.5 MHz limit, so frequency transients use a 4 ps
+  maximum step.
 - The Leeson noise factor first came out at 78 at tt (trim, first run): the tank's noise was taken
   as the whole circuit's Norton noise less the core's, a difference of two numbers 7 % apart
   read from grids of different density. Fix: the core's Norton noise and the whole circuit's on

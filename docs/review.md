@@ -20,7 +20,7 @@ that a tt trim run left (its header.spice and cells.spice), all on the same sour
 | R9 | start-up targets ignore the coil's corners | startup at slow_hot, code 63 (single run and full run) | ratio 2.23: the locked row (>= 2) is met; the plan's design target of 2.3 is missed by 0.07 |
 | R10 | PN needs more swing; formula dropped 1/f^3 | kasel/leeson.py with (1 + f_c/df); tests/test_leeson.py (hand-computed case, a factor of 2 and a sign caught); trim prints pn_1m_white_dbc beside; per-corner F, A, Rp, QL in README | tt: -116.1 dBc/Hz (white only -117.9), amplitude 1.149 V: the plan's targets (A >= 1.2 V, -121 at tt, -115 at every corner) are missed; the locked row (-110) is met at every corner (worst -113.1 at fast_hot). The noise factor is 8-15, against the plan's 3-5 |
 | R11 | tail bias cannot settle in 150 ns | tran lasts 300 ns and its envelope must settle; startup_ns printed; single run and full run at slow_cold | slow_cold: startup_ns = 58.1 ns (full run; 58.7 ns in the single run before the gate-bias change); settled at every corner |
-| R12 | CI time budget | seconds per simulated ns of tran at tt; simulated transient of a whole run; CI's wall time printed by .ci/run | tran at tt alone: 102.6 s for 300 ns, 0.34 s per simulated ns (8-core machine, one thread). A whole run simulates about 3.7 us of transient (tran 4 x 300 ns, pushing 2 x 40 ns, trim 10 runs x 6 x 40 ns), under the 6 us budget; the full run took 4 min 43 s wall (30.6 CPU-minutes). CI wall time: see the closing line of `.ci/run` |
+| R12 | CI time budget | seconds per simulated ns of tran at tt; simulated transient of a whole run; CI's wall time printed by .ci/run | tran at tt alone: 102.6 s for 300 ns, 0.34 s per simulated ns (8-core machine, one thread). A whole run simulates about 3.7 us of transient (tran 4 x 300 ns, pushing 2 x 40 ns, trim 10 runs x 6 x 40 ns), under the 6 us budget; the full run took 4 min 8 s wall (27.8 CPU-minutes); `.ci/run` on a clean clone of commit a13feee (the same sources) took 279 s |
 | R13 | MIM spread understated | trim's design mode `--codes 0 63` at tt; startup's f at codes 0 and 63 at every corner (full run); trim at the slow and fast corners | tt: 2.197 GHz at code 0, 1.794 GHz at code 63 (transients). Small-signal: code 0 at cap high 2.132 (slow_cold) and 2.085 GHz (slow_hot), above 2.05; code 63 at cap low 1.919 GHz (fast_hot), below 1.95. Trim codes: 10, 11, 26, 50 (slow_cold, slow_hot, tt, fast_hot): none saturated |
 
 ## Second review of the plan
