@@ -2,7 +2,7 @@
 #   make sim    the whole oscillator at typical (tran bench): frequency, amplitude, power
 #   make test   pytest, the generated files against their generators, and signoff on every
 #               configuration in signoff/ (only SIGNOFF PASS is signed off)
-#   make gen    regenerate the coil model and the bank array
+#   make gen    regenerate the coil model and the core netlists
 PYTHON ?= python3
 
 .PHONY: sim test gen check-generated pytest signoff
@@ -12,11 +12,11 @@ sim:
 
 gen:
 	$(PYTHON) -m kasel.coil kasel/coil_geometry.toml -o spice/kasel_coil.spice
-	$(PYTHON) spice/gen_bank.py
+	$(PYTHON) spice/gen_core.py
 
 check-generated:
 	$(PYTHON) -m kasel.coil kasel/coil_geometry.toml -o spice/kasel_coil.spice --check
-	$(PYTHON) spice/gen_bank.py --check
+	$(PYTHON) spice/gen_core.py --check
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -37,8 +37,8 @@ IAC xvco.tn xvco.tp dc 0 ac 1
 BIREF2 iref2 0 I = 150u*min(1, max(0, v(iref2)/0.2))
 RIREF2 iref2 0 1meg
 CIREF2 iref2 0 1p
-XTAIL2 vdd iref2 vtop2 vbp2 kasel_tail
-XGM2 tpc tnc vtop2 0 kasel_gm
+XTAIL2 vdd iref2 vtop2 vg2 0 kasel_tail
+XGM2 tpc tnc tnc tpc tnc tpc vtop2 vg2 0 kasel_gm
 CWTOP2 vtop2 0 20f
 VCP tpc 0 dc 0.7 ac 0.5
 VCN tnc 0 dc 0.7 ac 0.5 180
@@ -65,7 +65,7 @@ foreach code 0 32 63
   op
   let vcm = 0.5*(v(xvco.tp) + v(xvco.tn))
   let vdstail = v(vdd) - v(xvco.vtop)
-  let vdsat = @m.xvco.xtail.xmt.msky130_fd_pr__pfet_01v8[vdsat]
+  let vdsat = @m.xvco.xcore.xtail.xmt.msky130_fd_pr__pfet_01v8[vdsat]
   let margin = vdstail - abs(vdsat)
   set vcmv = "$&vcm"
   set marginv = "$&margin"

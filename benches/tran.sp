@@ -30,7 +30,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xvco.tp xvco.tn outp outn vdd xvco.vtop vsup#branch xvco.xbuf.gb1 xvco.xbuf.gb2 xvco.xbank.xu0_00.a xvco.xbank.xu0_00.b xvco.xbank.g0 xvco.xbank.xu1_00.a xvco.xbank.xu1_00.b xvco.xbank.g1 xvco.xbank.xu2_00.a xvco.xbank.xu2_00.b xvco.xbank.g2 xvco.xbank.xu3_00.a xvco.xbank.xu3_00.b xvco.xbank.g3 xvco.xbank.xu4_00.a xvco.xbank.xu4_00.b xvco.xbank.g4 xvco.xbank.xu5_00.a xvco.xbank.xu5_00.b xvco.xbank.g5
+save xvco.tp xvco.tn outp outn vdd xvco.vtop vsup#branch xvco.xbuf.gb1 xvco.xbuf.gb2 xvco.xcore.xu0_00.a xvco.xcore.xu0_00.b xvco.g0 xvco.xcore.xu1_00.a xvco.xcore.xu1_00.b xvco.g1 xvco.xcore.xu2_00.a xvco.xcore.xu2_00.b xvco.g2 xvco.xcore.xu3_00.a xvco.xcore.xu3_00.b xvco.g3 xvco.xcore.xu4_00.a xvco.xcore.xu4_00.b xvco.g4 xvco.xcore.xu5_00.a xvco.xcore.xu5_00.b xvco.g5
 tran 4p 300n 0 4p
 let vd = v(xvco.tp) - v(xvco.tn)
 let vo = v(outp) - v(outn)
@@ -41,24 +41,24 @@ let vtop = v(xvco.vtop)
 let vdd = v(vdd)
 let gb1 = v(xvco.xbuf.gb1)
 let gb2 = v(xvco.xbuf.gb2)
-let pa0 = v(xvco.xbank.xu0_00.a)
-let pb0 = v(xvco.xbank.xu0_00.b)
-let g0 = v(xvco.xbank.g0)
-let pa1 = v(xvco.xbank.xu1_00.a)
-let pb1 = v(xvco.xbank.xu1_00.b)
-let g1 = v(xvco.xbank.g1)
-let pa2 = v(xvco.xbank.xu2_00.a)
-let pb2 = v(xvco.xbank.xu2_00.b)
-let g2 = v(xvco.xbank.g2)
-let pa3 = v(xvco.xbank.xu3_00.a)
-let pb3 = v(xvco.xbank.xu3_00.b)
-let g3 = v(xvco.xbank.g3)
-let pa4 = v(xvco.xbank.xu4_00.a)
-let pb4 = v(xvco.xbank.xu4_00.b)
-let g4 = v(xvco.xbank.g4)
-let pa5 = v(xvco.xbank.xu5_00.a)
-let pb5 = v(xvco.xbank.xu5_00.b)
-let g5 = v(xvco.xbank.g5)
+let pa0 = v(xvco.xcore.xu0_00.a)
+let pb0 = v(xvco.xcore.xu0_00.b)
+let g0 = v(xvco.g0)
+let pa1 = v(xvco.xcore.xu1_00.a)
+let pb1 = v(xvco.xcore.xu1_00.b)
+let g1 = v(xvco.g1)
+let pa2 = v(xvco.xcore.xu2_00.a)
+let pb2 = v(xvco.xcore.xu2_00.b)
+let g2 = v(xvco.g2)
+let pa3 = v(xvco.xcore.xu3_00.a)
+let pb3 = v(xvco.xcore.xu3_00.b)
+let g3 = v(xvco.g3)
+let pa4 = v(xvco.xcore.xu4_00.a)
+let pb4 = v(xvco.xcore.xu4_00.b)
+let g4 = v(xvco.g4)
+let pa5 = v(xvco.xcore.xu5_00.a)
+let pb5 = v(xvco.xcore.xu5_00.b)
+let g5 = v(xvco.g5)
 wrdata tran_wave.dat vd vo vdd idd tp tn vtop gb1 gb2 pa0 pb0 g0 pa1 pb1 g1 pa2 pb2 g2 pa3 pb3 g3 pa4 pb4 g4 pa5 pb5 g5
 .endc
 .end

@@ -33,8 +33,8 @@ IAC xvco.tn xvco.tp dc 0 ac 1
 BIREF2 iref2 0 I = 150u*min(1, max(0, v(iref2)/0.2))
 RIREF2 iref2 0 1meg
 CIREF2 iref2 0 1p
-XTAIL2 vdd iref2 vtop2 vbp2 kasel_tail
-XGM2 tpc tnc vtop2 0 kasel_gm
+XTAIL2 vdd iref2 vtop2 vg2 0 kasel_tail
+XGM2 tpc tnc tnc tpc tnc tpc vtop2 vg2 0 kasel_gm
 CWTOP2 vtop2 0 20f
 VCP tpc 0 dc 0.7 ac 0.5
 VCN tnc 0 dc 0.7 ac 0.5 180
@@ -42,8 +42,8 @@ VCN tnc 0 dc 0.7 ac 0.5 180
 BIREF3 iref3 0 I = 150u*min(1, max(0, v(iref3)/0.2))
 RIREF3 iref3 0 1meg
 CIREF3 iref3 0 1p
-XTAIL3 vdd iref3 vtop3 vbp3 kasel_tail
-XGM3 tp3 tn3 vtop3 0 kasel_gm
+XTAIL3 vdd iref3 vtop3 vg3 0 kasel_tail
+XGM3 tp3 tn3 tn3 tp3 tn3 tp3 vtop3 vg3 0 kasel_gm
 CWTOP3 vtop3 0 20f
 VCM3 cm3 0 dc 0.7
 RB3P tp3 cm3 1k noisy=0

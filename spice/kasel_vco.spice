@@ -1,25 +1,28 @@
-* kasel_vco: top level of the Kasel 2.0 GHz LC oscillator. Hand-written.
-* Ports: VDD VSS IREF D0..D5 (trim code, D5 the MSB; high switches capacitance in) OUTP OUTN.
-* The five blocks, and an estimated wire load on every net between blocks (C to VSS, from the
-* floorplan's route lengths at ~0.1 fF/um of metal 3-5 to substrate; extraction replaces them).
+* ------------------------------------------------------------------------------------------------
+* kasel_vco.spice    Kasel oscillator top level (hand-written)
+* ------------------------------------------------------------------------------------------------
 .subckt kasel_vco VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN
-XTAIL VDD IREF VTOP VBP kasel_tail
-XGM TP TN VTOP VSS kasel_gm
+XCORE TP TN VTOP IREF G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core
+XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_bank_ctl
 XCOIL TP TN VSS kasel_coil
-XBANK TP TN D0 D1 D2 D3 D4 D5 VDD VSS kasel_bank
-XBUF TP TN VBP OUTP OUTN VDD VSS kasel_buf
-* Tank nets: core to bank to coil to buffer, ~150 um of wide metal 5 each side.
+XBUF TP TN IREF OUTP OUTN VDD VSS kasel_buf
+XDECAP VDD VSS kasel_decap
+
+* ------------------------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------------------------
+* C to VSS at about 0.1 fF/um of metal 3-5 over substrate, from the floorplan's route lengths.
+* Tank, core to coil and buffer: 150 um of wide metal 5 a side
 CWTP TP VSS 15f
 CWTN TN VSS 15f
-* VTOP: tail to core, ~100 um of wide metal 4.
+* VTOP, tail to pairs: 100 um of wide metal 4, inside the core until it is extracted
 CWTOP VTOP VSS 20f
-* VBP: tail gate bus to the buffer's bias branch, ~150 um.
-CWBP VBP VSS 15f
-* Outputs: buffer to the macro's edge, ~80 um a side.
+* IREF and VBP, pin to tail and buffer bias: 250 um
+CWIR IREF VSS 25f
+* Outputs, buffer to the macro's edge: 80 um a side
 CWOP OUTP VSS 8f
 CWON OUTN VSS 8f
-* IREF and the code pins: pin to block, ~100 um each.
-CWIR IREF VSS 10f
+* Code pins, pin to drivers: 100 um each
 CWD0 D0 VSS 10f
 CWD1 D1 VSS 10f
 CWD2 D2 VSS 10f

@@ -1,6 +1,6 @@
-"""The switched MIM bank netlist: the committed spice/kasel_bank.spice is the generator's output,
-the bits hold 1, 2, 4, 8, 16, 32 unit cells, no own sub-circuit is called with m=, and every MOS
-carries ad, as, pd and ps. The checks themselves are tried on small bad netlists first."""
+# ------------------------------------------------------------------------------------------------
+# test_core_netlist.py    the generated core netlists and every block's devices
+# ------------------------------------------------------------------------------------------------
 import importlib.util
 import pathlib
 import re
@@ -8,16 +8,18 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-GEN = ROOT / "spice" / "gen_bank.py"
+GEN = ROOT / "spice" / "gen_core.py"
 UNIT = ROOT / "spice" / "kasel_bank_unit.spice"
-BANK = ROOT / "spice" / "kasel_bank.spice"
+BANK = ROOT / "spice" / "kasel_core.spice"
+OPEN = ROOT / "spice" / "kasel_core_open.spice"
+BLOCKS = sorted((ROOT / "spice").glob("kasel_*.spice"))
 
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def load_gen():
-    spec = importlib.util.spec_from_file_location("gen_bank", GEN)
+    spec = importlib.util.spec_from_file_location("gen_core", GEN)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
@@ -87,10 +89,10 @@ def mos_missing_junctions(text):
     return bad
 
 
-def units_per_bit(text):
-    body = instances(text).get("kasel_bank")
+def units_per_bit(text, top="kasel_core"):
+    body = instances(text).get(top)
     if body is None:
-        raise ValueError("no kasel_bank sub-circuit")
+        raise ValueError(f"no {top} sub-circuit")
     counts = {}
     for _name, nodes, model, _params in body:
         if model == "kasel_bank_unit":
@@ -135,57 +137,75 @@ def test_garbled_netlist_fails():
 
 def test_unit_count_check_sees_a_wrong_weight():
     gen = load_gen()
-    text = gen.generate()
-    one_less = text.replace("XU5_31 TP TN G5 RAIL5 VDD VSS kasel_bank_unit\n", "")
+    text = gen.generate_core()
+    one_less = text.replace("XU5_31 TP TN G5 R5 VDD VSS kasel_bank_unit\n", "")
     assert one_less != text
     assert units_per_bit(one_less) == [1, 2, 4, 8, 16, 31]
 
 
 # ---- the committed bank ----
 
-def test_committed_netlist_is_generator_output():
+def test_committed_netlists_are_generator_output():
     gen = load_gen()
-    assert BANK.read_text() == gen.generate(), "run: python3 spice/gen_bank.py"
+    assert BANK.read_text() == gen.generate_core(), "run: python3 spice/gen_core.py"
+    assert OPEN.read_text() == gen.generate_open(), "run: python3 spice/gen_core.py"
 
 
 def test_generated_header_and_hand_written_part():
-    text = BANK.read_text()
-    head = text.split("\n")[:3]
-    assert "GENERATED" in head[1] and "python3 spice/gen_bank.py" in head[1]
-    unit = UNIT.read_text().rstrip("\n")
-    assert unit in text
+    for f in (BANK, OPEN):
+        head = f.read_text().split("\n")[:5]
+        assert "GENERATED" in head[3] and "python3 spice/gen_core.py" in head[3]
+    for name in ("kasel_gm.spice", "kasel_tail.spice", "kasel_bank_unit.spice"):
+        assert (ROOT / "spice" / name).read_text().rstrip("\n") in BANK.read_text()
 
 
 def test_unit_counts_per_bit():
     assert units_per_bit(BANK.read_text()) == [1, 2, 4, 8, 16, 32]
+    assert units_per_bit(OPEN.read_text(), "kasel_core_open") == [1, 2, 4, 8, 16, 32]
+
+
+def test_open_core_differs_only_in_the_cross_coupling():
+    closed = instances(BANK.read_text())["kasel_core"]
+    opened = instances(OPEN.read_text())["kasel_core_open"]
+    assert len(closed) == len(opened)
+    diff = [(a, b) for a, b in zip(closed, opened) if a != b]
+    assert [a[0] for a, _b in diff] == ["XGM"]
+    assert diff[0][0][1][2:6] == ["TN", "TP", "TN", "TP"]
+    assert diff[0][1][1][2:6] == ["NGP", "NGN", "CFP", "CFN"]
 
 
 def test_unit_cells_are_identical():
-    body = instances(BANK.read_text())["kasel_bank"]
+    body = instances(BANK.read_text())["kasel_core"]
     units = [(n, p) for _name, n, m, p in body if m == "kasel_bank_unit"]
     assert len(units) == 63
     assert all(p == {} for _n, p in units)
 
 
-def test_no_m_on_own_subcircuits():
-    text = BANK.read_text()
+@pytest.mark.parametrize("path", BLOCKS, ids=lambda p: p.name)
+def test_no_m_on_own_subcircuits(path):
+    text = path.read_text()
     assert m_on_own(text) == []
     assert not re.search(r"\bm\s*=", "\n".join(logical_lines(text)), flags=re.I)
 
 
-def test_every_mos_has_junction_areas():
-    text = BANK.read_text()
-    n_mos = sum(1 for body in instances(text).values() for i in body if i[2] in MOS_MODELS)
-    assert n_mos > 0
+@pytest.mark.parametrize("path", BLOCKS, ids=lambda p: p.name)
+def test_every_mos_has_junction_areas(path):
+    text = path.read_text()
     assert mos_missing_junctions(text) == []
+
+
+def test_blocks_hold_transistors():
+    n_mos = sum(1 for p in BLOCKS for body in instances(p.read_text()).values()
+                for i in body if i[2] in MOS_MODELS)
+    assert n_mos > 50
 
 
 def test_fixed_mim_is_one_constant():
     gen = load_gen()
     assert gen.fix_count(0.30) == 30
     assert gen.fix_count(0.0) == 0
-    text = gen.generate(c_fix_pf=0.15)
-    body = instances(text)["kasel_bank"]
+    text = gen.generate_core(c_fix_pf=0.15)
+    body = instances(text)["kasel_core"]
     fixed = [i for i in body if i[2] == MIM_MODEL]
     assert len(fixed) == gen.fix_count(0.15) == 15
     # bottom plates alternate between the tank nodes
