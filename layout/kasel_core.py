@@ -1,0 +1,860 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# kasel_core.py    draws the Kasel core and its open twin
+# ------------------------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------------------------
+# Device sizes (um), as in spice/kasel_gm.spice, kasel_tail.spice, kasel_bank_unit.spice, gen_core.py
+# ------------------------------------------------------------------------------------------------
+SIZES = {
+    "nmos_pair":    {"w": 160.0,  "l": 0.25, "nf": 32},   # XMN1, XMN2 each, nfet_01v8_lvt
+    "pmos_pair":    {"w": 240.0,  "l": 0.15, "nf": 48},   # XMP1, XMP2 each, pfet_01v8
+    "coupling_mim": {"w": 8.5,    "l": 8.5},              # XCC1, XCC2
+    "gate_bias":    {"w": 4.0,    "l": 0.5,  "nf": 1},    # XMB1, XMB2, nfet_01v8_lvt
+    "tail_diode":   {"w": 80.0,   "l": 0.5,  "nf": 4},    # XMD, pfet_01v8
+    "tail_out":     {"w": 1600.0, "l": 0.5,  "nf": 80},   # XMT, pfet_01v8
+    "bypass_mim":   {"w": 27.0,   "l": 27.0, "count": 2}, # XCB1, XCB2
+    "vg_upper":     {"w": 2.0,    "l": 1.0},              # XMR1, nfet_01v8
+    "vg_lower":     {"w": 2.0,    "l": 2.0},              # XMR2, nfet_01v8
+    "unit_mim":     {"w": 3.38,   "l": 3.38},             # XCA, XCB
+    "switch":       {"w": 8.0,    "l": 0.15},             # XMS, nfet_01v8
+    "plate_bias":   {"w": 0.42,   "l": 2.0},              # XMBA, XMBB, nfet_01v8_lvt
+    "fixed_mim":    {"w": 2.09,   "l": 2.09, "count": 52},# XCF00..
+    "bits":         {"count": 6},                         # unit cells 2**bit for bit 0..5
+}
+
+# ------------------------------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ------------------------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44),
+}
+PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+
+# Cuts: size, space, enclosure by the metal below and above (the larger one-way value on all sides).
+CUTS = {
+    "mcon": (170, 190, "li", 0, "met1", 60),
+    "via1": (150, 170, "met1", 85, "met2", 85),
+    "via2": (200, 200, "met2", 85, "met3", 65),
+    "via3": (200, 200, "met3", 90, "met4", 65),
+    "via4": (800, 800, "met4", 190, "met5", 310),
+}
+METALS = ["met1", "met2", "met3", "met4", "met5"]
+CUT_ABOVE = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
+SHEET_MOHM = {"met1": 125, "met2": 125, "met3": 47, "met4": 47, "met5": 29}
+
+SD = 290           # source/drain diffusion width
+BAR_GAP = 250      # diffusion to gate contact bar
+BAR_H = 330        # gate contact bar height
+GRID = 5
+DEBUG = False
+
+
+def nm(value_um):
+    return int(round(value_um * 1000.0 / GRID)) * GRID
+
+
+def snap(value):
+    return int(value // GRID) * GRID
+
+
+# ------------------------------------------------------------------------------------------------
+# Pen: boxes in nm, optionally mirrored about a vertical line
+# ------------------------------------------------------------------------------------------------
+class Pen:
+    def __init__(self, cell, layout, mirror_x=None):
+        self.cell, self.layout, self.mirror_x = cell, layout, mirror_x
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def mirrored(self, axis):
+        return Pen(self.cell, self.layout, axis)
+
+    def box(self, layer, x1, y1, x2, y2):
+        """Draws a box given in this pen's own frame and returns it in that frame."""
+        x1, x2 = sorted((int(x1), int(x2)))
+        y1, y2 = sorted((int(y1), int(y2)))
+        ax1, ax2 = x1, x2
+        if self.mirror_x is not None:
+            ax1, ax2 = 2 * self.mirror_x - x2, 2 * self.mirror_x - x1
+        if x2 > x1 and y2 > y1:
+            self.cell.shapes(self.index[layer]).insert(db.Box(ax1, y1, ax2, y2))
+        return (x1, y1, x2, y2)
+
+    def pin(self, metal, name, x1, y1, x2, y2):
+        if self.mirror_x is not None:
+            x1, x2 = 2 * self.mirror_x - x1, 2 * self.mirror_x - x2
+        x1, x2 = sorted((int(x1), int(x2)))
+        y1, y2 = sorted((int(y1), int(y2)))
+        pin = self.layout.layer(*PIN[metal])
+        text = self.layout.layer(*TEXT[metal])
+        self.cell.shapes(pin).insert(db.Box(x1, y1, x2, y2))
+        at = db.Trans(db.Point((x1 + x2) // 2, (y1 + y2) // 2))
+        self.cell.shapes(pin).insert(db.Text(name, at))
+        self.cell.shapes(text).insert(db.Text(name, at))
+
+
+def fit(a, b, size, space):
+    """Start coordinates of as many cuts as fit in [a, b], centred."""
+    count = max(1, (b - a + space) // (size + space))
+    used = count * size + (count - 1) * space
+    start = a + snap((b - a - used) // 2)
+    return [start + i * (size + space) for i in range(count)]
+
+
+def cuts(pen, layer, x1, y1, x2, y2, size, space):
+    assert x2 - x1 >= size and y2 - y1 >= size, (layer, x1, y1, x2, y2)
+    for x in fit(x1, x2, size, space):
+        for y in fit(y1, y2, size, space):
+            pen.box(layer, x, y, x + size, y + size)
+
+
+def via(pen, cut, x1, y1, x2, y2, metals=True):
+    """Cut array filling a box that both metals cover."""
+    size, space, lower, enc_lo, upper, enc_hi = CUTS[cut]
+    inset = max(enc_lo, enc_hi)
+    if metals:
+        pen.box(lower, x1, y1, x2, y2)
+        pen.box(upper, x1, y1, x2, y2)
+    cuts(pen, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+
+
+def stack(pen, x1, y1, x2, y2, low, high):
+    """Metal pads from low to high over one box, with their cuts."""
+    i, j = METALS.index(low), METALS.index(high)
+    for k in range(i, j + 1):
+        pen.box(METALS[k], x1, y1, x2, y2)
+    for k in range(i, j):
+        via(pen, CUT_ABOVE[METALS[k]], x1, y1, x2, y2, metals=False)
+
+
+# ------------------------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------------------------
+def sd_contact(pen, cx, y1, y2, strap_min=400):
+    """licon, li, mcon and met1 strap up a source/drain column at cx over diffusion y1..y2."""
+    licons = fit(y1 + 60, y2 - 60, 170, 170)
+    for y in licons:
+        pen.box("licon", cx - 85, y, cx + 85, y + 170)
+    ly1, ly2 = licons[0] - 80, licons[-1] + 170 + 80
+    pen.box("li", cx - 85, ly1, cx + 85, ly2)
+    mcons = fit(ly1, ly2, 170, 190)
+    for y in mcons:
+        pen.box("mcon", cx - 85, y, cx + 85, y + 170)
+    my1, my2 = mcons[0] - 60, mcons[-1] + 170 + 60
+    if my2 - my1 < strap_min:
+        grow = snap((strap_min - (my2 - my1)) // 2 + GRID)
+        my1, my2 = my1 - grow, my2 + grow
+    return pen.box("met1", cx - 130, my1, cx + 130, my2)
+
+
+def poly_contact(pen, x1, x2, y1):
+    """Gate contact bar of poly from x1 to x2, bottom at y1; returns its met1 box."""
+    if x2 - x1 < 270:
+        grow = snap((270 - (x2 - x1)) // 2 + GRID)
+        x1, x2 = x1 - grow, x2 + grow
+    y2 = y1 + BAR_H
+    pen.box("poly", x1, y1, x2, y2)
+    licons = fit(x1 + 50, x2 - 50, 170, 170)
+    for x in licons:
+        pen.box("licon", x, y1 + 80, x + 170, y1 + 250)
+    pen.box("npc", licons[0] - 100, y1 - 20, licons[-1] + 270, y2 + 20)
+    lx1, lx2 = licons[0] - 80, licons[-1] + 250
+    pen.box("li", lx1, y1 + 80, lx2, y1 + 250)
+    mcons = fit(lx1, lx2, 170, 190)
+    for x in mcons:
+        pen.box("mcon", x, y1 + 80, x + 170, y1 + 250)
+    cy = y1 + 165
+    mx1, mx2 = mcons[0] - 60, mcons[-1] + 230
+    if mx2 - mx1 < 400:
+        grow = snap((400 - (mx2 - mx1)) // 2 + GRID)
+        mx1, mx2 = mx1 - grow, mx2 + grow
+    return pen.box("met1", mx1, cy - 130, mx2, cy + 130)
+
+
+def mos_row(pen, x0, y0, kind, lengths, wf, gates, sds, sides):
+    """A row of fingers: gates[i] and sides[i] ('T' or 'B') per finger, sds[i] per diffusion column.
+
+    Returns the met1 straps {index: (net, box)} and gate bars [(net, side, box)].
+    """
+    nf = len(gates)
+    if isinstance(lengths, int):
+        lengths = [lengths] * nf
+    xs = [x0]
+    for l in lengths:
+        xs.append(xs[-1] + SD + l)
+    xr = xs[-1] + SD
+    pen.box("diff", x0, y0, xr, y0 + wf)
+    implant = "psdm" if kind == "p" else "nsdm"
+    pen.box(implant, x0 - 125, y0 - 125, xr + 125, y0 + wf + 125)
+    if kind == "nlvt":
+        pen.box("lvtn", x0 - 180, y0 - 180, xr + 180, y0 + wf + 180)
+    straps = {}
+    for i, net in enumerate(sds):
+        straps[i] = (net, sd_contact(pen, xs[i] + SD // 2, y0, y0 + wf))
+    top_bar = y0 + wf + BAR_GAP
+    bottom_bar = y0 - BAR_GAP - BAR_H
+    for i in range(nf):
+        gx = xs[i] + SD
+        low = bottom_bar if sides[i] == "B" else y0 - 130
+        high = top_bar + BAR_H if sides[i] == "T" else y0 + wf + 130
+        pen.box("poly", gx, low, gx + lengths[i], high)
+    bars = []
+    i = 0
+    while i < nf:
+        j = i
+        while j + 1 < nf and gates[j + 1] == gates[i] and sides[j + 1] == sides[i]:
+            j += 1
+        bx1, bx2 = xs[i] + SD, xs[j] + SD + lengths[j]
+        by = top_bar if sides[i] == "T" else bottom_bar
+        bars.append((gates[i], sides[i], poly_contact(pen, bx1, bx2, by), (i, j)))
+        i = j + 1
+    return {"straps": straps, "bars": bars, "x": (x0, xr), "y": (y0, y0 + wf), "xs": xs}
+
+
+def strap_vias(pen, row, net, y1, y2):
+    """via1 from every met1 strap of net into a met2 strap spanning y1..y2."""
+    for _, (name, (sx1, sy1, sx2, sy2)) in row["straps"].items():
+        if name != net:
+            continue
+        a, b = max(y1, sy1) + 85, min(y2, sy2) - 85
+        if b - a >= 150:
+            cuts(pen, "via1", sx1 + 55, a, sx2 - 55, b, 150, 170)
+
+
+def bar_vias(pen, row, net, side):
+    for name, s, (x1, y1, x2, y2), _ in row["bars"]:
+        if name == net and s == side:
+            cuts(pen, "via1", x1 + 85, y1 + 55, x2 - 85, y2 - 55, 150, 170)
+
+
+def tap_strip(pen, x1, x2, yc, kind):
+    """Substrate (kind 'p') or n-well (kind 'n') tap strip, 0.41 um tall; returns its met1 box."""
+    pen.box("tap", x1, yc - 205, x2, yc + 205)
+    pen.box("psdm" if kind == "p" else "nsdm", x1 - 125, yc - 330, x2 + 125, yc + 330)
+    licons = fit(x1 + 120, x2 - 120, 170, 170)
+    for x in licons:
+        pen.box("licon", x, yc - 85, x + 170, yc + 85)
+    lx1, lx2 = licons[0] - 80, licons[-1] + 250
+    pen.box("li", lx1, yc - 85, lx2, yc + 85)
+    mcons = fit(lx1, lx2, 170, 190)
+    for x in mcons:
+        pen.box("mcon", x, yc - 85, x + 170, yc + 85)
+    return pen.box("met1", mcons[0] - 60, yc - 145, mcons[-1] + 230, yc + 145)
+
+
+def mim(pen, x, y, w, l):
+    """capm with its via3 array and met4 top plate; the met3 bottom plate is the caller's."""
+    pen.box("capm", x, y, x + w, y + l)
+    pen.box("met4", x, y, x + w, y + l)
+    cuts(pen, "via3", x + 140, y + 140, x + w - 140, y + l - 140, 200, 200)
+
+
+def dummy_gate_ties(pen, row, rail):
+    """Ties each dummy finger's gate bar to the rail strap beside it."""
+    last = len(row["straps"]) - 1
+    for net, _, (bx1, by1, bx2, by2), (i, j) in row["bars"]:
+        if net != rail:
+            continue
+        k = 0 if i == 0 else last
+        _, (sx1, sy1, sx2, sy2) = row["straps"][k]
+        pen.box("met1", sx1, min(sy1, by1), sx2, max(sy2, by2))
+        pen.box("met1", min(sx1, bx1), by1, max(sx2, bx2), by2)
+
+
+def pair_row(pen, yb, kind, size, rail, nets, tap_kind):
+    """Common-centroid pair (ABBA by groups of two fingers) with a dummy at each end.
+
+    nets: {"A": (drain, gate), "B": (drain, gate)}; A gates are contacted on top, B below.
+    Returns the geometry of the row's straps and buses in a dict.
+    """
+    l, nf = nm(size["l"]), size["nf"]
+    wf = nm(size["w"] / nf)
+    groups = nf // 2
+    order = ["ABBA"[i % 4] for i in range(2 * groups)]
+    gates, sides, sds = [rail], ["T"], [rail, rail]
+    for g in order:
+        gates += [nets[g][1]] * 2
+        sides += ["T" if g == "A" else "B"] * 2
+        sds += [nets[g][0], rail]
+    gates.append(rail)
+    sides.append("T")
+    sds.append(rail)
+    width = len(gates) * (l + SD) + SD
+    x0 = -snap(width // 2)
+    y0 = yb + 1250
+    row = mos_row(pen, x0, y0, kind, l, wf, gates, sds, sides)
+    dummy_gate_ties(pen, row, rail)
+    xr = row["x"][1]
+    bottom_tap = tap_strip(pen, x0, xr, yb + 205, tap_kind)
+    top_tap = tap_strip(pen, x0, xr, y0 + wf + 1000, tap_kind)
+    geo = {"x": (x0, xr), "y0": y0, "wf": wf, "top": y0 + wf + 1205, "row": row}
+    # tap lines on met2
+    for name, (tx1, ty1, tx2, ty2) in (("tap_bottom", bottom_tap), ("tap_top", top_tap)):
+        cy = (ty1 + ty2) // 2
+        geo[name] = pen.box("met2", x0, cy - 165, xr, cy + 165)
+        cuts(pen, "via1", tx1 + 85, cy - 75, tx2 - 85, cy + 75, 150, 170)
+    # straps: A drain, rail, B drain from the bottom up
+    h = snap((wf - 600) // 3)
+    spans = [(nets["A"][0], y0, y0 + h), (rail, y0 + h + 300, y0 + 2 * h + 300),
+             (nets["B"][0], y0 + 2 * h + 600, y0 + wf)]
+    for net, s1, s2 in spans:
+        geo["strap_" + net] = pen.box("met2", x0, s1, xr, s2)
+        strap_vias(pen, row, net, s1, s2)
+    # gate buses
+    geo["bus_A"] = pen.box("met2", x0, y0 + wf + BAR_GAP + 20, xr, y0 + wf + BAR_GAP + BAR_H - 20)
+    bar_vias(pen, row, nets["A"][1], "T")
+    geo["bus_B"] = pen.box("met2", x0, y0 - BAR_GAP - BAR_H + 20, xr, y0 - BAR_GAP - 20)
+    bar_vias(pen, row, nets["B"][1], "B")
+    return geo
+
+
+# ------------------------------------------------------------------------------------------------
+# Floorplan constants (nm); the vertical axis is x = 0
+# ------------------------------------------------------------------------------------------------
+CONTROL = [f"G{b}" for b in range(6)] + [f"R{b}" for b in range(6)] + ["VDD", "VSS"]
+CHANNEL = CONTROL + ["VBP"]
+TRACK_W, TRACK_P = 330, 630
+CHANNEL_X0 = -snap((len(CHANNEL) * TRACK_P - (TRACK_P - TRACK_W)) // 2)
+VTOP_X = (5000, 5800)          # met3 risers either side of the channel
+BUS_X = (10000, 14000)         # met5 tank buses, TN at +x, TP mirrored
+BUS_STACK = (10500, 13500)
+
+CELL_W, CELL_H = 16300, 11500  # bank unit cell
+STRIP_W = 3660
+STRIP_CLEAR = 1200
+BUNDLE_W = len(CONTROL) * TRACK_P - (TRACK_P - TRACK_W)
+PAIR_W = 2 * CELL_W + 2 * STRIP_CLEAR + BUNDLE_W
+PAIR_GAP = 1400
+ROWS, COLUMNS = 8, 8
+FIX_PITCH = 2930
+CAP_Y = 4060                   # unit capacitors' bottom in the cell
+
+
+def channel_x(net):
+    i = CHANNEL.index(net)
+    return CHANNEL_X0 + i * TRACK_P, CHANNEL_X0 + i * TRACK_P + TRACK_W
+
+
+def channel_via(pen, net, y1, y2):
+    """via2 from a met2 shape spanning y1..y2 at the channel to the channel line of net."""
+    x1, x2 = channel_x(net)
+    cy = snap((y1 + y2) // 2)
+    pen.box("met2", x1 - 20, cy - 180, x2 + 20, cy + 180)
+    pen.box("via2", (x1 + x2) // 2 - 100, cy - 100, (x1 + x2) // 2 + 100, cy + 100)
+
+
+def vtop_via(pen, y1, y2, sides=(1, -1)):
+    """met2 at y1..y2 up to both VTOP risers."""
+    if y2 - y1 < 400:
+        y1, y2 = snap((y1 + y2) // 2) - 200, snap((y1 + y2) // 2) + 200
+    for s in sides:
+        p = pen if s == 1 else pen.mirrored(0)
+        p.box("met2", VTOP_X[0], y1, VTOP_X[1], y2)
+        via(p, "via2", VTOP_X[0], y1, VTOP_X[1], y2, metals=False)
+
+
+# ------------------------------------------------------------------------------------------------
+# Tail mirror and its bypass
+# ------------------------------------------------------------------------------------------------
+def tail(pen, yb):
+    out, diode = SIZES["tail_out"], SIZES["tail_diode"]
+    l = nm(out["l"])
+    wf = nm(out["w"] / out["nf"])
+    assert nm(diode["w"] / diode["nf"]) == wf and nm(diode["l"]) == out["l"] * 1000
+    n_out, n_diode = out["nf"] // 2, diode["nf"] // 2
+    total = n_out + n_diode
+    spots = {round((k + 0.5) * total / n_diode - 0.5) for k in range(n_diode)}
+    gates, sides, sds = ["VDD"], ["T"], ["VDD", "VDD"]
+    for g in range(total):
+        gates += ["VBP"] * 2
+        sides += ["T"] * 2
+        sds += ["VBP" if g in spots else "VTOP", "VDD"]
+    gates.append("VDD")
+    sides.append("T")
+    sds.append("VDD")
+    width = len(gates) * (l + SD) + SD
+    x0 = -snap(width // 2)
+    y0 = yb + 900
+    row = mos_row(pen, x0, y0, "p", l, wf, gates, sds, sides)
+    dummy_gate_ties(pen, row, "VDD")
+    xr = row["x"][1]
+    tap = tap_strip(pen, x0, xr, yb + 205, "n")
+    top_tap = tap_strip(pen, x0, xr, y0 + wf + 1100, "n")
+    pen.box("nwell", x0 - 500, yb - 300, xr + 500, y0 + wf + 1605)
+    top = y0 + wf + BAR_GAP + BAR_H
+    tline = pen.box("met2", x0, y0 + wf + 935, xr, y0 + wf + 1265)
+    cuts(pen, "via1", top_tap[0] + 85, y0 + wf + 1025, top_tap[2] - 85, y0 + wf + 1175, 150, 170)
+    channel_via(pen, "VDD", tline[1], tline[3])
+    vdd = pen.box("met2", x0, yb + 40, xr, y0 + 6000)
+    cuts(pen, "via1", tap[0] + 85, yb + 130, tap[2] - 85, yb + 280, 150, 170)
+    strap_vias(pen, row, "VDD", y0, y0 + 6000)
+    vtop = pen.box("met2", x0, y0 + 6300, xr, y0 + 13000)
+    strap_vias(pen, row, "VTOP", y0 + 6300, y0 + 13000)
+    vbp = pen.box("met2", x0, y0 + 13300, xr, top - 20)
+    strap_vias(pen, row, "VBP", y0 + 13300, y0 + wf)
+    bar_vias(pen, row, "VBP", "T")
+    channel_via(pen, "VDD", vdd[1], vdd[3])
+    channel_via(pen, "VBP", vbp[1], vbp[3])
+    vtop_via(pen, vtop[1], vtop[3])
+    # bypass MIMs, one each side
+    cap = SIZES["bypass_mim"]
+    cw, cl = nm(cap["w"]), nm(cap["l"])
+    assert cap["count"] == 2
+    for p in (pen, pen.mirrored(0)):
+        cx = xr + 3500
+        cy = yb - 500
+        p.box("met3", cx - 140, cy - 140, cx + cw + 140, cy + cl + 140)
+        mim(p, cx, cy, cw, cl)
+        # bottom plate (VDD) tongue down to the VDD strap
+        p.box("met3", xr - 2000, y0 + 1000, cx, y0 + 5000)
+        p.box("met2", xr, y0 + 1000, cx - 500, y0 + 5000)
+        cuts(p, "via2", xr - 1900, y0 + 1100, cx - 600, y0 + 4900, 200, 200)
+        # top plate (VBP) through its own met3 island to the VBP strap
+        ix = cx - 1340 - 800
+        p.box("met4", ix, y0 + 15000, cx + 1000, y0 + 17000)
+        p.box("met3", ix, y0 + 15000, cx - 1340, y0 + 17000)
+        cuts(p, "via3", ix + 90, y0 + 16000, cx - 1340 - 90, y0 + 16900, 200, 200)
+        p.box("met2", xr, y0 + 14000, cx - 1340, y0 + 16000)
+        cuts(p, "via2", ix + 85, y0 + 15100, cx - 1340 - 85, y0 + 15900, 200, 200)
+    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3]}
+
+
+# ------------------------------------------------------------------------------------------------
+# V_G divider and pair gate bias devices, on the axis under the PMOS pair
+# ------------------------------------------------------------------------------------------------
+def bias_block(pen, yb, pmos_x):
+    tap = tap_strip(pen, -2500, 2500, yb + 205, "p")
+    tline = pen.box("met2", -2500, yb + 40, 2500, yb + 370)
+    cuts(pen, "via1", tap[0] + 85, yb + 130, tap[2] - 85, yb + 280, 150, 170)
+    channel_via(pen, "VSS", tline[1], tline[3])
+    # divider: XMR1 (VTOP VTOP VG) and XMR2 (VG VTOP VSS)
+    up, low = SIZES["vg_upper"], SIZES["vg_lower"]
+    assert up["w"] == low["w"]
+    lens = [nm(up["l"]), nm(low["l"])]
+    width = 3 * SD + sum(lens)
+    x0 = -snap(width // 2)
+    y0 = yb + 1250
+    wf = nm(up["w"])
+    div = mos_row(pen, x0, y0, "n", lens, wf, ["VTOP", "VTOP"], ["VTOP", "VG", "VSS"], ["B", "B"])
+    bar = div["bars"][0][2]
+    pen.box("met1", bar[0], bar[1], VTOP_X[1], bar[3])
+    pen.box("met1", -VTOP_X[1], bar[1], bar[2], bar[3])
+    for s in (1, -1):
+        p = pen if s == 1 else pen.mirrored(0)
+        via(p, "via1", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100)
+        via(p, "via2", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100, metals=False)
+    cy = y0 + wf // 2
+    # drain of XMR1 to the left riser
+    _, s0 = div["straps"][0]
+    pen.box("met2", -VTOP_X[1], cy - 200, s0[2], cy + 200)
+    cuts(pen, "via1", s0[0] + 55, cy - 120, s0[2] - 55, cy + 120, 150, 170)
+    via(pen, "via2", -VTOP_X[1], cy - 200, -VTOP_X[0], cy + 200, metals=False)
+    # XMR2 source to VSS
+    _, s2 = div["straps"][2]
+    vx = channel_x("VSS")
+    pen.box("met2", s2[0], cy - 200, vx[1] + 20, cy + 200)
+    cuts(pen, "via1", s2[0] + 55, cy - 120, s2[2] - 55, cy + 120, 150, 170)
+    pen.box("via2", (vx[0] + vx[1]) // 2 - 100, cy - 100, (vx[0] + vx[1]) // 2 + 100, cy + 100)
+    # gate bias devices: XMB2 (GP2 VTOP VG) and XMB1 (GP1 VTOP VG) share the VG column
+    gb = SIZES["gate_bias"]
+    lb = nm(gb["l"])
+    wb = nm(gb["w"])
+    width = 3 * SD + 2 * lb
+    xb = -snap(width // 2)
+    yb0 = y0 + wf + 1150
+    gbias = mos_row(pen, xb, yb0, "nlvt", lb, wb, ["VTOP", "VTOP"], ["GP2", "VG", "GP1"], ["B", "B"])
+    bar = gbias["bars"][0][2]
+    pen.box("met1", -VTOP_X[1], bar[1], VTOP_X[1], bar[3])
+    for s in (1, -1):
+        p = pen if s == 1 else pen.mirrored(0)
+        via(p, "via1", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100)
+        via(p, "via2", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100, metals=False)
+    # VG between the two rows
+    _, d1 = div["straps"][1]
+    _, g1 = gbias["straps"][1]
+    vg1 = y0 + wf - 500
+    vg2 = yb0 + 800
+    pen.box("met2", d1[0] - 40, vg1 - 200, d1[2] + 40, vg1 + 200)
+    cuts(pen, "via1", d1[0] + 55, vg1 - 120, d1[2] - 55, vg1 + 120, 150, 170)
+    pen.box("met2", min(d1[0], g1[0]) - 40, vg1 - 200, max(d1[2], g1[2]) + 40, vg1 + 200)
+    pen.box("met2", g1[0] - 40, vg1 - 200, g1[2] + 40, vg2 + 200)
+    cuts(pen, "via1", g1[0] + 55, vg2 - 120, g1[2] - 55, vg2 + 120, 150, 170)
+    # GP1 right and GP2 left, each up to its PMOS gate bus
+    gy = yb0 + wb - 900
+    ends = {}
+    for index, side in ((0, -1), (2, 1)):
+        _, st = gbias["straps"][index]
+        cuts(pen, "via1", st[0] + 55, gy - 120, st[2] - 55, gy + 120, 150, 170)
+        far = pmos_x[1] + 1200 if side == 1 else pmos_x[0] - 1200
+        pen.box("met2", st[0] if side == 1 else st[2], gy - 200, far, gy + 200)
+        ends[index] = far
+    return {"top": yb0 + wb + 200, "gp_y": gy, "ends": ends}
+
+
+# ------------------------------------------------------------------------------------------------
+# Bank: unit cells in column pairs around a met3 bundle of the control lines
+# ------------------------------------------------------------------------------------------------
+def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
+    """One unit cell with its TP strip at ox (local left) and TN strip at ox + CELL_W.
+
+    bit: 0..5, or None for the spare slot (no capacitor, every device tied to VSS).
+    tracks: absolute x of each control track's left edge; to_local maps them into this pen.
+    """
+    unit, sw, pb = SIZES["unit_mim"], SIZES["switch"], SIZES["plate_bias"]
+    cw = nm(unit["w"])
+    g, rail, vdd = (f"G{bit}", f"R{bit}", "VDD") if bit is not None else ("VSS", "VSS", "VSS")
+    a, b = ("A", "B") if bit is not None else ("VSS", "VSS")
+    X = lambda x: ox + x
+    Y = lambda y: oy + y
+    # substrate tap
+    xb = 5700
+    tap = tap_strip(pen, X(xb), X(xb + 4870), Y(505), "p")
+    stubs = [("VSS", Y(340), Y(670), tap[0])]
+    cuts(pen, "via1", tap[0] + 85, Y(430), tap[2] - 85, Y(580), 150, 170)
+    # plate bias pair: A | gate | RAIL | gate | B
+    bias = mos_row(pen, X(xb), Y(1500), "nlvt", nm(pb["l"]), nm(pb["w"]), [vdd, vdd], [a, rail, b], ["B", "B"])
+    bar = bias["bars"][0][2]
+    stubs.append((vdd, Y(940), Y(1230), X(xb)))
+    cuts(pen, "via1", bar[0] + 85, Y(1010), bar[2] - 85, Y(1160), 150, 170)
+    stubs.append((rail, Y(1550), Y(1870), X(xb)))
+    for k in ((1,) if bit is not None else (0, 1, 2)):
+        _, rs = bias["straps"][k]
+        cuts(pen, "via1", rs[0] + 55, Y(1635), rs[2] - 55, Y(1785), 150, 170)
+    # switch: A | gate | B, contacted on top
+    xs = xb + 2070
+    pen.box("nsdm", X(xb) - 125, Y(1375), X(xb + 4870) + 125, Y(2625))
+    swr = mos_row(pen, X(xs), Y(2500), "n", nm(sw["l"]), nm(sw["w"]), [g], [a, b], ["T"])
+    sbar = swr["bars"][0][2]
+    _, sa = swr["straps"][0]
+    _, sb = swr["straps"][1]
+    _, ba = bias["straps"][0]
+    _, bb = bias["straps"][2]
+    # bias straps up to the switch straps
+    pen.box("met1", ba[0], ba[1], ba[2], Y(2460))
+    pen.box("met1", ba[0], Y(2200), sa[2], Y(2460))
+    pen.box("met1", sa[0], Y(2200), sa[2], sa[3])
+    pen.box("met1", sb[0], Y(2200), sb[2], sb[3])
+    pen.box("met1", bb[0], bb[1], bb[2], Y(2460))
+    pen.box("met1", sb[0], Y(2200), bb[2], Y(2460))
+    if bit is not None:
+        stubs.append((g, Y(10770), Y(11060), X(xb)))
+        cuts(pen, "via1", sbar[0] + 85, Y(10840), sbar[2] - 85, Y(10990), 150, 170)
+    else:
+        # spare: gate tied to the VSS strap of the switch's source side
+        pen.box("met1", sa[0], sa[1], sa[2], sbar[3])
+        pen.box("met1", sa[0], sbar[1], sbar[2], sbar[3])
+    # capacitors and their islands
+    if bit is not None:
+        cy = Y(CAP_Y)
+        for side in (0, 1):
+            if side == 0:
+                capx, isl, strap, jumper = X(140), (X(4860), X(5460)), sa, (X(4860), sa[2])
+            else:
+                capx, isl, strap, jumper = X(CELL_W - 140 - cw), (X(CELL_W - 5460), X(CELL_W - 4860)), sb, (sb[0], X(CELL_W - 4860))
+            mim(pen, capx, cy, cw, cw)
+            pen.box("met3", isl[0], cy + 600, isl[1], cy + 2000)
+            via(pen, "via2", isl[0], cy + 600, isl[1], cy + 1200)
+            via(pen, "via3", isl[0], cy + 1400, isl[1], cy + 2000)
+            if side == 0:
+                pen.box("met4", capx + cw, cy + 1400, isl[1], cy + 2000)
+            else:
+                pen.box("met4", isl[0], cy + 1400, capx, cy + 2000)
+            pen.box("met2", jumper[0], cy + 740, jumper[1], cy + 1060)
+            cuts(pen, "via1", strap[0] + 55, cy + 825, strap[2] - 55, cy + 975, 150, 170)
+    # stubs on met2 to the control tracks
+    # The right column of a pair reaches the shared bundle at other heights than the left one,
+    # so that the two columns' stubs never meet inside the bundle.
+    for k, (net, y1, y2, lo) in enumerate(stubs):
+        x_track = to_local(tracks[net])
+        hi = max(x_track) + 100
+        if jog:
+            turn = X(CELL_W - (1200, 1800, 2400, 600)[k])
+            level = Y((2500, 3100, 3700, 4300)[k])
+            pen.box("met2", lo, y1, turn + 160, y2)
+            pen.box("met2", turn - 160, min(y1, level - 160), turn + 160, max(y2, level + 160))
+            y1, y2, lo = level - 160, level + 160, turn - 160
+        pen.box("met2", lo, y1, hi, y2)
+        cx = (x_track[0] + x_track[1]) // 2
+        cyy = (y1 + y2) // 2
+        pen.box("via2", cx - 100, cyy - 100, cx + 100, cyy + 100)
+
+
+def assign_bits():
+    """Bit of each (row, column) slot, None for the spare.
+
+    Bit 5 takes the checkerboard. The other slots pair up through the array's centre and are
+    dealt from the outside in, so that every bit above 0 keeps its centroid on the centre; the
+    innermost pair holds bit 0 and the spare.
+    """
+    grid = [[5 if (r + c) % 2 == 0 else None for c in range(COLUMNS)] for r in range(ROWS)]
+    centre = ((ROWS - 1) / 2, (COLUMNS - 1) / 2)
+    pairs = sorted({tuple(sorted(((r, c), (ROWS - 1 - r, COLUMNS - 1 - c))))
+                    for r in range(ROWS) for c in range(COLUMNS) if grid[r][c] is None},
+                   key=lambda pair: (-((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2), pair))
+    deal = [4] * 8 + [3] * 4 + [2] * 2 + [1]
+    for bit, pair in zip(deal, pairs):
+        for r, c in pair:
+            grid[r][c] = bit
+    (r0, c0), (r1, c1) = pairs[len(deal)]
+    grid[r0][c0] = 0
+    counts = {b: sum(row.count(b) for row in grid) for b in range(6)}
+    assert counts == {b: 2 ** b for b in range(6)}, counts
+    return grid
+
+
+def bank(pen, ya, open_cell):
+    bits = SIZES["bits"]["count"]
+    x_start = -snap((4 * PAIR_W + 3 * PAIR_GAP) // 2)
+    grid = assign_bits()
+    geo = {"fingers": [], "bundles": []}
+    tracks_all = []
+    for p in range(COLUMNS // 2):
+        px = x_start + p * (PAIR_W + PAIR_GAP)
+        axis = px + PAIR_W // 2
+        bx = px + CELL_W + STRIP_CLEAR
+        tracks = {net: (bx + i * TRACK_P, bx + i * TRACK_P + TRACK_W) for i, net in enumerate(CONTROL)}
+        tracks_all.append(tracks)
+        for half, c in ((0, 2 * p), (1, 2 * p + 1)):
+            pn = pen if half == 0 else pen.mirrored(axis)
+            to_local = (lambda t: t) if half == 0 else (lambda t, a=axis: (2 * a - t[1], 2 * a - t[0]))
+            for r in range(ROWS):
+                unit_cell(pn, px, ya + r * CELL_H, grid[r][c], tracks, to_local, half == 1)
+    return {"x0": x_start, "tracks": tracks_all}
+
+
+def bank_frame(pen, ya, x0, tracks_all, collector_y):
+    """Strips, tank fingers, fixed units and the control collectors around the unit cells."""
+    fixed = SIZES["fixed_mim"]
+    fw = nm(fixed["w"])
+    count = fixed["count"]
+    levels = -(-count // COLUMNS)
+    top_levels, bottom_levels = -(-levels // 2), levels // 2
+    unit_top = ya + (ROWS - 1) * CELL_H + CAP_Y + nm(SIZES["unit_mim"]["l"])
+    level_y = []
+    for k in range(levels):
+        if k % 2 == 0:
+            level_y.append(unit_top + 840 + (k // 2) * FIX_PITCH)
+        else:
+            level_y.append(ya - 1300 - (k // 2) * FIX_PITCH - fw)
+    y_low = min(level_y) - 140 - 200
+    y_high = max(level_y) + fw + 140 + 200
+    x_end = x0 + 4 * PAIR_W + 3 * PAIR_GAP
+    columns = []
+    for p in range(COLUMNS // 2):
+        px = x0 + p * (PAIR_W + PAIR_GAP)
+        for left in (px, px + PAIR_W - CELL_W):
+            tp = (left, left + STRIP_W)
+            tn = (left + CELL_W - STRIP_W, left + CELL_W)
+            columns.append((tp, tn))
+            pen.box("met3", tp[0], y_low, tp[1], y_high)
+            pen.box("met3", tn[0], y_low, tn[1], y_high)
+    # tank fingers on met4, TP and TN in turn, each tied to its own strips
+    fingers = []
+    for r in range(ROWS):
+        y = ya + r * CELL_H
+        net = "TP" if r % 2 == 0 else "TN"
+        fingers.append((net, y - 1000, y + 1000))
+        pen.box("met4", x0, y - 1000, x_end, y + 1000)
+        for tp, tn in columns:
+            s = tp if net == "TP" else tn
+            cuts(pen, "via3", s[0] + 90, y - 910, s[1] - 90, y + 910, 200, 200)
+    # fixed units: mirror pairs (c, 7 - c) from the middle out, bottom plates alternating
+    placed = {"TP": 0, "TN": 0}
+    slots = []
+    for k in range(levels):
+        for c in (3, 2, 1, 0):
+            first = "TP" if k % 2 == 0 else "TN"
+            second = "TN" if first == "TP" else "TP"
+            slots.append([(k, c, first), (k, COLUMNS - 1 - c, second)])
+    left = count
+    for pair in slots:
+        if left == 0:
+            break
+        chosen = pair if left >= 2 else [s for s in pair if s[2] == "TP"]
+        for k, c, bottom in chosen:
+            tp, tn = columns[c]
+            y = level_y[k]
+            if bottom == "TP":
+                cx = tp[0] + (STRIP_W - fw) // 2
+                mim(pen, cx, y, fw, fw)
+                pen.box("met4", cx, y, tn[1] - 300, y + fw)
+                cuts(pen, "via3", tn[0] + 90, y + 90, tn[1] - 365, y + fw - 90, 200, 200)
+            else:
+                cx = tn[0] + (STRIP_W - fw) // 2
+                mim(pen, cx, y, fw, fw)
+                pen.box("met4", tp[0] + 300, y, cx + fw, y + fw)
+                cuts(pen, "via3", tp[0] + 365, y + 90, tp[1] - 90, y + fw - 90, 200, 200)
+            placed[bottom] += 1
+            left -= 1
+    assert placed["TP"] == (count + 1) // 2 and placed["TN"] == count // 2, placed
+    # control tracks down to their collectors
+    for tracks in tracks_all:
+        for net, (t1, t2) in tracks.items():
+            cy = collector_y[net]
+            pen.box("met3", t1, cy - 200, t2, y_high)
+            pen.box("via2", (t1 + t2) // 2 - 100, cy - 100, (t1 + t2) // 2 + 100, cy + 100)
+    xs = [t for tracks in tracks_all for pair in tracks.values() for t in pair]
+    for net, cy in collector_y.items():
+        pen.box("met2", min(xs + [CHANNEL_X0]) - 100, cy - 200, max(xs) + 100, cy + 200)
+    return {"fingers": fingers, "y": (y_low, y_high), "x": (x0, x_end)}
+
+
+# ------------------------------------------------------------------------------------------------
+# Pairs, coupling capacitors and the assembly
+# ------------------------------------------------------------------------------------------------
+def coupling(pen, capx, capy, bus_y, tab_y, closed):
+    """Coupling MIM: bottom plate (met3) to a PMOS gate bus at bus_y, top plate tab at tab_y."""
+    cap = SIZES["coupling_mim"]
+    cw, cl = nm(cap["w"]), nm(cap["l"])
+    pen.box("met3", capx - 140, capy - 140, capx + cw + 140, capy + cl + 140)
+    mim(pen, capx, capy, cw, cl)
+    pen.box("met3", capx - 2400, bus_y[0] - 250, capx, bus_y[1] + 250)
+    pen.box("met2", capx - 3000, bus_y[0] - 250, capx - 300, bus_y[1] + 250)
+    cuts(pen, "via2", capx - 2300, bus_y[0] - 165, capx - 400, bus_y[1] + 165, 200, 200)
+    end = BUS_STACK[1] if closed else BUS_STACK[1] + 1200
+    return pen.box("met4", end, tab_y[0], capx + 1000, tab_y[1])
+
+
+def bus_stack(pen, y1, y2):
+    stack(pen, BUS_STACK[0], y1, BUS_STACK[1], y2, "met2", "met5")
+
+
+def draw(layout, name, closed):
+    cell = layout.create_cell(name)
+    pen = Pen(cell, layout)
+    left = pen.mirrored(0)
+    # tail, bias block
+    t = tail(pen, 3000)
+    pm_size = SIZES["pmos_pair"]
+    pm_width = (2 * pm_size["nf"] + 2) * (nm(pm_size["l"]) + SD) + SD
+    pm_x = (-snap(pm_width // 2), -snap(pm_width // 2) + pm_width)
+    b = bias_block(pen, t["top"] + 1000, pm_x)
+    # PMOS pair in its n-well at VTOP
+    yp = b["top"] + 1000
+    pm = pair_row(pen, yp, "p", pm_size, "VTOP", {"A": ("TP", "GP1"), "B": ("TN", "GP2")}, "n")
+    pen.box("nwell", pm["x"][0] - 500, yp - 200, pm["x"][1] + 500, pm["top"] + 200)
+    for key in ("tap_bottom", "tap_top", "strap_VTOP"):
+        vtop_via(pen, pm[key][1], pm[key][3])
+    # gate bias lines up to the PMOS gate buses
+    far = b["ends"][2]
+    gy = b["gp_y"]
+    pen.box("met2", far - 400, gy - 200, far, pm["bus_A"][3])
+    pen.box("met2", pm["x"][1], pm["bus_A"][1], far + 1000, pm["bus_A"][3])
+    left.box("met2", far - 400, gy - 200, far, pm["bus_B"][3])
+    left.box("met2", pm["x"][1], pm["bus_B"][1], far + 1000, pm["bus_B"][3])
+    # coupling MIMs: CC1 (GP1, fed from TN) on the TN side, CC2 (GP2, fed from TP) mirrored
+    capx = pm["x"][1] + 3800
+    capy = pm["y0"] + pm["wf"] // 2 - nm(SIZES["coupling_mim"]["l"]) // 2
+    bus_a = (pm["bus_A"][1], pm["bus_A"][3])
+    bus_b = (pm["bus_B"][1], pm["bus_B"][3])
+    pen.box("met2", far, bus_a[0] - 250, capx - 300, bus_a[1] + 250)
+    left.box("met2", far, bus_b[0] - 250, capx - 300, bus_b[1] + 250)
+    strap_tn = (pm["strap_TN"][1], pm["strap_TN"][3])
+    strap_tp = (pm["strap_TP"][1], pm["strap_TP"][3])
+    cfp = coupling(pen, capx, capy, bus_a, strap_tn, closed)
+    cfn = coupling(left, capx, capy, bus_b, strap_tp, closed)
+    bus_stack(pen, *strap_tn)
+    bus_stack(left, *strap_tp)
+    # NMOS pair on the substrate
+    yn = pm["top"] + 945
+    nm_pair = pair_row(pen, yn, "nlvt", SIZES["nmos_pair"], "VSS", {"A": ("TP", "NGP"), "B": ("TN", "NGN")}, "p")
+    for key in ("tap_bottom", "tap_top", "strap_VSS"):
+        channel_via(pen, "VSS", nm_pair[key][1], nm_pair[key][3])
+    nx0, nxr = nm_pair["x"]
+    bus_stack(pen, nm_pair["strap_TN"][1], nm_pair["strap_TN"][3])
+    bus_stack(left, nm_pair["strap_TP"][1], nm_pair["strap_TP"][3])
+    if closed:
+        # cross-straps: NGP (top gate bus) to TN at the right end, NGN to TP at the left end
+        pen.box("met2", nxr, nm_pair["strap_TN"][1], nxr + 900, nm_pair["strap_TN"][3])
+        pen.box("met2", nxr, nm_pair["bus_A"][1], nxr + 900, nm_pair["bus_A"][3])
+        pen.box("met2", nxr + 400, nm_pair["strap_TN"][1], nxr + 900, nm_pair["bus_A"][3])
+        pen.box("met2", nx0 - 900, nm_pair["strap_TP"][1], nx0, nm_pair["strap_TP"][3])
+        pen.box("met2", nx0 - 900, nm_pair["bus_B"][1], nx0, nm_pair["bus_B"][3])
+        pen.box("met2", nx0 - 900, nm_pair["bus_B"][1], nx0 - 400, nm_pair["strap_TP"][3])
+    # bank
+    collector0 = nm_pair["top"] + 1200
+    collector_y = {net: collector0 + 200 + i * 800 for i, net in enumerate(CONTROL)}
+    fixed_bottom_levels = (-(-SIZES["fixed_mim"]["count"] // COLUMNS)) // 2
+    ya = collector0 + len(CONTROL) * 800 + 1500 + 1300 + fixed_bottom_levels * FIX_PITCH + 300
+    print("ya", ya) if DEBUG else None
+    bk = bank(pen, ya, not closed)
+    frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], collector_y)
+    y_top = frame["y"][1] + 2000
+    # met5 tank buses from the top edge; via4 onto their own fingers
+    pen.box("met5", BUS_X[0], strap_tn[0], BUS_X[1], y_top)
+    left.box("met5", BUS_X[0], strap_tp[0], BUS_X[1], y_top)
+    for net, f1, f2 in frame["fingers"]:
+        p = pen if net == "TN" else left
+        cuts(p, "via4", BUS_X[0] + 310, f1 + 310, BUS_X[1] - 310, f2 - 310, 800, 800)
+    # control channel up the axis
+    for net in CHANNEL:
+        x1, x2 = channel_x(net)
+        high = collector_y[net] + 200 if net in collector_y else t["vbp_top"]
+        pen.box("met3", x1, 0, x2, high)
+        pen.pin("met3", net, x1, 0, x2, 1000)
+    for key, cy in collector_y.items():
+        x1, x2 = channel_x(key)
+        pen.box("via2", (x1 + x2) // 2 - 100, cy - 100, (x1 + x2) // 2 + 100, cy + 100)
+    # VTOP risers
+    for p in (pen, left):
+        p.box("met3", VTOP_X[0], t["vtop"][1], VTOP_X[1], pm["tap_top"][3])
+    pen.pin("met3", "VTOP", VTOP_X[0], t["vtop"][1], VTOP_X[1], t["vtop"][1] + 1000)
+    # ports
+    pen.pin("met5", "TN", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
+    left.pin("met5", "TP", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
+    if not closed:
+        pen.pin("met2", "NGP", nxr - 2000, nm_pair["bus_A"][1], nxr, nm_pair["bus_A"][3])
+        pen.pin("met2", "NGN", nx0, nm_pair["bus_B"][1], nx0 + 2000, nm_pair["bus_B"][3])
+        pen.pin("met4", "CFP", cfp[2] - 2000, cfp[1], cfp[2], cfp[3])
+        left.pin("met4", "CFN", cfn[2] - 2000, cfn[1], cfn[2], cfn[3])
+    routes = {
+        "TP": [("met5", y_top - (strap_tp[0] + strap_tp[1]) // 2, BUS_X[1] - BUS_X[0]),
+               ("met2", pm_x[1] + 12000, strap_tp[1] - strap_tp[0])],
+        "TN": [("met5", y_top - (strap_tn[0] + strap_tn[1]) // 2, BUS_X[1] - BUS_X[0]),
+               ("met2", pm_x[1] + 12000, strap_tn[1] - strap_tn[0])],
+    }
+    return cell, routes
+
+
+def write_routes(routes, path):
+    lines = ["# Tank routes from the coil port to the farthest device: squares per layer",
+             f"# {'net':<4} {'layer':<6} {'length_um':>10} {'width_um':>9} {'squares':>8} {'mohm_nom':>9}"]
+    for net, segments in routes.items():
+        total = 0.0
+        for layer, length, width in segments:
+            squares = length / width
+            total += squares * SHEET_MOHM[layer]
+            lines.append(f"  {net:<4} {layer:<6} {length / 1000:>10.2f} {width / 1000:>9.2f} "
+                         f"{squares:>8.2f} {squares * SHEET_MOHM[layer]:>9.1f}")
+        lines.append(f"  {net:<4} {'total':<6} {'':>10} {'':>9} {'':>8} {total:>9.1f}")
+    text = "\n".join(lines) + "\n"
+    path.write_text(text)
+    print(text, end="")
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/layout")
+    out.mkdir(parents=True, exist_ok=True)
+    routes = None
+    for name, closed in (("kasel_core", True), ("kasel_core_open", False)):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell, routes = draw(layout, name, closed)
+        layout.write(str(out / f"{name}.gds"))
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+    write_routes(routes, out / "kasel_core_routes.txt")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv))
