@@ -2,7 +2,7 @@
 * kasel_vco_open.spice    Kasel top level, core cross-coupling on pins (hand-written)
 * ------------------------------------------------------------------------------------------------
 * The same top as kasel_vco with kasel_core_open: the bench closes or holds the cross-coupling.
-.subckt kasel_vco_open VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN NGP NGN CFP CFN
+.subckt kasel_vco_open VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN TP TN VTOP NGP NGN CFP CFN
 XCORE TP TN VTOP IREF NGP NGN CFP CFN G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core_open
 XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_bank_ctl
 XCOIL TP TN VSS kasel_coil
