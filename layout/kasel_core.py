@@ -331,6 +331,7 @@ BUS_STACK = (10500, 13500)
 CELL_W, CELL_H = 16300, 11500  # bank unit cell
 STRIP_W = 3660
 STRIP_CLEAR = 1200
+SPINE = 1000                   # met3 spine of a strip between its plates
 BUNDLE_W = len(CONTROL) * TRACK_P - (TRACK_P - TRACK_W)
 PAIR_W = 2 * CELL_W + 2 * STRIP_CLEAR + BUNDLE_W
 PAIR_GAP = 1400
@@ -561,6 +562,7 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
             else:
                 capx, isl, strap, jumper = X(CELL_W - 140 - cw), (X(CELL_W - 5460), X(CELL_W - 4860)), sb, (sb[0], X(CELL_W - 4860))
             mim(pen, capx, cy, cw, cw)
+            pen.box("met3", capx - 140, cy - 140, capx + cw + 140, cy + cw + 140)
             pen.box("met3", isl[0], cy + 600, isl[1], cy + 2000)
             via(pen, "via2", isl[0], cy + 600, isl[1], cy + 1200)
             via(pen, "via3", isl[0], cy + 1400, isl[1], cy + 2000)
@@ -642,7 +644,7 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
     level_y = []
     for k in range(levels):
         if k % 2 == 0:
-            level_y.append(unit_top + 840 + (k // 2) * FIX_PITCH)
+            level_y.append(unit_top + 1500 + (k // 2) * FIX_PITCH)
         else:
             level_y.append(ya - 1300 - (k // 2) * FIX_PITCH - fw)
     y_low = min(level_y) - 140 - 200
@@ -655,20 +657,32 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             tp = (left, left + STRIP_W)
             tn = (left + CELL_W - STRIP_W, left + CELL_W)
             columns.append((tp, tn))
-            pen.box("met3", tp[0], y_low, tp[1], y_high)
-            pen.box("met3", tn[0], y_low, tn[1], y_high)
-    # tank fingers on met4, TP and TN in turn, each tied to its own strips
+            for strip in (tp, tn):
+                mid = (strip[0] + strip[1]) // 2
+                pen.box("met3", mid - SPINE // 2, y_low, mid + SPINE // 2, y_high)
+    # Tank fingers on met4, TP and TN in turn, each tied to its own spines. A finger narrows where
+    # it crosses the other net's spines and bus, to keep the TP-TN coupling low.
     fingers = []
     for r in range(ROWS):
         y = ya + r * CELL_H
         net = "TP" if r % 2 == 0 else "TN"
         fingers.append((net, y - 1000, y + 1000))
-        pen.box("met4", x0, y - 1000, x_end, y + 1000)
+        crossings = sorted([(BUS_X[0], BUS_X[1]) if net == "TP" else (-BUS_X[1], -BUS_X[0])] +
+                           [((s[0] + s[1]) // 2 - SPINE // 2 - 300, (s[0] + s[1]) // 2 + SPINE // 2 + 300)
+                            for tp, tn in columns for s in ((tn,) if net == "TP" else (tp,))])
+        x = x0
+        for c1, c2 in crossings:
+            pen.box("met4", x, y - 1000, c1, y + 1000)
+            pen.box("met4", c1, y - 300, c2, y + 300)
+            x = c2
+        pen.box("met4", x, y - 1000, x_end, y + 1000)
         for tp, tn in columns:
             s = tp if net == "TP" else tn
-            cuts(pen, "via3", s[0] + 90, y - 910, s[1] - 90, y + 910, 200, 200)
+            mid = (s[0] + s[1]) // 2
+            cuts(pen, "via3", mid - SPINE // 2 + 90, y - 910, mid + SPINE // 2 - 90, y + 910, 200, 200)
     # fixed units: mirror pairs (c, 7 - c) from the middle out, bottom plates alternating
     placed = {"TP": 0, "TN": 0}
+    plates = {}
     slots = []
     for k in range(levels):
         for c in (3, 2, 1, 0):
@@ -683,19 +697,28 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
         for k, c, bottom in chosen:
             tp, tn = columns[c]
             y = level_y[k]
-            if bottom == "TP":
-                cx = tp[0] + (STRIP_W - fw) // 2
-                mim(pen, cx, y, fw, fw)
-                pen.box("met4", cx, y, tn[1] - 300, y + fw)
-                cuts(pen, "via3", tn[0] + 90, y + 90, tn[1] - 365, y + fw - 90, 200, 200)
-            else:
-                cx = tn[0] + (STRIP_W - fw) // 2
-                mim(pen, cx, y, fw, fw)
-                pen.box("met4", tp[0] + 300, y, cx + fw, y + fw)
-                cuts(pen, "via3", tp[0] + 365, y + 90, tp[1] - 90, y + fw - 90, 200, 200)
+            plate, other = (tp, tn) if bottom == "TP" else (tn, tp)
+            cx = plate[0] + (STRIP_W - fw) // 2
+            plates.setdefault(plate, []).append((y - 140, y + fw + 140))
+            mim(pen, cx, y, fw, fw)
+            mid = (other[0] + other[1]) // 2
+            pen.box("met4", min(cx, mid - SPINE // 2), y, max(cx + fw, mid + SPINE // 2), y + fw)
+            cuts(pen, "via3", mid - SPINE // 2 + 90, y + 90, mid + SPINE // 2 - 90, y + fw - 90, 200, 200)
             placed[bottom] += 1
             left -= 1
     assert placed["TP"] == (count + 1) // 2 and placed["TN"] == count // 2, placed
+    # Plates closer than the bottom-plate spacing are joined into one, since met3 that is not a
+    # capacitor's own plate must keep 1.34 um from its capm.
+    for strip, spans in plates.items():
+        spans.sort()
+        start, end = spans[0]
+        for y1, y2 in spans[1:] + [(None, None)]:
+            if y1 is not None and y1 - end < 1500:
+                end = y2
+                continue
+            pen.box("met3", strip[0], start, strip[1], end)
+            if y1 is not None:
+                start, end = y1, y2
     # control tracks down to their collectors
     for tracks in tracks_all:
         for net, (t1, t2) in tracks.items():
