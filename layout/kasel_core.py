@@ -252,9 +252,13 @@ def tap_strip(pen, x1, x2, yc, kind):
 
 
 def mim(pen, x, y, w, l):
-    """capm with its via3 array and met4 top plate; the met3 bottom plate is the caller's."""
+    """capm with its via3 array and met4 top plate; the met3 bottom plate is the caller's.
+
+    The met4 stays 75 nm inside the capm, so that its edges do not face the bottom plate:
+    extraction would add that fringe on top of the model's own edge term.
+    """
     pen.box("capm", x, y, x + w, y + l)
-    pen.box("met4", x, y, x + w, y + l)
+    pen.box("met4", x + 75, y + 75, x + w - 75, y + l - 75)
     cuts(pen, "via3", x + 140, y + 140, x + w - 140, y + l - 140, 200, 200)
 
 
@@ -325,8 +329,9 @@ CHANNEL = CONTROL + ["VBP"]
 TRACK_W, TRACK_P = 330, 630
 CHANNEL_X0 = -snap((len(CHANNEL) * TRACK_P - (TRACK_P - TRACK_W)) // 2)
 VTOP_X = (5000, 5800)          # met3 risers either side of the channel
-BUS_X = (10000, 14000)         # met5 tank buses, TN at +x, TP mirrored
-BUS_STACK = (10500, 13500)
+BUS_X = (6000, 16000)          # met5 tank buses, TN at +x, TP mirrored
+BUS_STACK = (6500, 15500)
+STITCH_CLEAR = 6300            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
 CELL_W, CELL_H = 16300, 11500  # bank unit cell
 STRIP_W = 3660
@@ -567,9 +572,9 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
             via(pen, "via2", isl[0], cy + 600, isl[1], cy + 1200)
             via(pen, "via3", isl[0], cy + 1400, isl[1], cy + 2000)
             if side == 0:
-                pen.box("met4", capx + cw, cy + 1400, isl[1], cy + 2000)
+                pen.box("met4", capx + cw - 75, cy + 1400, isl[1], cy + 2000)
             else:
-                pen.box("met4", isl[0], cy + 1400, capx, cy + 2000)
+                pen.box("met4", isl[0], cy + 1400, capx + 75, cy + 2000)
             pen.box("met2", jumper[0], cy + 740, jumper[1], cy + 1060)
             cuts(pen, "via1", strap[0] + 55, cy + 825, strap[2] - 55, cy + 975, 150, 170)
     # stubs on met2 to the control tracks
@@ -670,8 +675,14 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
         crossings = sorted([(BUS_X[0], BUS_X[1]) if net == "TP" else (-BUS_X[1], -BUS_X[0])] +
                            [((s[0] + s[1]) // 2 - SPINE // 2 - 300, (s[0] + s[1]) // 2 + SPINE // 2 + 300)
                             for tp, tn in columns for s in ((tn,) if net == "TP" else (tp,))])
-        x = x0
+        merged = []
         for c1, c2 in crossings:
+            if merged and c1 <= merged[-1][1] + 300:
+                merged[-1] = (merged[-1][0], max(c2, merged[-1][1]))
+            else:
+                merged.append((c1, c2))
+        x = x0
+        for c1, c2 in merged:
             pen.box("met4", x, y - 1000, c1, y + 1000)
             pen.box("met4", c1, y - 300, c2, y + 300)
             x = c2
@@ -700,9 +711,10 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             plate, other = (tp, tn) if bottom == "TP" else (tn, tp)
             cx = plate[0] + (STRIP_W - fw) // 2
             plates.setdefault(plate, []).append((y - 140, y + fw + 140))
+            assert cx == (plate[0] + plate[1]) // 2 - fw // 2
             mim(pen, cx, y, fw, fw)
             mid = (other[0] + other[1]) // 2
-            pen.box("met4", min(cx, mid - SPINE // 2), y, max(cx + fw, mid + SPINE // 2), y + fw)
+            pen.box("met4", min(cx + 75, mid - SPINE // 2), y + 75, max(cx + fw - 75, mid + SPINE // 2), y + fw - 75)
             cuts(pen, "via3", mid - SPINE // 2 + 90, y + 90, mid + SPINE // 2 - 90, y + fw - 90, 200, 200)
             placed[bottom] += 1
             left -= 1
@@ -716,7 +728,8 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             if y1 is not None and y1 - end < 1500:
                 end = y2
                 continue
-            pen.box("met3", strip[0], start, strip[1], end)
+            mid = (strip[0] + strip[1]) // 2
+            pen.box("met3", mid - fw // 2 - 140, start, mid + fw // 2 + 140, end)
             if y1 is not None:
                 start, end = y1, y2
     # control tracks down to their collectors
@@ -743,12 +756,28 @@ def coupling(pen, capx, capy, bus_y, tab_y, closed):
     pen.box("met3", capx - 2400, bus_y[0] - 250, capx, bus_y[1] + 250)
     pen.box("met2", capx - 3000, bus_y[0] - 250, capx - 300, bus_y[1] + 250)
     cuts(pen, "via2", capx - 2300, bus_y[0] - 165, capx - 400, bus_y[1] + 165, 200, 200)
-    end = BUS_STACK[1] if closed else BUS_STACK[1] + 1200
-    return pen.box("met4", end, tab_y[0], capx + 1000, tab_y[1])
+    if closed:
+        tab = pen.box("met4", BUS_X[0], tab_y[0], capx + 1000, tab_y[1])
+        cuts(pen, "via4", BUS_X[0] + 310, tab_y[0] + 310, BUS_X[1] - 310, tab_y[1] - 310, 800, 800)
+        return tab
+    return pen.box("met4", BUS_X[1] + 1000, tab_y[0], capx + 1000, tab_y[1])
 
 
 def bus_stack(pen, y1, y2):
     stack(pen, BUS_STACK[0], y1, BUS_STACK[1], y2, "met2", "met5")
+
+
+def tank_strap(pen, x0, x1, y1, y2):
+    """met4 over a met2 tank strap, stitched through met3 pads clear of the axis."""
+    pen.box("met4", x0, y1, x1, y2)
+    for x in range(x0 + 300, x1 - 1100, 2500):
+        if abs(x) < STITCH_CLEAR or abs(x + 800) < STITCH_CLEAR or x < 0 < x + 800:
+            continue
+        if any(a - 400 < x + 800 and x < b + 400 for a, b in (BUS_STACK, (-BUS_STACK[1], -BUS_STACK[0]))):
+            continue
+        pen.box("met3", x, y1, x + 800, y2)
+        via(pen, "via2", x, y1, x + 800, y2, metals=False)
+        via(pen, "via3", x, y1, x + 800, y2, metals=False)
 
 
 def draw(layout, name, closed):
@@ -783,10 +812,13 @@ def draw(layout, name, closed):
     left.box("met2", far, bus_b[0] - 250, capx - 300, bus_b[1] + 250)
     strap_tn = (pm["strap_TN"][1], pm["strap_TN"][3])
     strap_tp = (pm["strap_TP"][1], pm["strap_TP"][3])
-    cfp = coupling(pen, capx, capy, bus_a, strap_tn, closed)
-    cfn = coupling(left, capx, capy, bus_b, strap_tp, closed)
+    band = (pm["strap_VTOP"][1], pm["strap_VTOP"][3])
+    cfp = coupling(pen, capx, capy, bus_a, band, closed)
+    cfn = coupling(left, capx, capy, bus_b, band, closed)
     bus_stack(pen, *strap_tn)
     bus_stack(left, *strap_tp)
+    tank_strap(pen, pm["x"][0], pm["x"][1], *strap_tn)
+    tank_strap(pen, pm["x"][0], pm["x"][1], *strap_tp)
     # NMOS pair on the substrate
     yn = pm["top"] + 945
     nm_pair = pair_row(pen, yn, "nlvt", SIZES["nmos_pair"], "VSS", {"A": ("TP", "NGP"), "B": ("TN", "NGN")}, "p")
@@ -795,6 +827,8 @@ def draw(layout, name, closed):
     nx0, nxr = nm_pair["x"]
     bus_stack(pen, nm_pair["strap_TN"][1], nm_pair["strap_TN"][3])
     bus_stack(left, nm_pair["strap_TP"][1], nm_pair["strap_TP"][3])
+    for key in ("strap_TN", "strap_TP"):
+        tank_strap(pen, nx0, nxr, nm_pair[key][1], nm_pair[key][3])
     if closed:
         # cross-straps: NGP (top gate bus) to TN at the right end, NGN to TP at the left end
         pen.box("met2", nxr, nm_pair["strap_TN"][1], nxr + 900, nm_pair["strap_TN"][3])
@@ -813,7 +847,7 @@ def draw(layout, name, closed):
     frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], collector_y)
     y_top = frame["y"][1] + 2000
     # met5 tank buses from the top edge; via4 onto their own fingers
-    pen.box("met5", BUS_X[0], strap_tn[0], BUS_X[1], y_top)
+    pen.box("met5", BUS_X[0], min(strap_tn[0], band[0]), BUS_X[1], y_top)
     left.box("met5", BUS_X[0], strap_tp[0], BUS_X[1], y_top)
     for net, f1, f2 in frame["fingers"]:
         p = pen if net == "TN" else left
@@ -839,12 +873,10 @@ def draw(layout, name, closed):
         pen.pin("met2", "NGN", nx0, nm_pair["bus_B"][1], nx0 + 2000, nm_pair["bus_B"][3])
         pen.pin("met4", "CFP", cfp[2] - 2000, cfp[1], cfp[2], cfp[3])
         left.pin("met4", "CFN", cfn[2] - 2000, cfn[1], cfn[2], cfn[3])
-    routes = {
-        "TP": [("met5", y_top - (strap_tp[0] + strap_tp[1]) // 2, BUS_X[1] - BUS_X[0]),
-               ("met2", pm_x[1] + 12000, strap_tp[1] - strap_tp[0])],
-        "TN": [("met5", y_top - (strap_tn[0] + strap_tn[1]) // 2, BUS_X[1] - BUS_X[0]),
-               ("met2", pm_x[1] + 12000, strap_tn[1] - strap_tn[0])],
-    }
+    stack_x = (BUS_STACK[0] + BUS_STACK[1]) // 2
+    routes = {net: [("met5", y_top - (strap[0] + strap[1]) // 2, BUS_X[1] - BUS_X[0]),
+                    ("met4", pm_x[1] + stack_x, strap[1] - strap[0])]
+              for net, strap in (("TP", strap_tp), ("TN", strap_tn))}
     return cell, routes
 
 
