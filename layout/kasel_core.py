@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import klayout.lay as lay
 
 # ------------------------------------------------------------------------------------------------
 # Device sizes (um), as in spice/kasel_gm.spice, kasel_tail.spice, kasel_bank_unit.spice, gen_core.py
@@ -51,6 +52,10 @@ CUTS = {
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 CUT_ABOVE = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 SHEET_MOHM = {"met1": 125, "met2": 125, "met3": 47, "met4": 47, "met5": 29}
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+LAYER_PROPS = Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 SD = 290           # source/drain diffusion width
 BAR_GAP = 250      # diffusion to gate contact bar
@@ -896,6 +901,16 @@ def write_routes(routes, path):
     print(text, end="")
 
 
+def picture(gds, png, size=640):
+    """A small plan view of the drawn core, with the kit's layer colours."""
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(LAYER_PROPS))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), size, size)
+
+
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/layout")
     out.mkdir(parents=True, exist_ok=True)
@@ -908,6 +923,7 @@ def main(argv):
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
     write_routes(routes, out / "kasel_core_routes.txt")
+    picture(out / "kasel_core.gds", DOC / "kasel_core_layout.png")
     return 0
 
 
