@@ -186,9 +186,9 @@ def poly_contact(pen, x1, x2, y1):
 
 
 def mos_row(pen, x0, y0, kind, lengths, wf, gates, sds, sides):
-    """A row of fingers: gates[i] and sides[i] ('T' or 'B') per finger, sds[i] per diffusion column.
+    """A row of fingers: gates[i] and sides[i] ("T", "B" or "TB") per finger, sds[i] per column.
 
-    Returns the met1 straps {index: (net, box)} and gate bars [(net, side, box)].
+    Returns the met1 straps {index: (net, box)} and gate bars [(net, side, box, (first, last))].
     """
     nf = len(gates)
     if isinstance(lengths, int):
@@ -209,19 +209,22 @@ def mos_row(pen, x0, y0, kind, lengths, wf, gates, sds, sides):
     bottom_bar = y0 - BAR_GAP - BAR_H
     for i in range(nf):
         gx = xs[i] + SD
-        low = bottom_bar if sides[i] == "B" else y0 - 130
-        high = top_bar + BAR_H if sides[i] == "T" else y0 + wf + 130
+        low = bottom_bar if "B" in sides[i] else y0 - 130
+        high = top_bar + BAR_H if "T" in sides[i] else y0 + wf + 130
         pen.box("poly", gx, low, gx + lengths[i], high)
     bars = []
-    i = 0
-    while i < nf:
-        j = i
-        while j + 1 < nf and gates[j + 1] == gates[i] and sides[j + 1] == sides[i]:
-            j += 1
-        bx1, bx2 = xs[i] + SD, xs[j] + SD + lengths[j]
-        by = top_bar if sides[i] == "T" else bottom_bar
-        bars.append((gates[i], sides[i], poly_contact(pen, bx1, bx2, by), (i, j)))
-        i = j + 1
+    for side, by in (("T", top_bar), ("B", bottom_bar)):
+        i = 0
+        while i < nf:
+            if side not in sides[i]:
+                i += 1
+                continue
+            j = i
+            while j + 1 < nf and gates[j + 1] == gates[i] and side in sides[j + 1]:
+                j += 1
+            bx1, bx2 = xs[i] + SD, xs[j] + SD + lengths[j]
+            bars.append((gates[i], side, poly_contact(pen, bx1, bx2, by), (i, j)))
+            i = j + 1
     return {"straps": straps, "bars": bars, "x": (x0, xr), "y": (y0, y0 + wf), "xs": xs}
 
 
@@ -279,10 +282,13 @@ def dummy_gate_ties(pen, row, rail):
         pen.box("met1", min(sx1, bx1), by1, max(sx2, bx2), by2)
 
 
-def pair_row(pen, yb, kind, size, rail, nets, tap_kind):
+def pair_row(pen, yb, kind, size, rail, nets, tap_kind, links=None):
     """Common-centroid pair (ABBA by groups of two fingers) with a dummy at each end.
 
-    nets: {"A": (drain, gate), "B": (drain, gate)}; A gates are contacted on top, B below.
+    nets: {"A": (drain, gate), "B": (drain, gate)}. Every gate is contacted at both ends, so its
+    poly carries current from each end: A on the near bus above and the far bus below, B the
+    other way round. A met3 spine joins A's two buses at the right end and B's at the left.
+    links: {"A": strap net, "B": strap net} ties a spine to a drain strap (the cross-coupling).
     Returns the geometry of the row's straps and buses in a dict.
     """
     l, nf = nm(size["l"]), size["nf"]
@@ -292,20 +298,23 @@ def pair_row(pen, yb, kind, size, rail, nets, tap_kind):
     gates, sides, sds = [rail], ["T"], [rail, rail]
     for g in order:
         gates += [nets[g][1]] * 2
-        sides += ["T" if g == "A" else "B"] * 2
+        sides += ["TB"] * 2
         sds += [nets[g][0], rail]
     gates.append(rail)
     sides.append("T")
     sds.append(rail)
     width = len(gates) * (l + SD) + SD
     x0 = -snap(width // 2)
-    y0 = yb + 1250
+    y0 = yb + 1555
     row = mos_row(pen, x0, y0, kind, l, wf, gates, sds, sides)
     dummy_gate_ties(pen, row, rail)
     xr = row["x"][1]
+    tb, bb = y0 + wf + BAR_GAP, y0 - BAR_GAP - BAR_H
+    for by in (tb, bb):
+        pen.box("npc", x0, by - 20, xr, by + BAR_H + 20)
     bottom_tap = tap_strip(pen, x0, xr, yb + 205, tap_kind)
-    top_tap = tap_strip(pen, x0, xr, y0 + wf + 1000, tap_kind)
-    geo = {"x": (x0, xr), "y0": y0, "wf": wf, "top": y0 + wf + 1205, "row": row}
+    top_tap = tap_strip(pen, x0, xr, tb + 1100, tap_kind)
+    geo = {"x": (x0, xr), "y0": y0, "wf": wf, "top": tb + 1305, "row": row}
     # tap lines on met2
     for name, (tx1, ty1, tx2, ty2) in (("tap_bottom", bottom_tap), ("tap_top", top_tap)):
         cy = (ty1 + ty2) // 2
@@ -318,11 +327,37 @@ def pair_row(pen, yb, kind, size, rail, nets, tap_kind):
     for net, s1, s2 in spans:
         geo["strap_" + net] = pen.box("met2", x0, s1, xr, s2)
         strap_vias(pen, row, net, s1, s2)
-    # gate buses
-    geo["bus_A"] = pen.box("met2", x0, y0 + wf + BAR_GAP + 20, xr, y0 + wf + BAR_GAP + BAR_H - 20)
-    bar_vias(pen, row, nets["A"][1], "T")
-    geo["bus_B"] = pen.box("met2", x0, y0 - BAR_GAP - BAR_H + 20, xr, y0 - BAR_GAP - 20)
-    bar_vias(pen, row, nets["B"][1], "B")
+    # gate buses: near ones over the bars, far ones beyond them through met1 risers
+    a, b = nets["A"][1], nets["B"][1]
+    spine = {"A": (xr + 1800, xr + 2400), "B": (x0 - 2400, x0 - 1800)}
+    near = {"A": (tb + 20, tb + BAR_H - 20), "B": (bb + 20, bb + BAR_H - 20)}
+    far = {"B": (tb + BAR_H + 140, tb + BAR_H + 430), "A": (bb - 430, bb - 140)}
+    for g, net, side in (("A", a, "T"), ("B", b, "B")):
+        ext = spine[g]
+        geo["bus_" + g] = pen.box("met2", min(x0, ext[0]), near[g][0], max(xr, ext[1]), near[g][1])
+        bar_vias(pen, row, net, side)
+        geo["bus_" + g + "_far"] = pen.box("met2", min(x0, ext[0]), far[g][0], max(xr, ext[1]), far[g][1])
+        other = "B" if side == "T" else "T"
+        for name, s, (mx1, my1, mx2, my2), _ in row["bars"]:
+            if name != net or s != other:
+                continue
+            cx = snap((mx1 + mx2) // 2)
+            f1, f2 = far[g]
+            if other == "T":
+                pen.box("met1", cx - 130, my1, cx + 130, f2 + 15)
+            else:
+                pen.box("met1", cx - 130, f1 - 15, cx + 130, my2)
+            pen.box("via1", cx - 75, (f1 + f2) // 2 - 75, cx + 75, (f1 + f2) // 2 + 75)
+        # spine: met3 from the far bus to the near bus
+        ys = sorted(near[g] + far[g])
+        pen.box("met3", ext[0], ys[0] - 100, ext[1], ys[-1] + 100)
+        for y1, y2 in (near[g], far[g]):
+            pen.box("met2", ext[0], y1 - 100, ext[1], y2 + 100)
+            via(pen, "via2", ext[0], y1 - 100, ext[1], y2 + 100, metals=False)
+        if links and g in links:
+            strap = geo["strap_" + links[g]]
+            pen.box("met2", min(strap[0], ext[0]), strap[1], max(strap[2], ext[1]), strap[3])
+            via(pen, "via2", ext[0], strap[1], ext[1], strap[3], metals=False)
     return geo
 
 
@@ -760,7 +795,7 @@ def coupling(pen, capx, capy, bus_y, tab_y, closed):
     mim(pen, capx, capy, cw, cl)
     pen.box("met3", capx - 2400, bus_y[0] - 250, capx, bus_y[1] + 250)
     pen.box("met2", capx - 3000, bus_y[0] - 250, capx - 300, bus_y[1] + 250)
-    cuts(pen, "via2", capx - 2300, bus_y[0] - 165, capx - 400, bus_y[1] + 165, 200, 200)
+    cuts(pen, "via2", capx - 1250, bus_y[0] - 165, capx - 400, bus_y[1] + 165, 200, 200)
     if closed:
         tab = pen.box("met4", BUS_X[0], tab_y[0], capx + 1000, tab_y[1])
         cuts(pen, "via4", BUS_X[0] + 310, tab_y[0] + 310, BUS_X[1] - 310, tab_y[1] - 310, 800, 800)
@@ -826,7 +861,8 @@ def draw(layout, name, closed):
     tank_strap(pen, pm["x"][0], pm["x"][1], *strap_tp)
     # NMOS pair on the substrate
     yn = pm["top"] + 945
-    nm_pair = pair_row(pen, yn, "nlvt", SIZES["nmos_pair"], "VSS", {"A": ("TP", "NGP"), "B": ("TN", "NGN")}, "p")
+    nm_pair = pair_row(pen, yn, "nlvt", SIZES["nmos_pair"], "VSS", {"A": ("TP", "NGP"), "B": ("TN", "NGN")}, "p",
+                       {"A": "TN", "B": "TP"} if closed else None)
     for key in ("tap_bottom", "tap_top", "strap_VSS"):
         channel_via(pen, "VSS", nm_pair[key][1], nm_pair[key][3])
     nx0, nxr = nm_pair["x"]
@@ -834,14 +870,6 @@ def draw(layout, name, closed):
     bus_stack(left, nm_pair["strap_TP"][1], nm_pair["strap_TP"][3])
     for key in ("strap_TN", "strap_TP"):
         tank_strap(pen, nx0, nxr, nm_pair[key][1], nm_pair[key][3])
-    if closed:
-        # cross-straps: NGP (top gate bus) to TN at the right end, NGN to TP at the left end
-        pen.box("met2", nxr, nm_pair["strap_TN"][1], nxr + 900, nm_pair["strap_TN"][3])
-        pen.box("met2", nxr, nm_pair["bus_A"][1], nxr + 900, nm_pair["bus_A"][3])
-        pen.box("met2", nxr + 400, nm_pair["strap_TN"][1], nxr + 900, nm_pair["bus_A"][3])
-        pen.box("met2", nx0 - 900, nm_pair["strap_TP"][1], nx0, nm_pair["strap_TP"][3])
-        pen.box("met2", nx0 - 900, nm_pair["bus_B"][1], nx0, nm_pair["bus_B"][3])
-        pen.box("met2", nx0 - 900, nm_pair["bus_B"][1], nx0 - 400, nm_pair["strap_TP"][3])
     # bank
     collector0 = nm_pair["top"] + 1200
     collector_y = {net: collector0 + 200 + i * 800 for i, net in enumerate(CONTROL)}
