@@ -382,6 +382,7 @@ PAIR_W = 2 * CELL_W + 2 * STRIP_CLEAR + BUNDLE_W
 PAIR_GAP = 1400
 ROWS, COLUMNS = 8, 8
 FIX_PITCH = 2930
+FINGERS = [(0, "TP"), (1, "TN"), (2, "TP"), (3, "TN"), (4, "TP"), (5, "TN"), (6, "TP"), (7, "TN")]
 CAP_Y = 4060                   # unit capacitors' bottom in the cell
 
 
@@ -708,9 +709,8 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
     # Tank fingers on met4, TP and TN in turn, each tied to its own spines. A finger narrows where
     # it crosses the other net's spines and bus, to keep the TP-TN coupling low.
     fingers = []
-    for r in range(ROWS):
+    for r, net in FINGERS:
         y = ya + r * CELL_H
-        net = "TP" if r % 2 == 0 else "TN"
         fingers.append((net, y - 1000, y + 1000))
         crossings = sorted([(BUS_X[0], BUS_X[1]) if net == "TP" else (-BUS_X[1], -BUS_X[0])] +
                            [((s[0] + s[1]) // 2 - SPINE // 2 - 300, (s[0] + s[1]) // 2 + SPINE // 2 + 300)
@@ -879,8 +879,8 @@ def draw(layout, name, closed):
     bk = bank(pen, ya, not closed)
     frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], collector_y)
     y_top = frame["y"][1] + 2000
-    # met5 tank buses from the top edge; via4 onto their own fingers
-    pen.box("met5", BUS_X[0], min(strap_tn[0], band[0]), BUS_X[1], y_top)
+    # met5 tank buses, mirror images from the top edge; via4 onto their own fingers
+    pen.box("met5", BUS_X[0], strap_tp[0], BUS_X[1], y_top)
     left.box("met5", BUS_X[0], strap_tp[0], BUS_X[1], y_top)
     for net, f1, f2 in frame["fingers"]:
         p = pen if net == "TN" else left
