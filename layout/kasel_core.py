@@ -17,7 +17,7 @@ SIZES = {
     "coupling_mim": {"w": 8.5,    "l": 8.5},              # XCC1, XCC2
     "gate_bias":    {"w": 4.0,    "l": 0.5,  "nf": 1},    # XMB1, XMB2, nfet_01v8_lvt
     "tail_diode":   {"w": 80.0,   "l": 0.5,  "nf": 4},    # XMD, pfet_01v8
-    "tail_out":     {"w": 1600.0, "l": 0.5,  "nf": 80},   # XMT, pfet_01v8
+    "tail_out":     {"w": 1600.0, "l": 0.5},              # XMT, pfet_01v8, fingers of the diode's width
     "bypass_mim":   {"w": 27.0,   "l": 27.0, "count": 2}, # XCB1, XCB2
     "vg_upper":     {"w": 2.0,    "l": 1.0},              # XMR1, nfet_01v8
     "vg_lower":     {"w": 2.0,    "l": 2.0},              # XMR2, nfet_01v8
@@ -292,6 +292,7 @@ def pair_row(pen, yb, kind, size, rail, nets, tap_kind, links=None):
     Returns the geometry of the row's straps and buses in a dict.
     """
     l, nf = nm(size["l"]), size["nf"]
+    assert nf % 2 == 0, "a pair device needs an even finger count"
     wf = nm(size["w"] / nf)
     groups = nf // 2
     order = ["ABBA"[i % 4] for i in range(2 * groups)]
@@ -373,8 +374,17 @@ BUS_X = (6000, 16000)          # met5 tank buses, TN at +x, TP mirrored
 BUS_STACK = (6500, 15500)
 STITCH_CLEAR = 6300            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
-CELL_W, CELL_H = 16300, 11500  # bank unit cell
-STRIP_W = 3660
+# Bank unit cell, from the unit MIM, switch and plate bias sizes. Across a column:
+# TP strip | island | plate bias and switch | island | TN strip.
+UNIT_CW = nm(SIZES["unit_mim"]["w"])
+STRIP_W = UNIT_CW + 280
+BIAS_W = 3 * SD + 2 * nm(SIZES["plate_bias"]["l"])
+SWITCH_Y = 2500
+DEVICE_X = STRIP_W + 2040
+CELL_W = DEVICE_X + BIAS_W + 270 + 600 + 1200 + STRIP_W
+CELL_H = SWITCH_Y + nm(SIZES["switch"]["w"]) + 1000
+CAP_Y = snap((CELL_H - UNIT_CW) // 2)
+assert STRIP_W >= 2900 and CELL_H >= UNIT_CW + 2600 and UNIT_CW >= 2100
 STRIP_CLEAR = 1200
 SPINE = 1000                   # met3 spine of a strip between its plates
 BUNDLE_W = len(CONTROL) * TRACK_P - (TRACK_P - TRACK_W)
@@ -383,7 +393,6 @@ PAIR_GAP = 1400
 ROWS, COLUMNS = 8, 8
 FIX_PITCH = 2930
 FINGERS = [(0, "TP"), (1, "TN"), (2, "TP"), (3, "TN"), (4, "TP"), (5, "TN"), (6, "TP"), (7, "TN")]
-CAP_Y = 4060                   # unit capacitors' bottom in the cell
 
 
 def channel_x(net):
@@ -415,9 +424,12 @@ def vtop_via(pen, y1, y2, sides=(1, -1)):
 def tail(pen, yb):
     out, diode = SIZES["tail_out"], SIZES["tail_diode"]
     l = nm(out["l"])
-    wf = nm(out["w"] / out["nf"])
-    assert nm(diode["w"] / diode["nf"]) == wf and nm(diode["l"]) == out["l"] * 1000
-    n_out, n_diode = out["nf"] // 2, diode["nf"] // 2
+    assert nm(diode["l"]) == l and diode["nf"] % 2 == 0
+    # One row height for both devices: the output's fingers take the diode's width.
+    wf = nm(diode["w"] / diode["nf"])
+    nf_out = 2 * round(out["w"] * 1000 / wf / 2)
+    assert abs(nf_out * wf - out["w"] * 1000) <= 0.005 * out["w"] * 1000, "tail output W is no whole number of fingers"
+    n_out, n_diode = nf_out // 2, diode["nf"] // 2
     total = n_out + n_diode
     spots = {round((k + 0.5) * total / n_diode - 0.5) for k in range(n_diode)}
     gates, sides, sds = ["VDD"], ["T"], ["VDD", "VDD"]
@@ -556,30 +568,33 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
     bit: 0..5, or None for the spare slot (no capacitor, every device tied to VSS).
     tracks: absolute x of each control track's left edge; to_local maps them into this pen.
     """
-    unit, sw, pb = SIZES["unit_mim"], SIZES["switch"], SIZES["plate_bias"]
-    cw = nm(unit["w"])
+    sw, pb = SIZES["switch"], SIZES["plate_bias"]
+    cw = UNIT_CW
+    wsw, wb = nm(sw["w"]), nm(pb["w"])
+    top = SWITCH_Y + wsw
     g, rail, vdd = (f"G{bit}", f"R{bit}", "VDD") if bit is not None else ("VSS", "VSS", "VSS")
     a, b = ("A", "B") if bit is not None else ("VSS", "VSS")
     X = lambda x: ox + x
     Y = lambda y: oy + y
     # substrate tap
-    xb = 5700
-    tap = tap_strip(pen, X(xb), X(xb + 4870), Y(505), "p")
+    xb = DEVICE_X
+    tap = tap_strip(pen, X(xb), X(xb + BIAS_W), Y(505), "p")
     stubs = [("VSS", Y(340), Y(670), tap[0])]
     cuts(pen, "via1", tap[0] + 85, Y(430), tap[2] - 85, Y(580), 150, 170)
     # plate bias pair: A | gate | RAIL | gate | B
-    bias = mos_row(pen, X(xb), Y(1500), "nlvt", nm(pb["l"]), nm(pb["w"]), [vdd, vdd], [a, rail, b], ["B", "B"])
+    bias = mos_row(pen, X(xb), Y(1500), "nlvt", nm(pb["l"]), wb, [vdd, vdd], [a, rail, b], ["B", "B"])
     bar = bias["bars"][0][2]
     stubs.append((vdd, Y(940), Y(1230), X(xb)))
     cuts(pen, "via1", bar[0] + 85, Y(1010), bar[2] - 85, Y(1160), 150, 170)
-    stubs.append((rail, Y(1550), Y(1870), X(xb)))
+    rc = 1500 + snap(wb // 2)
+    stubs.append((rail, Y(rc - 160), Y(rc + 160), X(xb)))
     for k in ((1,) if bit is not None else (0, 1, 2)):
         _, rs = bias["straps"][k]
-        cuts(pen, "via1", rs[0] + 55, Y(1635), rs[2] - 55, Y(1785), 150, 170)
+        cuts(pen, "via1", rs[0] + 55, Y(rc - 75), rs[2] - 55, Y(rc + 75), 150, 170)
     # switch: A | gate | B, contacted on top
-    xs = xb + 2070
-    pen.box("nsdm", X(xb) - 125, Y(1375), X(xb + 4870) + 125, Y(2625))
-    swr = mos_row(pen, X(xs), Y(2500), "n", nm(sw["l"]), nm(sw["w"]), [g], [a, b], ["T"])
+    xs = xb + snap((BIAS_W - 2 * SD - nm(sw["l"])) // 2)
+    pen.box("nsdm", X(xb) - 125, Y(1375), X(xb + BIAS_W) + 125, Y(SWITCH_Y + 125))
+    swr = mos_row(pen, X(xs), Y(SWITCH_Y), "n", nm(sw["l"]), wsw, [g], [a, b], ["T"])
     sbar = swr["bars"][0][2]
     _, sa = swr["straps"][0]
     _, sb = swr["straps"][1]
@@ -593,8 +608,8 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
     pen.box("met1", bb[0], bb[1], bb[2], Y(2460))
     pen.box("met1", sb[0], Y(2200), bb[2], Y(2460))
     if bit is not None:
-        stubs.append((g, Y(10770), Y(11060), X(xb)))
-        cuts(pen, "via1", sbar[0] + 85, Y(10840), sbar[2] - 85, Y(10990), 150, 170)
+        stubs.append((g, Y(top + 270), Y(top + 560), X(xb)))
+        cuts(pen, "via1", sbar[0] + 85, Y(top + 340), sbar[2] - 85, Y(top + 490), 150, 170)
     else:
         # spare: gate tied to the VSS strap of the switch's source side
         pen.box("met1", sa[0], sa[1], sa[2], sbar[3])
@@ -604,9 +619,11 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
         cy = Y(CAP_Y)
         for side in (0, 1):
             if side == 0:
-                capx, isl, strap, jumper = X(140), (X(4860), X(5460)), sa, (X(4860), sa[2])
+                isl = (X(STRIP_W + 1200), X(STRIP_W + 1800))
+                capx, strap, jumper = X(140), sa, (isl[0], sa[2])
             else:
-                capx, isl, strap, jumper = X(CELL_W - 140 - cw), (X(CELL_W - 5460), X(CELL_W - 4860)), sb, (sb[0], X(CELL_W - 4860))
+                isl = (X(CELL_W - STRIP_W - 1800), X(CELL_W - STRIP_W - 1200))
+                capx, strap, jumper = X(CELL_W - 140 - cw), sb, (sb[0], isl[1])
             mim(pen, capx, cy, cw, cw)
             pen.box("met3", capx - 140, cy - 140, capx + cw + 140, cy + cw + 140)
             pen.box("met3", isl[0], cy + 600, isl[1], cy + 2000)
