@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------------------------
 # kasel_core.py    draws the Kasel core and its open twin
 # ------------------------------------------------------------------------------------------------
+import os
 import sys
 from pathlib import Path
 
@@ -51,17 +52,16 @@ CUTS = {
 }
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 CUT_ABOVE = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
-SHEET_MOHM = {"met1": 125, "met2": 125, "met3": 47, "met4": 47, "met5": 29}
+SHEET_MOHM = {"met1": 124, "met2": 124, "met3": 46, "met4": 46, "met5": 27.5}   # res_generic_mN, typical
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
-LAYER_PROPS = Path("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+LAYER_PROPS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 SD = 290           # source/drain diffusion width
 BAR_GAP = 250      # diffusion to gate contact bar
 BAR_H = 330        # gate contact bar height
 GRID = 5
-DEBUG = False
 
 
 def nm(value_um):
@@ -676,11 +676,11 @@ def assign_bits():
     return grid
 
 
-def bank(pen, ya, open_cell):
-    bits = SIZES["bits"]["count"]
+def bank(pen, ya):
+    """The unit cells, column pairs from left to right; returns the pairs' control tracks."""
+    assert SIZES["bits"]["count"] == 6 and ROWS * COLUMNS == 64
     x_start = -snap((4 * PAIR_W + 3 * PAIR_GAP) // 2)
     grid = assign_bits()
-    geo = {"fingers": [], "bundles": []}
     tracks_all = []
     for p in range(COLUMNS // 2):
         px = x_start + p * (PAIR_W + PAIR_GAP)
@@ -702,7 +702,6 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
     fw = nm(fixed["w"])
     count = fixed["count"]
     levels = -(-count // COLUMNS)
-    top_levels, bottom_levels = -(-levels // 2), levels // 2
     unit_top = ya + (ROWS - 1) * CELL_H + CAP_Y + nm(SIZES["unit_mim"]["l"])
     level_y = []
     for k in range(levels):
@@ -892,8 +891,7 @@ def draw(layout, name, closed):
     collector_y = {net: collector0 + 200 + i * 800 for i, net in enumerate(CONTROL)}
     fixed_bottom_levels = (-(-SIZES["fixed_mim"]["count"] // COLUMNS)) // 2
     ya = collector0 + len(CONTROL) * 800 + 1500 + 1300 + fixed_bottom_levels * FIX_PITCH + 300
-    print("ya", ya) if DEBUG else None
-    bk = bank(pen, ya, not closed)
+    bk = bank(pen, ya)
     frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], collector_y)
     y_top = frame["y"][1] + 2000
     # met5 tank buses, mirror images from the top edge; via4 onto their own fingers
