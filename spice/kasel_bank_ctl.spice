@@ -10,7 +10,7 @@
 * Without swing, G starts to fall 12 / 15 / 21 ns after D (fast_hot / tt / slow_cold) and takes
 * about 2 ns; the rails of bits 0-5 pass 0.5 V after 5.4 / 7.3 / 10.9 ns.
 * Sizes passed by kasel_bank_ctl: wdn/ldn (G pull-down), wup (G pull-up), wrl/lrl (rail pass).
-.subckt kasel_bank_drv D G RAIL VMID VDD VSS wdn=0.42 ldn=0.5 wup=0.42 wrl=0.42 lrl=0.15
+.subckt kasel_bank_drv D G RAIL VMID VDD VSS wdn=0.42 ldn=0.5 wup=0.42 wrl=0.42 lrl=0.15 wh=4.6
 * Input inverter: the only load on D (about 2 fF).
 XMN1 DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 DN D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -40,6 +40,8 @@ XMPS RAIL DN VMID VSS sky130_fd_pr__nfet_01v8_lvt w={wrl} l={lrl} nf=1 ad={wrl*0
 * switch and of the bias devices stays below 1.98 V at VDD = 1.98 V (1.950 V, bank_swing).
 XMPD RAIL DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU RAIL DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCHG G VSS sky130_fd_pr__cap_mim_m3_1 w={wh} l={wh}
+XCHR RAIL VSS sky130_fd_pr__cap_mim_m3_1 w={wh} l={wh}
 .ends kasel_bank_drv
 
 * V_MID generator: 0.72-0.86 V over the four corners (op), 7.5-25 uA from VDD.
@@ -78,10 +80,10 @@ XCC VDD VREF sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * cell, so G falls in about 2 ns whatever the bit; rail pass W/L 0.2 a cell.
 .subckt kasel_bank_ctl D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS
 XVMID VDD VSS VMID kasel_bank_vmid
-XDRV0 D0 G0 R0 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=4.48 wup=0.42 wrl=0.42 lrl=2.1
-XDRV1 D1 G1 R1 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=2.24 wup=0.6  wrl=0.42 lrl=1.05
-XDRV2 D2 G2 R2 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=1.12 wup=1.2  wrl=0.42 lrl=0.52
-XDRV3 D3 G3 R3 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=0.56 wup=2.4  wrl=0.42 lrl=0.26
-XDRV4 D4 G4 R4 VMID VDD VSS kasel_bank_drv wdn=0.84 ldn=0.56 wup=4.8  wrl=0.48 lrl=0.15
-XDRV5 D5 G5 R5 VMID VDD VSS kasel_bank_drv wdn=1.68 ldn=0.56 wup=9.6  wrl=0.96 lrl=0.15
+XDRV0 D0 G0 R0 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=4.48 wup=0.42 wrl=0.42 lrl=2.1 wh=4.6
+XDRV1 D1 G1 R1 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=2.24 wup=0.6  wrl=0.42 lrl=1.05 wh=6.56
+XDRV2 D2 G2 R2 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=1.12 wup=1.2  wrl=0.42 lrl=0.52 wh=9.34
+XDRV3 D3 G3 R3 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=0.56 wup=2.4  wrl=0.42 lrl=0.26 wh=13.27
+XDRV4 D4 G4 R4 VMID VDD VSS kasel_bank_drv wdn=0.84 ldn=0.56 wup=4.8  wrl=0.48 lrl=0.15 wh=18.82
+XDRV5 D5 G5 R5 VMID VDD VSS kasel_bank_drv wdn=1.68 ldn=0.56 wup=9.6  wrl=0.96 lrl=0.15 wh=26.68
 .ends kasel_bank_ctl
