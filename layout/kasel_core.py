@@ -13,20 +13,25 @@ import klayout.lay as lay
 # Device sizes (um), as in spice/kasel_gm.spice, kasel_tail.spice, kasel_bank_unit.spice, gen_core.py
 # ------------------------------------------------------------------------------------------------
 SIZES = {
-    "nmos_pair":    {"w": 160.0,  "l": 0.25, "nf": 32},   # XMN1, XMN2 each, nfet_01v8_lvt
-    "pmos_pair":    {"w": 240.0,  "l": 0.15, "nf": 48},   # XMP1, XMP2 each, pfet_01v8
-    "coupling_mim": {"w": 8.5,    "l": 8.5},              # XCC1, XCC2
-    "gate_bias":    {"w": 4.0,    "l": 0.5,  "nf": 1},    # XMB1, XMB2, nfet_01v8_lvt
-    "tail_diode":   {"w": 80.0,   "l": 0.5,  "nf": 4},    # XMD, pfet_01v8
-    "tail_out":     {"w": 1600.0, "l": 0.5},              # XMT, pfet_01v8, fingers of the diode's width
-    "bypass_mim":   {"w": 27.0,   "l": 27.0, "count": 2}, # XCB1, XCB2
-    "vg_upper":     {"w": 2.0,    "l": 1.0},              # XMR1, nfet_01v8
-    "vg_lower":     {"w": 2.0,    "l": 2.0},              # XMR2, nfet_01v8
-    "unit_mim":     {"w": 3.38,   "l": 3.38},             # XCA, XCB
-    "switch":       {"w": 8.0,    "l": 0.15},             # XMS, nfet_01v8
-    "plate_bias":   {"w": 0.42,   "l": 2.0},              # XMBA, XMBB, nfet_01v8_lvt
-    "fixed_mim":    {"w": 2.09,   "l": 2.09, "count": 52},# XCF00..
-    "bits":         {"count": 6},                         # unit cells 2**bit for bit 0..5
+    "nmos_pair":      {"w": 160.0,  "l": 0.25, "nf": 32},   # XMN1, XMN2 each, nfet_01v8_lvt
+    "pmos_pair":      {"w": 240.0,  "l": 0.15, "nf": 48},   # XMP1, XMP2 each, pfet_01v8
+    "coupling_mim":   {"w": 8.5,    "l": 8.5},              # XCC1, XCC2
+    "gate_bias":      {"w": 4.0,    "l": 0.5},              # XMB1, XMB2, nfet_01v8_lvt
+    "tail_diode":     {"w": 80.0,   "l": 0.5,  "nf": 4},    # XMD, pfet_01v8
+    "tail_out":       {"w": 2160.0, "l": 0.5},              # XMT, pfet_01v8, fingers of the diode's width
+    "bypass_mim":     {"w": 27.0,   "l": 27.0, "count": 2}, # XCB1, XCB2
+    "vtop_mim":       {"w": 31.0,   "l": 31.0, "count": 2}, # XCT1, XCT2
+    "vg_mirror":      {"w": 20.0,   "l": 0.5,  "nf": 4},    # XMPM, pfet_01v8
+    "vg_diode":       {"w": 2.0,    "l": 1.0},              # XMNR, nfet_01v8
+    "vg_sink":        {"w": 2.0,    "l": 1.0},              # XMNS, nfet_01v8
+    "vg_drop":        {"w": 0.75,   "l": 0.15},             # XMVD, pfet_01v8
+    "vg_mim":         {"w": 22.0,   "l": 22.0},             # XCG
+    "unit_mim":       {"w": 3.38,   "l": 3.38},             # XCA, XCB
+    "switch":         {"w": 8.0,    "l": 0.15},             # XMS, nfet_01v8
+    "plate_pulldown": {"w": 2.0,    "l": 0.15},             # XMBA, XMBB, nfet_01v8_lvt
+    "plate_clamp":    {"w": 0.42,   "l": 2.0},              # XMCA, XMCB, nfet_01v8_lvt
+    "fixed_mim":      {"w": 2.09,   "l": 2.09, "count": 52},# XCF00..
+    "bits":           {"count": 6},                         # unit cells 2**bit for bit 0..5
 }
 
 # ------------------------------------------------------------------------------------------------
@@ -365,20 +370,20 @@ def pair_row(pen, yb, kind, size, rail, nets, tap_kind, links=None):
 # ------------------------------------------------------------------------------------------------
 # Floorplan constants (nm); the vertical axis is x = 0
 # ------------------------------------------------------------------------------------------------
-CONTROL = [f"G{b}" for b in range(6)] + [f"R{b}" for b in range(6)] + ["VDD", "VSS"]
-CHANNEL = CONTROL + ["VBP"]
+CONTROL = [f"G{b}" for b in range(6)] + [f"R{b}" for b in range(6)] + ["VSS"]
+CHANNEL = CONTROL + ["VDD", "VBP", "VG"]
 TRACK_W, TRACK_P = 330, 630
 CHANNEL_X0 = -snap((len(CHANNEL) * TRACK_P - (TRACK_P - TRACK_W)) // 2)
-VTOP_X = (5000, 5800)          # met3 risers either side of the channel
+VTOP_X = (5300, 6100)          # met3 risers either side of the channel
 BUS_X = (6000, 16000)          # met5 tank buses, TN at +x, TP mirrored
-BUS_STACK = (6500, 15500)
-STITCH_CLEAR = 6300            # met3 stitches stay this far from the axis (channel, VTOP risers)
+BUS_STACK = (6800, 15500)
+STITCH_CLEAR = 6800            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
 # Bank unit cell, from the unit MIM, switch and plate bias sizes. Across a column:
 # TP strip | island | plate bias and switch | island | TN strip.
 UNIT_CW = nm(SIZES["unit_mim"]["w"])
 STRIP_W = UNIT_CW + 280
-BIAS_W = 3 * SD + 2 * nm(SIZES["plate_bias"]["l"])
+BIAS_W = 3 * SD + 2 * nm(SIZES["plate_clamp"]["l"])
 SWITCH_Y = 2500
 DEVICE_X = STRIP_W + 2040
 CELL_W = DEVICE_X + BIAS_W + 270 + 600 + 1200 + STRIP_W
@@ -446,24 +451,45 @@ def tail(pen, yb):
     row = mos_row(pen, x0, y0, "p", l, wf, gates, sds, sides)
     dummy_gate_ties(pen, row, "VDD")
     xr = row["x"][1]
-    tap = tap_strip(pen, x0, xr, yb + 205, "n")
-    top_tap = tap_strip(pen, x0, xr, y0 + wf + 1100, "n")
-    pen.box("nwell", x0 - 500, yb - 300, xr + 500, y0 + wf + 1605)
+    # XMPM, the V_G source's mirror device, on an island at the right end; a dummy island mirrors it
+    vgm = SIZES["vg_mirror"]
+    nf_m = round(vgm["w"] * 1000 / wf)
+    assert nm(vgm["l"]) == l and nf_m * wf == nm(vgm["w"]), "XMPM takes whole tail fingers"
+    island = nf_m * (l + SD) + SD
+    ext = island + 600
+    xm = xr + 600
+    msds = [("VDD", "VNR")[k % 2] for k in range(nf_m + 1)]
+    mirror_row = mos_row(pen, xm, y0, "p", l, wf, ["VBP"] * nf_m, msds, ["T"] * nf_m)
+    left = pen.mirrored(0)
+    dummy_row = mos_row(left, xm, y0, "p", l, wf, ["VDD"] * nf_m, ["VDD"] * (nf_m + 1), ["T"] * nf_m)
+    dummy_gate_ties(left, dummy_row, "VDD")
+    pen.box("psdm", x0 - ext - 125, y0 - 125, xr + ext + 125, y0 + wf + 125)
+    tap = tap_strip(pen, x0 - ext, xr + ext, yb + 205, "n")
+    top_tap = tap_strip(pen, x0 - ext, xr + ext, y0 + wf + 1100, "n")
+    pen.box("nwell", x0 - ext - 500, yb - 300, xr + ext + 500, y0 + wf + 1605)
     top = y0 + wf + BAR_GAP + BAR_H
-    tline = pen.box("met2", x0, y0 + wf + 935, xr, y0 + wf + 1265)
+    tline = pen.box("met2", x0 - ext, y0 + wf + 935, xr + ext, y0 + wf + 1265)
     cuts(pen, "via1", top_tap[0] + 85, y0 + wf + 1025, top_tap[2] - 85, y0 + wf + 1175, 150, 170)
     channel_via(pen, "VDD", tline[1], tline[3])
-    vdd = pen.box("met2", x0, yb + 40, xr, y0 + 6000)
+    vdd = pen.box("met2", x0 - ext, yb + 40, xr + ext, y0 + 6000)
     cuts(pen, "via1", tap[0] + 85, yb + 130, tap[2] - 85, yb + 280, 150, 170)
-    strap_vias(pen, row, "VDD", y0, y0 + 6000)
     vtop = pen.box("met2", x0, y0 + 6300, xr, y0 + 13000)
+    vnr = pen.box("met2", xm, y0 + 6300, xm + island, y0 + 13000)
+    vbp = pen.box("met2", x0 - ext, y0 + 13300, xr + ext, top - 20)
+    for r, p in ((row, pen), (mirror_row, pen), (dummy_row, left)):
+        strap_vias(p, r, "VDD", y0, y0 + 6000)
+        strap_vias(p, r, "VBP", y0 + 13300, y0 + wf)
+        bar_vias(p, r, "VBP", "T")
     strap_vias(pen, row, "VTOP", y0 + 6300, y0 + 13000)
-    vbp = pen.box("met2", x0, y0 + 13300, xr, top - 20)
-    strap_vias(pen, row, "VBP", y0 + 13300, y0 + wf)
-    bar_vias(pen, row, "VBP", "T")
+    strap_vias(pen, mirror_row, "VNR", y0 + 6300, y0 + 13000)
     channel_via(pen, "VDD", vdd[1], vdd[3])
     channel_via(pen, "VBP", vbp[1], vbp[3])
     vtop_via(pen, vtop[1], vtop[3])
+    # VNR leaves upwards on a met3 riser over the island
+    riser = (xm + snap(island // 2) - 400, xm + snap(island // 2) + 400)
+    pen.box("met3", riser[0], vnr[1], riser[1], vnr[3])
+    via(pen, "via2", riser[0], vnr[1], riser[1], vnr[3], metals=False)
+    xr += ext
     # bypass MIMs, one each side
     cap = SIZES["bypass_mim"]
     cw, cl = nm(cap["w"]), nm(cap["l"])
@@ -484,71 +510,90 @@ def tail(pen, yb):
         cuts(p, "via3", ix + 90, y0 + 16000, cx - 1340 - 90, y0 + 16900, 200, 200)
         p.box("met2", xr, y0 + 14000, cx - 1340, y0 + 16000)
         cuts(p, "via2", ix + 85, y0 + 15100, cx - 1340 - 85, y0 + 15900, 200, 200)
-    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3]}
+    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3], "vnr": riser, "vnr_y": vnr[1]}
 
 
 # ------------------------------------------------------------------------------------------------
 # V_G divider and pair gate bias devices, on the axis under the PMOS pair
 # ------------------------------------------------------------------------------------------------
-def bias_block(pen, yb, pmos_x):
+def bias_block(pen, yb, pmos_x, vnr_riser):
+    """V_G's sink pair, its drop device and the pair gate bias devices, on the axis.
+
+    XMNR and XMNS (VNR | gate | VSS | gate | VG, gates on VNR) and above them XMB2 and XMB1
+    (GP2 | gate | VG | gate | GP1, gates on VTOP); XMVD (VDD | gate | VG, gate on VG) in its own
+    n-well right of the right VTOP riser. VNR arrives on met2 from the tail's riser.
+    """
     tap = tap_strip(pen, -2500, 2500, yb + 205, "p")
     tline = pen.box("met2", -2500, yb + 40, 2500, yb + 370)
     cuts(pen, "via1", tap[0] + 85, yb + 130, tap[2] - 85, yb + 280, 150, 170)
     channel_via(pen, "VSS", tline[1], tline[3])
-    # divider: XMR1 (VTOP VTOP VG) and XMR2 (VG VTOP VSS)
-    up, low = SIZES["vg_upper"], SIZES["vg_lower"]
-    assert up["w"] == low["w"]
-    lens = [nm(up["l"]), nm(low["l"])]
-    width = 3 * SD + sum(lens)
-    x0 = -snap(width // 2)
+    # XMNR and XMNS
+    diode, sink = SIZES["vg_diode"], SIZES["vg_sink"]
+    assert diode["w"] == sink["w"]
+    lens = [nm(diode["l"]), nm(sink["l"])]
+    wn = nm(diode["w"])
+    assert wn >= 1800
+    x0 = -snap((3 * SD + sum(lens)) // 2)
     y0 = yb + 1250
-    wf = nm(up["w"])
-    div = mos_row(pen, x0, y0, "n", lens, wf, ["VTOP", "VTOP"], ["VTOP", "VG", "VSS"], ["B", "B"])
-    bar = div["bars"][0][2]
-    pen.box("met1", bar[0], bar[1], VTOP_X[1], bar[3])
-    pen.box("met1", -VTOP_X[1], bar[1], bar[2], bar[3])
-    for s in (1, -1):
-        p = pen if s == 1 else pen.mirrored(0)
-        via(p, "via1", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100)
-        via(p, "via2", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100, metals=False)
-    cy = y0 + wf // 2
-    # drain of XMR1 to the left riser
-    _, s0 = div["straps"][0]
-    pen.box("met2", -VTOP_X[1], cy - 200, s0[2], cy + 200)
-    cuts(pen, "via1", s0[0] + 55, cy - 120, s0[2] - 55, cy + 120, 150, 170)
-    via(pen, "via2", -VTOP_X[1], cy - 200, -VTOP_X[0], cy + 200, metals=False)
-    # XMR2 source to VSS
-    _, s2 = div["straps"][2]
-    vx = channel_x("VSS")
-    pen.box("met2", s2[0], cy - 200, vx[1] + 20, cy + 200)
-    cuts(pen, "via1", s2[0] + 55, cy - 120, s2[2] - 55, cy + 120, 150, 170)
-    pen.box("via2", (vx[0] + vx[1]) // 2 - 100, cy - 100, (vx[0] + vx[1]) // 2 + 100, cy + 100)
-    # gate bias devices: XMB2 (GP2 VTOP VG) and XMB1 (GP1 VTOP VG) share the VG column
+    nr = mos_row(pen, x0, y0, "n", lens, wn, ["VNR", "VNR"], ["VNR", "VSS", "VG"], ["B", "B"])
+    dummy_gate_ties(pen, nr, "VNR")
+    level = {"VNR": y0 + 300, "VG": y0 + 1000, "VSS": y0 + 1700, "VDD": y0 + 1800}
+    for net, k in (("VNR", 0), ("VSS", 1), ("VG", 2)):
+        _, st = nr["straps"][k]
+        cuts(pen, "via1", st[0] + 55, level[net] - 75, st[2] - 55, level[net] + 75, 150, 170)
+    # XMVD
+    drop = SIZES["vg_drop"]
+    wd, ld = nm(drop["w"]), nm(drop["l"])
+    xd = VTOP_X[1] + 1500
+    yd = y0 + 700
+    vd = mos_row(pen, xd, yd, "p", ld, wd, ["VG"], ["VDD", "VG"], ["B"])
+    _, dv = vd["straps"][0]
+    _, dg = vd["straps"][1]
+    dbar = vd["bars"][0][2]
+    pen.box("met1", dg[0], dbar[1], dg[2], dg[3])
+    pen.box("met1", dbar[0], dbar[1], dg[2], dbar[3])
+    pen.box("met1", dv[0], dv[1], dv[2], level["VDD"] + 200)
+    cuts(pen, "via1", dg[0] + 55, level["VG"] - 75, dg[2] - 55, level["VG"] + 75, 150, 170)
+    cuts(pen, "via1", dv[0] + 55, level["VDD"] - 75, dv[2] - 55, level["VDD"] + 75, 150, 170)
+    nt = tap_strip(pen, xd - 200, vd["x"][1] + 200, level["VDD"] + 800, "n")
+    pen.box("nwell", xd - 600, dbar[1] - 400, vd["x"][1] + 600, level["VDD"] + 1300)
+    ty = level["VDD"] + 800
+    cuts(pen, "via1", dv[0] + 55, ty - 75, dv[2] - 55, ty + 75, 150, 170)
+    pen.box("met2", dv[0] - 40, level["VDD"] - 200, dv[2] + 40, ty + 200)
+    # met2 lines: VSS and VDD to their channel lines, VG from XMNS through its channel line to
+    # XMVD, VNR from the tail's riser
+    _, s1 = nr["straps"][1]
+    _, s2 = nr["straps"][2]
+    _, s0 = nr["straps"][0]
+    spans = {"VSS": (s1[0] - 40, channel_x("VSS")[1] + 20), "VDD": (channel_x("VDD")[0] - 20, dv[2] + 40),
+             "VG": (s2[0] - 40, dg[2] + 40), "VNR": (s0[0] - 40, vnr_riser[1])}
+    for net, (a, b) in spans.items():
+        y = level[net]
+        pen.box("met2", a, y - 200, b, y + 200)
+        if net != "VNR":
+            vx = channel_x(net)
+            pen.box("via2", (vx[0] + vx[1]) // 2 - 100, y - 100, (vx[0] + vx[1]) // 2 + 100, y + 100)
+    via(pen, "via2", vnr_riser[0], level["VNR"] - 200, vnr_riser[1], level["VNR"] + 200, metals=False)
+    # XMB2 and XMB1
     gb = SIZES["gate_bias"]
-    lb = nm(gb["l"])
-    wb = nm(gb["w"])
-    width = 3 * SD + 2 * lb
-    xb = -snap(width // 2)
-    yb0 = y0 + wf + 1150
+    lb, wb = nm(gb["l"]), nm(gb["w"])
+    xb = -snap((3 * SD + 2 * lb) // 2)
+    yb0 = max(y0 + wn, ty + 205) + 1150
     gbias = mos_row(pen, xb, yb0, "nlvt", lb, wb, ["VTOP", "VTOP"], ["GP2", "VG", "GP1"], ["B", "B"])
     bar = gbias["bars"][0][2]
     pen.box("met1", -VTOP_X[1], bar[1], VTOP_X[1], bar[3])
-    for s in (1, -1):
-        p = pen if s == 1 else pen.mirrored(0)
+    for side in (1, -1):
+        p = pen if side == 1 else pen.mirrored(0)
         via(p, "via1", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100)
         via(p, "via2", VTOP_X[0], bar[1] - 100, VTOP_X[1], bar[3] + 100, metals=False)
-    # VG between the two rows
-    _, d1 = div["straps"][1]
     _, g1 = gbias["straps"][1]
-    vg1 = y0 + wf - 500
-    vg2 = yb0 + 800
-    pen.box("met2", d1[0] - 40, vg1 - 200, d1[2] + 40, vg1 + 200)
-    cuts(pen, "via1", d1[0] + 55, vg1 - 120, d1[2] - 55, vg1 + 120, 150, 170)
-    pen.box("met2", min(d1[0], g1[0]) - 40, vg1 - 200, max(d1[2], g1[2]) + 40, vg1 + 200)
-    pen.box("met2", g1[0] - 40, vg1 - 200, g1[2] + 40, vg2 + 200)
-    cuts(pen, "via1", g1[0] + 55, vg2 - 120, g1[2] - 55, vg2 + 120, 150, 170)
+    vy = snap(yb0 + wb // 2 - 300)
+    cuts(pen, "via1", g1[0] + 55, vy - 120, g1[2] - 55, vy + 120, 150, 170)
+    vx = channel_x("VG")
+    pen.box("met2", min(g1[0], vx[0]) - 40, vy - 200, max(g1[2], vx[1]) + 40, vy + 200)
+    pen.box("via2", (vx[0] + vx[1]) // 2 - 100, vy - 100, (vx[0] + vx[1]) // 2 + 100, vy + 100)
     # GP1 right and GP2 left, each up to its PMOS gate bus
-    gy = yb0 + wb - 900
+    gy = yb0 + wb - 700
     ends = {}
     for index, side in ((0, -1), (2, 1)):
         _, st = gbias["straps"][index]
@@ -556,7 +601,52 @@ def bias_block(pen, yb, pmos_x):
         far = pmos_x[1] + 1200 if side == 1 else pmos_x[0] - 1200
         pen.box("met2", st[0] if side == 1 else st[2], gy - 200, far, gy + 200)
         ends[index] = far
-    return {"top": yb0 + wb + 200, "gp_y": gy, "ends": ends}
+    return {"top": yb0 + wb + 200, "gp_y": gy, "ends": ends, "vnr_y": level["VNR"]}
+
+
+def bottom_band(pen):
+    """VTOP filter MIMs XCT2 and XCT1 either side of the axis, XCG (VG to VDD) right of XCT1.
+
+    Three met2 lines (VDD, VG, VSS) run out from the channel along the bottom; each plate reaches
+    its line with a met3 tongue. Returns the top of the band.
+    """
+    vt, vg = SIZES["vtop_mim"], SIZES["vg_mim"]
+    assert vt["count"] == 2
+    tw, tl = nm(vt["w"]), nm(vt["l"])
+    gw, gl = nm(vg["w"]), nm(vg["l"])
+    cap_y = 3600
+    line_y = {"VDD": 1000, "VG": 1800, "VSS": 2600}
+    tx = 10500
+    gx = tx + tw + 140 + 1200 + 600 + 1340
+    island = (gx - 1340 - 600, gx - 1340)
+    ends = {"VSS": (-(tx + tw // 2 + 600), tx + tw // 2 + 600), "VG": (None, island[1]), "VDD": (None, gx + gw // 2 + 600)}
+    for net, y in line_y.items():
+        vx = channel_x(net)
+        lo, hi = ends[net]
+        pen.box("met2", lo if lo is not None else vx[0] - 20, y - 200, hi, y + 200)
+        pen.box("via2", (vx[0] + vx[1]) // 2 - 100, y - 100, (vx[0] + vx[1]) // 2 + 100, y + 100)
+    # XCT1 and XCT2: top plate (VTOP) to the riser, bottom plate (VSS) to the VSS line
+    for p in (pen, pen.mirrored(0)):
+        p.box("met3", tx - 140, cap_y - 140, tx + tw + 140, cap_y + tl + 140)
+        mim(p, tx, cap_y, tw, tl)
+        ty = cap_y + tl // 2
+        p.box("met4", VTOP_X[0], ty - 600, tx + 200, ty + 600)
+        cuts(p, "via3", VTOP_X[0] + 90, ty - 510, VTOP_X[1] - 90, ty + 510, 200, 200)
+        cx = tx + tw // 2
+        p.box("met3", cx - 500, line_y["VSS"] - 200, cx + 500, cap_y)
+        cuts(p, "via2", cx - 400, line_y["VSS"] - 100, cx + 400, line_y["VSS"] + 100, 200, 200)
+    # XCG: bottom plate (VDD) by a tongue, top plate (VG) by its own island
+    pen.box("met3", gx - 140, cap_y - 140, gx + gw + 140, cap_y + gl + 140)
+    mim(pen, gx, cap_y, gw, gl)
+    cx = gx + gw // 2
+    pen.box("met3", cx - 500, line_y["VDD"] - 200, cx + 500, cap_y)
+    cuts(pen, "via2", cx - 400, line_y["VDD"] - 100, cx + 400, line_y["VDD"] + 100, 200, 200)
+    iy = cap_y + gl // 2
+    pen.box("met3", island[0], line_y["VG"] - 200, island[1], iy + 600)
+    pen.box("met4", island[0], iy - 600, gx + 200, iy + 600)
+    cuts(pen, "via3", island[0] + 90, iy - 510, island[1] - 90, iy + 510, 200, 200)
+    cuts(pen, "via2", island[0] + 65, line_y["VG"] - 100, island[1] - 65, line_y["VG"] + 100, 200, 200)
+    return cap_y + max(tl, gl) + 140, cap_y + tl // 2 - 700
 
 
 # ------------------------------------------------------------------------------------------------
@@ -568,11 +658,11 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
     bit: 0..5, or None for the spare slot (no capacitor, every device tied to VSS).
     tracks: absolute x of each control track's left edge; to_local maps them into this pen.
     """
-    sw, pb = SIZES["switch"], SIZES["plate_bias"]
+    sw, clamp, pull = SIZES["switch"], SIZES["plate_clamp"], SIZES["plate_pulldown"]
     cw = UNIT_CW
-    wsw, wb = nm(sw["w"]), nm(pb["w"])
+    wsw, wc, wp, lp = nm(sw["w"]), nm(clamp["w"]), nm(pull["w"]), nm(pull["l"])
     top = SWITCH_Y + wsw
-    g, rail, vdd = (f"G{bit}", f"R{bit}", "VDD") if bit is not None else ("VSS", "VSS", "VSS")
+    g, rail = (f"G{bit}", f"R{bit}") if bit is not None else ("VSS", "VSS")
     a, b = ("A", "B") if bit is not None else ("VSS", "VSS")
     X = lambda x: ox + x
     Y = lambda y: oy + y
@@ -581,39 +671,51 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
     tap = tap_strip(pen, X(xb), X(xb + BIAS_W), Y(505), "p")
     stubs = [("VSS", Y(340), Y(670), tap[0])]
     cuts(pen, "via1", tap[0] + 85, Y(430), tap[2] - 85, Y(580), 150, 170)
-    # plate bias pair: A | gate | RAIL | gate | B
-    bias = mos_row(pen, X(xb), Y(1500), "nlvt", nm(pb["l"]), wb, [vdd, vdd], [a, rail, b], ["B", "B"])
-    bar = bias["bars"][0][2]
-    stubs.append((vdd, Y(940), Y(1230), X(xb)))
-    cuts(pen, "via1", bar[0] + 85, Y(1010), bar[2] - 85, Y(1160), 150, 170)
-    rc = 1500 + snap(wb // 2)
+    # plate clamps: A | gate | RAIL | gate | B, gates on the rail
+    clamps = mos_row(pen, X(xb), Y(1500), "nlvt", nm(clamp["l"]), wc, [rail, rail], [a, rail, b], ["B", "B"])
+    bar = clamps["bars"][0][2]
+    _, rs = clamps["straps"][1]
+    pen.box("met1", rs[0], bar[1], rs[2], rs[3])
+    rc = 1500 + snap(wc // 2)
     stubs.append((rail, Y(rc - 160), Y(rc + 160), X(xb)))
     for k in ((1,) if bit is not None else (0, 1, 2)):
-        _, rs = bias["straps"][k]
-        cuts(pen, "via1", rs[0] + 55, Y(rc - 75), rs[2] - 55, Y(rc + 75), 150, 170)
-    # switch: A | gate | B, contacted on top
-    xs = xb + snap((BIAS_W - 2 * SD - nm(sw["l"])) // 2)
+        _, st = clamps["straps"][k]
+        cuts(pen, "via1", st[0] + 55, Y(rc - 75), st[2] - 55, Y(rc + 75), 150, 170)
+    # switch: A | gate | B, contacted on top, a plate pull-down either side
+    ls = nm(sw["l"])
+    xs = xb + snap((BIAS_W - 2 * SD - ls) // 2)
     pen.box("nsdm", X(xb) - 125, Y(1375), X(xb + BIAS_W) + 125, Y(SWITCH_Y + 125))
-    swr = mos_row(pen, X(xs), Y(SWITCH_Y), "n", nm(sw["l"]), wsw, [g], [a, b], ["T"])
+    swr = mos_row(pen, X(xs), Y(SWITCH_Y), "n", ls, wsw, [g], [a, b], ["T"])
+    pa = mos_row(pen, X(xs - 270 - 2 * SD - lp), Y(top - wp), "nlvt", lp, wp, [g], [rail, a], ["T"])
+    pb = mos_row(pen, X(xs + 2 * SD + ls + 270), Y(top - wp), "nlvt", lp, wp, [g], [b, rail], ["T"])
+    pen.box("nsdm", X(xs - 270 - 2 * SD - lp) - 125, Y(top - wp) - 125, pb["x"][1] + 125, Y(top) + 125)
     sbar = swr["bars"][0][2]
     _, sa = swr["straps"][0]
     _, sb = swr["straps"][1]
-    _, ba = bias["straps"][0]
-    _, bb = bias["straps"][2]
-    # bias straps up to the switch straps
-    pen.box("met1", ba[0], ba[1], ba[2], Y(2460))
-    pen.box("met1", ba[0], Y(2200), sa[2], Y(2460))
+    _, ca = clamps["straps"][0]
+    _, cb = clamps["straps"][2]
+    # clamp straps up to the switch straps, pull-downs beside them, one gate bar over all three
+    pen.box("met1", ca[0], ca[1], ca[2], Y(2460))
+    pen.box("met1", ca[0], Y(2200), sa[2], Y(2460))
     pen.box("met1", sa[0], Y(2200), sa[2], sa[3])
     pen.box("met1", sb[0], Y(2200), sb[2], sb[3])
-    pen.box("met1", bb[0], bb[1], bb[2], Y(2460))
-    pen.box("met1", sb[0], Y(2200), bb[2], Y(2460))
+    pen.box("met1", cb[0], cb[1], cb[2], Y(2460))
+    pen.box("met1", sb[0], Y(2200), cb[2], Y(2460))
+    _, pa_a = pa["straps"][1]
+    _, pb_b = pb["straps"][0]
+    pen.box("met1", pa_a[0], Y(top - 1100), sa[2], Y(top - 840))
+    pen.box("met1", sb[0], Y(top - 1100), pb_b[2], Y(top - 840))
+    pen.box("met1", pa["bars"][0][2][0], sbar[1], pb["bars"][0][2][2], sbar[3])
+    stubs.append((rail, Y(top - 600), Y(top - 280), pa["straps"][0][1][0]))
+    for row, k in ((pa, 0), (pb, 1)):
+        _, st = row["straps"][k]
+        cuts(pen, "via1", st[0] + 55, Y(top - 515), st[2] - 55, Y(top - 365), 150, 170)
     if bit is not None:
-        stubs.append((g, Y(top + 270), Y(top + 560), X(xb)))
+        stubs.append((g, Y(top + 270), Y(top + 560), pa["straps"][0][1][0]))
         cuts(pen, "via1", sbar[0] + 85, Y(top + 340), sbar[2] - 85, Y(top + 490), 150, 170)
     else:
-        # spare: gate tied to the VSS strap of the switch's source side
+        # spare: gates tied to the switch's source-side strap
         pen.box("met1", sa[0], sa[1], sa[2], sbar[3])
-        pen.box("met1", sa[0], sbar[1], sbar[2], sbar[3])
     # capacitors and their islands
     if bit is not None:
         cy = Y(CAP_Y)
@@ -644,6 +746,7 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
         if jog:
             turn = X(CELL_W - (1200, 1800, 2400, 600)[k])
             level = Y((2500, 3100, 3700, 4300)[k])
+            assert y2 < level if k < 2 else y1 > level
             pen.box("met2", lo, y1, turn + 160, y2)
             pen.box("met2", turn - 160, min(y1, level - 160), turn + 160, max(y2, level + 160))
             y1, y2, lo = level - 160, level + 160, turn - 160
@@ -840,12 +943,14 @@ def draw(layout, name, closed):
     cell = layout.create_cell(name)
     pen = Pen(cell, layout)
     left = pen.mirrored(0)
-    # tail, bias block
-    t = tail(pen, 3000)
+    # VTOP filter and XCG along the bottom, then the tail and the bias devices
+    band_top, riser_low = bottom_band(pen)
+    t = tail(pen, band_top + 1300)
     pm_size = SIZES["pmos_pair"]
     pm_width = (2 * pm_size["nf"] + 2) * (nm(pm_size["l"]) + SD) + SD
     pm_x = (-snap(pm_width // 2), -snap(pm_width // 2) + pm_width)
-    b = bias_block(pen, t["top"] + 1000, pm_x)
+    b = bias_block(pen, t["top"] + 1000, pm_x, t["vnr"])
+    pen.box("met3", t["vnr"][0], t["vnr_y"], t["vnr"][1], b["vnr_y"] + 200)
     # PMOS pair in its n-well at VTOP
     yp = b["top"] + 1000
     pm = pair_row(pen, yp, "p", pm_size, "VTOP", {"A": ("TP", "GP1"), "B": ("TN", "GP2")}, "n")
@@ -903,7 +1008,7 @@ def draw(layout, name, closed):
     # control channel up the axis
     for net in CHANNEL:
         x1, x2 = channel_x(net)
-        high = collector_y[net] + 200 if net in collector_y else t["vbp_top"]
+        high = collector_y[net] + 200 if net in collector_y else t["vbp_top"] if net == "VBP" else b["top"]
         pen.box("met3", x1, 0, x2, high)
         pen.pin("met3", net, x1, 0, x2, 1000)
     for key, cy in collector_y.items():
@@ -911,7 +1016,7 @@ def draw(layout, name, closed):
         pen.box("via2", (x1 + x2) // 2 - 100, cy - 100, (x1 + x2) // 2 + 100, cy + 100)
     # VTOP risers
     for p in (pen, left):
-        p.box("met3", VTOP_X[0], t["vtop"][1], VTOP_X[1], pm["tap_top"][3])
+        p.box("met3", VTOP_X[0], riser_low, VTOP_X[1], pm["tap_top"][3])
     pen.pin("met3", "VTOP", VTOP_X[0], t["vtop"][1], VTOP_X[1], t["vtop"][1] + 1000)
     # ports
     pen.pin("met5", "TN", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
