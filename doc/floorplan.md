@@ -2,13 +2,13 @@
 
 ## 1. Contents
 
-kasel_core holds the two cross-coupled pairs, the tail mirror with its bypass, the V_G
-divider and pair gate bias devices, and the bank's switch array (63 unit cells and 52 fixed
-MIM units). The bit drivers and the V_MID generator stay outside as a schematic leaf
-(kasel_bank_ctl). kasel_core_open is the same drawing with the NMOS cross-coupling and the
-PMOS coupling feeds ended on labelled pins (NGP, NGN, CFP, CFN). Both are drawn by
-`layout/kasel_core.py` (`make layout`) into build/layout, and every device size comes from
-one table at the top of that script.
+kasel_core holds the two cross-coupled pairs, the tail mirror with its bypass, the V_G source
+and its bypass, the VTOP filter, the pair gate bias devices, and the bank's switch array (63
+unit cells and 52 fixed MIM units). The bit drivers and the V_MID generator stay outside as a
+schematic leaf (kasel_bank_ctl). kasel_core_open is the same drawing with the NMOS
+cross-coupling and the PMOS coupling feeds ended on labelled pins (NGP, NGN, CFP, CFN). Both
+are drawn by `layout/kasel_core.py` (`make layout`) into build/layout, and every device size
+comes from one table at the top of that script.
 
 The devices are drawn as listed in the following table (sizes as in spice/kasel_core.spice).
 
@@ -17,24 +17,28 @@ The devices are drawn as listed in the following table (sizes as in spice/kasel_
 | NMOS pair | nfet_01v8_lvt W 160 L 0.25 each, 32 fingers of 5 um, ABBA by groups of two fingers, one dummy at each end |
 | PMOS pair | pfet_01v8 W 240 L 0.15 each, 48 fingers of 5 um, ABBA as above, in its own n-well at VTOP |
 | coupling | two MIMs of 8.5 x 8.5 um, each beside the PMOS pair on the side of the node that feeds it |
-| tail | pfet_01v8 output W 1600 and diode W 80, L 0.5, 84 fingers of 20 um in one row; the diode's two finger groups sit at a quarter and three quarters of the row; a dummy at each end; two 27 x 27 um bypass MIMs either side |
-| bias | V_G divider (W 2, L 1 and 2) and the two lvt gate bias devices (W 4 L 0.5), on the axis under the PMOS pair |
-| bank | 8 x 8 unit cells (63 and one spare), each two 3.38 um MIMs, a W 8 switch and two lvt plate-bias devices; 52 fixed 2.09 um MIM units |
+| tail | pfet_01v8 output W 2160 and diode W 80, L 0.5, 112 fingers of 20 um in one row; the diode's two finger groups sit at a quarter and three quarters of the row; a dummy at each end; two 27 x 27 um bypass MIMs either side |
+| V_G source | XMPM (pfet W 20) on an island at the tail row's right end, with a shorted dummy island at the left end; XMNR and XMNS (nfet W 2 L 1) on the axis and XMVD (pfet W 0.75) beside it; XCG (22 x 22 um) at the bottom |
+| VTOP filter | XCT1 and XCT2 (31 x 31 um) either side of the axis at the bottom |
+| gate bias | XMB1 and XMB2 (nfet_01v8_lvt W 4 L 0.5) on the axis under the PMOS pair |
+| bank | 8 x 8 unit cells (63 and one spare), each two 3.38 um MIMs, a W 8 switch, two lvt plate pull-downs (W 2) and two lvt plate clamps (W 0.42 L 2); 52 fixed 2.09 um MIM units |
 
 ## 2. Placement
 
 The cell is mirror-symmetric about a vertical axis, with TP to its left and TN to its right.
-From the bottom edge up it holds the tail row and its bypass MIMs, the bias devices, the PMOS
-pair, the NMOS pair, the control collectors and the bank array. The coil's ports TP and TN
-are on metal 5 at the top edge, with 12 um between them.
+From the bottom edge up it holds a band with the VTOP filter MIMs and XCG, the tail row with
+its bypass MIMs, the V_G sink pair and the gate bias devices, the PMOS pair, the NMOS pair,
+the control collectors and the bank array. The coil's ports TP and TN are on metal 5 at the
+top edge, with 12 um between them.
 
-The fifteen control and supply lines (G0 to G5, R0 to R5, VDD, VSS, VBP) enter at the bottom
-edge on metal 3 and run up the axis as one channel. Two metal-3 risers either side of the
-channel carry VTOP from the tail's drain strap to the PMOS sources, n-well taps and bias
-devices; the VTOP port is on the right-hand riser. The pairs and the tail have tap strips
-above and below their rows (p-taps to VSS for the NMOS pair, n-taps to VTOP for the PMOS well
-and to VDD for the tail well), and the bias devices and every bank cell have a p-tap strip of
-their own.
+The sixteen control and supply lines (G0 to G5, R0 to R5, VSS, VDD, VBP, VG) enter at the
+bottom edge on metal 3 and run up the axis as one channel. Two metal-3 risers either side of
+the channel carry VTOP from the filter MIMs and the tail's drain strap to the PMOS sources,
+n-well taps and gate bias devices; the VTOP port is on the right-hand riser. VNR leaves
+XMPM's island on a metal-3 riser of its own and reaches XMNR on metal 2. The pairs and the tail
+have tap strips above and below their rows (p-taps to VSS for the NMOS pair, n-taps to VTOP
+for the PMOS well and to VDD for the tail well), XMVD has its own n-well and tap, and the
+sink pair and every bank cell have a p-tap strip of their own.
 
 Each pair's gates are contacted at both ends of every finger. The A device's gates meet a
 near bus above the row and a far bus below it, the B device's the other way round, and a
@@ -45,11 +49,13 @@ spines are tied to the opposite drain straps, which is the cross-coupling.
 
 The unit cells stand in four column pairs. Each column has a TP strip on its left and a TN
 strip on its right (metal 3, a 1 um spine widened to a plate under each MIM), so every column
-sees both tank nodes alike. The two columns of a pair share a bundle of fourteen metal-3
-control tracks between them, and each cell reaches its bit's tracks by metal-2 stubs. The
-right column of a pair meets the bundle at other heights than the left one, so that the two
-never share a stub height inside it. At the bottom of the array fourteen metal-2 collectors
-join the four bundles to the channel.
+sees both tank nodes alike. In a cell the plate clamps sit in one row at the bottom, and the
+switch stands above them with a plate pull-down on either side. The two columns of a pair
+share a bundle of thirteen metal-3 control tracks (G0 to G5, R0 to R5, VSS) between them, and
+each cell reaches its bit's tracks by metal-2 stubs. The right column of a pair meets the
+bundle at other heights than the left one, so that the two never share a stub height inside
+it. At the bottom of the array thirteen metal-2 collectors join the four bundles to the
+channel.
 
 The bit of each slot is given in the following table (row 7 at the top, column 0 at the left;
 S is the spare).
@@ -68,8 +74,8 @@ S is the spare).
 Bit 5 takes the checkerboard. The other slots pair up through the array's centre and are
 dealt from the outside in, so bits 1 to 5 have their centroid on the centre. Bit 0 is one
 cell, half a pitch off the centre in both directions, and the spare is its mirror slot. The
-spare cell keeps its switch and bias devices with every terminal on VSS and has no MIM, so
-LVS drops it.
+spare cell keeps its switch, pull-downs and clamps with every terminal on VSS and has no MIM,
+so LVS drops it.
 
 The fixed MIM units stand in rows above and below the unit cells, one unit per column and
 row. In each row the units of one half have their bottom plate on TP and those of the other
@@ -86,14 +92,15 @@ over them.
 
 Extraction is capacitance only, so the routes' series resistance must be added at the top
 level with the kit's metal resistor models. The script prints it and writes it to
-build/layout/kasel_core_routes.txt; the run at commit 2855be0 gave the following table.
+build/layout/kasel_core_routes.txt; the run at commit 17cde2b gave the following table (typical
+sheet resistance of res_generic_m4 and res_generic_m5).
 
 | net | layer | length (um) | width (um) | squares | typical (mohm) |
 |---|---|---|---|---|---|
-| TP | met5 | 141.8 | 10.00 | 14.2 | 411 |
-| TP | met4 | 32.7 | 1.47 | 22.3 | 1049 |
-| TN | met5 | 138.3 | 10.00 | 13.8 | 401 |
-| TN | met4 | 32.7 | 1.47 | 22.3 | 1046 |
+| TP | met5 | 141.0 | 10.00 | 14.1 | 388 |
+| TP | met4 | 32.9 | 1.47 | 22.4 | 1032 |
+| TN | met5 | 137.5 | 10.00 | 13.8 | 378 |
+| TN | met4 | 32.9 | 1.47 | 22.4 | 1028 |
 
 The metal-4 length runs from the bus to the far end of the PMOS pair. The drains along it draw
 current over its whole length, so the resistance seen by the pair is about a third of the
@@ -101,30 +108,31 @@ figure in the table.
 
 ## 5. Extracted figures
 
-The figures below come from `signoff run signoff/kasel_core.toml` on commit 2855be0. The cell
-measures 178.3 x 180.2 um (32,130 um2). Magic extracts 446 MOS fingers (184 pfet_01v8,
-196 nfet_01v8_lvt, 66 nfet_01v8, the shorted dummies included) and 182 MIMs from each cell,
-with about 1,300 wiring capacitors. A transient of the extracted kasel_core_open, closed in
-the deck, with the coil and the buffer at a 2 ps step took 1.4 s of one core for each
-simulated ns (ngspice at tt, a deck made from core_startup's tt run).
+The figures below come from `signoff run signoff/kasel_core.toml` on commit 17cde2b, which
+ended in SIGNOFF PASS. The cell measures 175.8 x 213.3 um (37,483 um2). Magic extracts 605 MOS
+fingers (215 pfet_01v8, 324 nfet_01v8_lvt, 66 nfet_01v8, the shorted dummies included) and
+185 MIMs from each cell, with about 1,300 wiring capacitors. A transient of the extracted
+kasel_core_open, closed in the deck, with the coil and the buffer at a 2 ps step took 2.0 s of
+one core for each simulated ns (ngspice at tt, a deck made from core_startup's tt run).
 
 The wiring adds capacitance to the tank. In kasel_core_open, TP and TN each see about 200 fF
 to VSS, 124 fF between them and 55 fF to VTOP. Most of it is the bank's spines and fingers
 and about 1 fF of extracted fringe on each fixed MIM unit. At code 63 the core_startup bench
 found the oscillation about 10 % lower than on the schematic, which the fixed MIM must be
 re-centred against. The bench's figures are given in the following table; the schematic
-columns come from `signoff sim signoff/kasel_core.toml core_startup --schematic`.
+columns come from `signoff sim signoff/kasel_core.toml core_startup --schematic` on the same
+commit.
 
 | corner | gm_ratio_code63, extracted | f_ss_code63, extracted (GHz) | gm_ratio_code63, schematic | f_ss_code63, schematic (GHz) |
 |---|---|---|---|---|
-| tt | 2.79 | 1.623 | 3.23 | 1.806 |
-| slow_cold | 3.17 | 1.543 | 3.63 | 1.699 |
-| slow_hot | 1.72 | 1.507 | 2.01 | 1.658 |
-| fast_hot | 2.20 | 1.709 | 2.50 | 1.924 |
+| tt | 3.21 | 1.623 | 3.71 | 1.807 |
+| slow_cold | 3.66 | 1.546 | 4.17 | 1.704 |
+| slow_hot | 2.04 | 1.508 | 2.39 | 1.661 |
+| fast_hot | 2.98 | 1.712 | 3.49 | 1.931 |
 
-At slow_hot the row (at least 2) fails on the extracted core and is met by 0.5 % on the
-schematic. The loss of G_m is small; the lower frequency lowers the coil's parallel
-resistance, which scales about as the square of the frequency.
+At slow_hot the row (at least 2) holds by 2 % on the extracted core. The loss of G_m is
+small; the lower frequency lowers the coil's parallel resistance, which scales about as the
+square of the frequency, so re-centring the fixed MIM also restores start-up margin.
 
 ## 6. Review findings
 
@@ -136,7 +144,7 @@ The floorplan review (doc/floorplan_review.md) was answered as listed in the fol
 | F2 | gate poly resistance | every pair finger contacted at both ends through near and far gate buses; fingers are 5 um |
 | F3 | TP-TN loop inductance | the buses run side by side 12 um apart down the middle, not down opposite sides of the array |
 | F4 | open cell loses the gate loads | not in the layout: a replica load needs devices in spice/kasel_core_open.spice, which gen_core.py writes |
-| F5 | taps | p-tap strips in every bank cell, above and below the NMOS pair and under the bias devices, n-taps on the VTOP and VDD wells, all tied on metal; Magic's full rules, latch-up included, are clean |
+| F5 | taps | p-tap strips in every bank cell, above and below the NMOS pair and under the sink pair, n-taps on the VTOP and VDD wells, all tied on metal; Magic's full rules, latch-up included, are clean |
 | F6 | bank placement | the assignment of section 3, with bit 0 half a pitch off the centre |
-| F7 | CPU time of extracted runs | measured above at 1.4 s per simulated ns; the code search is the trim bench's |
+| F7 | CPU time of extracted runs | measured above at 2.0 s per simulated ns; the code search is the trim bench's |
 | F8 | met5 resistor marker | not needed: the route resistance is added at the top level outside the core, so the core's schematic holds no resistor |
