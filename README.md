@@ -81,6 +81,7 @@ runs and their results are in `docs/review.md`; each design failure met, with ca
 
     make sim     # the whole oscillator at typical (tran bench): f, amplitude, power
     make test    # pytest, the generated files against their generators, signoff on signoff/*.toml
+    make layout  # draws kasel_core and kasel_core_open (layout/kasel_core.py) into build/layout
 
 `.ci/run` installs what CI uses, calls `make test`, prints `signoff/pending` and its wall time.
 `make gen` regenerates the coil model and the bank array after a change to their inputs.
