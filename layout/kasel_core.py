@@ -379,8 +379,8 @@ BUS_X = (6000, 16000)          # met5 tank buses, TN at +x, TP mirrored
 BUS_STACK = (6800, 15500)
 STITCH_CLEAR = 6800            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
-# Bank unit cell, from the unit MIM, switch and plate bias sizes. Across a column:
-# TP strip | island | plate bias and switch | island | TN strip.
+# Bank unit cell, from the unit MIM, switch and plate clamp sizes. Across a column:
+# TP strip | island | plate clamps, pull-downs and switch | island | TN strip.
 UNIT_CW = nm(SIZES["unit_mim"]["w"])
 STRIP_W = UNIT_CW + 280
 BIAS_W = 3 * SD + 2 * nm(SIZES["plate_clamp"]["l"])
@@ -424,7 +424,7 @@ def vtop_via(pen, y1, y2, sides=(1, -1)):
 
 
 # ------------------------------------------------------------------------------------------------
-# Tail mirror and its bypass
+# Tail mirror, its bypass and the V_G mirror device
 # ------------------------------------------------------------------------------------------------
 def tail(pen, yb):
     out, diode = SIZES["tail_out"], SIZES["tail_diode"]
@@ -514,7 +514,7 @@ def tail(pen, yb):
 
 
 # ------------------------------------------------------------------------------------------------
-# V_G divider and pair gate bias devices, on the axis under the PMOS pair
+# V_G sink pair, drop device and pair gate bias, on the axis under the PMOS pair
 # ------------------------------------------------------------------------------------------------
 def bias_block(pen, yb, pmos_x, vnr_riser):
     """V_G's sink pair, its drop device and the pair gate bias devices, on the axis.
@@ -604,11 +604,14 @@ def bias_block(pen, yb, pmos_x, vnr_riser):
     return {"top": yb0 + wb + 200, "gp_y": gy, "ends": ends, "vnr_y": level["VNR"]}
 
 
+# ------------------------------------------------------------------------------------------------
+# Bottom band: VTOP filter and V_G bypass
+# ------------------------------------------------------------------------------------------------
 def bottom_band(pen):
     """VTOP filter MIMs XCT2 and XCT1 either side of the axis, XCG (VG to VDD) right of XCT1.
 
     Three met2 lines (VDD, VG, VSS) run out from the channel along the bottom; each plate reaches
-    its line with a met3 tongue. Returns the top of the band.
+    its line with a met3 tongue. Returns the band's top and the lowest point of the VTOP risers.
     """
     vt, vg = SIZES["vtop_mim"], SIZES["vg_mim"]
     assert vt["count"] == 2

@@ -25,7 +25,8 @@ The devices are drawn as listed in the following table (sizes as in spice/kasel_
 
 ## 2. Placement
 
-The cell is mirror-symmetric about a vertical axis, with TP to its left and TN to its right.
+The cell is mirror-symmetric about a vertical axis, with TP to its left and TN to its right;
+only the V_G source (XMPM, XMVD and XCG) stands on one side.
 From the bottom edge up it holds a band with the VTOP filter MIMs and XCG, the tail row with
 its bypass MIMs, the V_G sink pair and the gate bias devices, the PMOS pair, the NMOS pair,
 the control collectors and the bank array. The coil's ports TP and TN are on metal 5 at the
