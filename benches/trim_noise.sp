@@ -1,97 +1,170 @@
-* trim_noise: small-signal figures of the Kasel oscillator at the trimmed code, for the Leeson
-* estimate (run by kasel/trim_bench.py, which fills the marked fields). All at the circuit's DC
-* equilibrium (the mean operating point):
-*  - ac: Y_total of the whole circuit at the tank port (differential test current), and Y_core of
-*    a copy of the core (kasel_gm with its own kasel_tail) held at the same DC tank level;
-*    Y_tank = Y_total - Y_core gives the loaded tank's G and phase slope (QL).
-*  - the core copy with its port held by noiseless resistors (a 50 ohm differential load and
-*    1 kohm to the DC level): ac for its port impedance, and .noise 1 (around f0) and .noise 2
-*    (1 kHz to 100 MHz, for the flicker corner) for its Norton noise current, i.e. the core's
-*    noise with the port at AC ground, so the cross-coupling is broken.
-*  - a cross-check (not a figure of the estimate): the whole circuit's noise across TP-TN, whose
-*    Norton current should equal the core's plus the tank's.
+* trim_noise: small-signal and noise figures of the Kasel oscillator at the trimmed code
+* ------------------------------------------------------------------------------------------------
+* trim_noise.sp    resonator admittance and Norton noise at the trimmed code
+* ------------------------------------------------------------------------------------------------
+* kasel/trim_bench.py fills the marked fields, with TPM, TNM and VTM the time averages of TP, TN and
+* VTOP over the settled window of the transient at this code (the mean operating point).
+* Three copies of kasel_vco_open:
+*   XQ  cross-coupling closed, free: the DC equilibrium
+*   XM  cross-coupling closed, TP, TN and VTOP held at the mean point through chokes: Y_closed
+*   XN  cross-coupling broken (NGP, NGN, CFP, CFN held by DC sources at the means of TN and TP),
+*       TP, TN and VTOP held through chokes: Y_open and the Norton noise at the tank port
+* A choke is a 1 kH ideal inductor to a DC source. It sets the node's DC level and is open at
+* every analysed frequency, so the tank stays attached to the drains and VTOP keeps the tail.
+* Its value puts the choke's resonance with the port capacitance below the 10 kHz start of the
+* low-frequency sweep.
 .include @@HEADER@@
 .include @@NETLIST@@
 .include @@ROOT@@/spice/kasel_coil.spice
-.include @@ROOT@@/spice/kasel_vco.spice
+.include @@ROOT@@/spice/kasel_vco_open.spice
 .param vsup={vdd}
-VSUP vdd 0 {vsup}
-BIREF iref 0 I = 150u*min(1, max(0, v(iref)/0.2))
-RIREF iref 0 1meg
-CIREF iref 0 1p
-RD0 @@D0@@ d0 200
-RD1 @@D1@@ d1 200
-RD2 @@D2@@ d2 200
-RD3 @@D3@@ d3 200
-RD4 @@D4@@ d4 200
-RD5 @@D5@@ d5 200
-XVCO vdd 0 iref d0 d1 d2 d3 d4 d5 outp outn kasel_vco
-CLP outp 0 20f
-CLN outn 0 20f
-IAC xvco.tn xvco.tp dc 0 ac 1
-* Core copy for Y_core: port driven by the DC tank level (set below) and a differential ac voltage.
-BIREF2 iref2 0 I = 150u*min(1, max(0, v(iref2)/0.2))
-RIREF2 iref2 0 1meg
-CIREF2 iref2 0 1p
-XTAIL2 vdd iref2 vtop2 vg2 0 kasel_tail
-XGM2 tpc tnc tnc tpc tnc tpc vtop2 vg2 0 kasel_gm
-CWTOP2 vtop2 0 20f
-VCP tpc 0 dc 0.7 ac 0.5
-VCN tnc 0 dc 0.7 ac 0.5 180
-* Core copy for its noise: port held by noiseless resistors.
-BIREF3 iref3 0 I = 150u*min(1, max(0, v(iref3)/0.2))
-RIREF3 iref3 0 1meg
-CIREF3 iref3 0 1p
-XTAIL3 vdd iref3 vtop3 vg3 0 kasel_tail
-XGM3 tp3 tn3 tn3 tp3 tn3 tp3 vtop3 vg3 0 kasel_gm
-CWTOP3 vtop3 0 20f
-VCM3 cm3 0 dc 0.7
-RB3P tp3 cm3 1k noisy=0
-RB3N tn3 cm3 1k noisy=0
-RL3 tp3 tn3 50 noisy=0
-IAC3 tn3 tp3 dc 0 ac 0
+
+* ------------------------------------------------------------------------------------------------
+* Supplies through the package, reference sinks, code pins
+* ------------------------------------------------------------------------------------------------
+VSUPQ vsq   0     {vsup}
+RPKGQ vsq   vpq   0.2
+LPKGQ vpq   vddq  1n
+VSUPM vsm   0     {vsup}
+RPKGM vsm   vpm   0.2
+LPKGM vpm   vddm  1n
+VSUPN vsn   0     {vsup}
+RPKGN vsn   vpn   0.2
+LPKGN vpn   vddn  1n
+
+BIREFQ irefq 0 I = 150u*min(1, max(0, v(irefq)/0.2))
+RIREFQ irefq 0 1meg
+CIREFQ irefq 0 1p
+BIREFM irefm 0 I = 150u*min(1, max(0, v(irefm)/0.2))
+RIREFM irefm 0 1meg
+CIREFM irefm 0 1p
+BIREFN irefn 0 I = 150u*min(1, max(0, v(irefn)/0.2))
+RIREFN irefn 0 1meg
+CIREFN irefn 0 1p
+
+* Code pins: logic on a supply of its own, so no copy's noise reaches another through them.
+VLOGIC vdd 0 {vsup}
+RDQ0 @@D0@@ d0q 200
+RDQ1 @@D1@@ d1q 200
+RDQ2 @@D2@@ d2q 200
+RDQ3 @@D3@@ d3q 200
+RDQ4 @@D4@@ d4q 200
+RDQ5 @@D5@@ d5q 200
+RDM0 @@D0@@ d0m 200
+RDM1 @@D1@@ d1m 200
+RDM2 @@D2@@ d2m 200
+RDM3 @@D3@@ d3m 200
+RDM4 @@D4@@ d4m 200
+RDM5 @@D5@@ d5m 200
+RDN0 @@D0@@ d0n 200
+RDN1 @@D1@@ d1n 200
+RDN2 @@D2@@ d2n 200
+RDN3 @@D3@@ d3n 200
+RDN4 @@D4@@ d4n 200
+RDN5 @@D5@@ d5n 200
+
+* ------------------------------------------------------------------------------------------------
+* XQ: DC equilibrium
+* ------------------------------------------------------------------------------------------------
+XQ vddq 0 irefq d0q d1q d2q d3q d4q d5q outpq outnq tpq tnq vtopq tnq tpq tnq tpq kasel_vco_open
+CLPQ outpq 0 20f
+CLNQ outnq 0 20f
+
+* ------------------------------------------------------------------------------------------------
+* XM: closed resonator at the mean point
+* ------------------------------------------------------------------------------------------------
+XM vddm 0 irefm d0m d1m d2m d3m d4m d5m outpm outnm tpm tnm vtopm tnm tpm tnm tpm kasel_vco_open
+CLPM outpm 0 20f
+CLNM outnm 0 20f
+LHPM  tpm   hpm   1k
+VHPM  hpm   0     @@TPM@@
+LHNM  tnm   hnm   1k
+VHNM  hnm   0     @@TNM@@
+LHTM  vtopm htm   1k
+VHTM  htm   0     @@VTM@@
+IACM  tnm   tpm   dc 0 ac 1
+
+* ------------------------------------------------------------------------------------------------
+* XN: open core at the mean point
+* ------------------------------------------------------------------------------------------------
+XN vddn 0 irefn d0n d1n d2n d3n d4n d5n outpn outnn tpn tnn vtopn ngpn ngnn cfpn cfnn kasel_vco_open
+CLPN outpn 0 20f
+CLNN outnn 0 20f
+LHPN  tpn   hpn   1k
+VHPN  hpn   0     @@TPM@@
+LHNN  tnn   hnn   1k
+VHNN  hnn   0     @@TNM@@
+LHTN  vtopn htn   1k
+VHTN  htn   0     @@VTM@@
+VNGP  ngpn  0     @@TNM@@
+VCFP  cfpn  0     @@TNM@@
+VNGN  ngnn  0     @@TPM@@
+VCFN  cfnn  0     @@TPM@@
+IACN  tnn   tpn   dc 0 ac 1
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* ---- DC equilibrium levels
 op
-let vcm = 0.5*(v(xvco.tp) + v(xvco.tn))
-set vcmv = "$&vcm"
-alter VCP dc = $vcmv
-alter VCN dc = $vcmv
-alter VCM3 dc = $vcmv
-ac lin 401 @@FLO@@ @@FHI@@
-let ytot = 1/(v(xvco.tp) - v(xvco.tn))
-let ycore = 0.5*(i(vcn) - i(vcp))
-let ytr = real(ytot)
-let yti = imag(ytot)
-let ycr = real(ycore)
-let yci = imag(ycore)
-wrdata @@OUT@@_ac.dat ytr yti ycr yci
-noise v(xvco.tp, xvco.tn) IAC lin 401 @@FLO@@ @@FHI@@
+let tpq = v(tpq)
+let tnq = v(tnq)
+let vtq = v(vtopq)
+let cmm = 0.5*(v(tpm) + v(tnm))
+let cmn = 0.5*(v(tpn) + v(tnn))
+echo "dc_tp_v = $&tpq"
+echo "dc_tn_v = $&tnq"
+echo "dc_vtop_v = $&vtq"
+echo "mean_point_cm_closed_v = $&cmm"
+echo "mean_point_cm_open_v = $&cmn"
+set tpqv = "$&tpq"
+set tnqv = "$&tnq"
+set vtqv = "$&vtq"
+
+* ---- mean point, around f0
+ac lin 201 @@FLO@@ @@FHI@@
+let yc = 1/(v(tpm) - v(tnm))
+let yo = 1/(v(tpn) - v(tnn))
+let ycr = real(yc)
+let yci = imag(yc)
+let yor = real(yo)
+let yoi = imag(yo)
+wrdata @@OUT@@_ac.dat ycr yci yor yoi
+noise v(tpn, tnn) IACN lin 201 @@FLO@@ @@FHI@@
 setplot noise1
-let svfull = onoise_spectrum^2
-wrdata @@OUT@@_nfull.dat svfull
-alter IAC ac = 0
-alter IAC3 ac = 1
-ac lin 401 @@FLO@@ @@FHI@@
-let z3 = v(tp3) - v(tn3)
-let z3r = real(z3)
-let z3i = imag(z3)
-wrdata @@OUT@@_z3.dat z3r z3i
-noise v(tp3, tn3) IAC3 lin 401 @@FLO@@ @@FHI@@
+let sv = onoise_spectrum^2
+wrdata @@OUT@@_noise.dat sv
+
+* ---- mean point, low frequencies (flicker corner)
+ac dec 10 10k 100meg
+let yo = 1/(v(tpn) - v(tnn))
+let yor = real(yo)
+let yoi = imag(yo)
+wrdata @@OUT@@_aclf.dat yor yoi
+noise v(tpn, tnn) IACN dec 10 10k 100meg
 setplot noise3
-let svcore = onoise_spectrum^2
-wrdata @@OUT@@_ncore.dat svcore
-ac dec 10 1k 100meg
-let z3 = v(tp3) - v(tn3)
-let z3r = real(z3)
-let z3i = imag(z3)
-wrdata @@OUT@@_z3lf.dat z3r z3i
-noise v(tp3, tn3) IAC3 dec 10 1k 100meg
+let sv = onoise_spectrum^2
+wrdata @@OUT@@_noiself.dat sv
+
+* ---- DC equilibrium, around f0
+alter VHPN dc = $tpqv
+alter VHNN dc = $tnqv
+alter VHTN dc = $vtqv
+alter VNGP dc = $tnqv
+alter VCFP dc = $tnqv
+alter VNGN dc = $tpqv
+alter VCFN dc = $tpqv
+ac lin 201 @@FLO@@ @@FHI@@
+let yo = 1/(v(tpn) - v(tnn))
+let yor = real(yo)
+let yoi = imag(yo)
+wrdata @@OUT@@_acdc.dat yor yoi
+noise v(tpn, tnn) IACN lin 201 @@FLO@@ @@FHI@@
 setplot noise5
-let svcore = onoise_spectrum^2
-wrdata @@OUT@@_ncorelf.dat svcore
+let sv = onoise_spectrum^2
+wrdata @@OUT@@_noisedc.dat sv
 .endc
 .end

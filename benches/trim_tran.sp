@@ -1,37 +1,55 @@
-* trim_tran: one tester measurement of the Kasel oscillator at one code (run by kasel/trim_bench.py,
-* which fills the marked fields). 40 ns from the circuit's DC equilibrium with a 40 mV
-* differential kick on the tank (.ic, released at t = 0); trapezoidal, maximum step 4 ps
-* (under T0/100, R4); the tank's differential voltage is written for kasel.measure.
+* trim_tran: one tester measurement of the Kasel oscillator at one code
+* ------------------------------------------------------------------------------------------------
+* trim_tran.sp    one 40 ns transient at one code
+* ------------------------------------------------------------------------------------------------
+* kasel/trim_bench.py fills the marked fields. Trapezoidal, maximum step 4 ps (under T0/100).
+* The kick is a .ic of 0.70 and 0.66 V on TP and TN: the operating point is solved with them held
+* and released at t = 0, so the coil also carries 40 mV / R_DC (about 9 mA) at t = 0 and the first
+* cycles ring at hundreds of mV. The search reads only the last 20 whole cycles of a settled
+* envelope, so the size of the kick does not reach a figure.
 .include @@HEADER@@
 .include @@NETLIST@@
 .include @@ROOT@@/spice/kasel_coil.spice
 .include @@ROOT@@/spice/kasel_vco.spice
 .param vsup={vdd}
-VSUP vs 0 {vsup}
-RSUP vs vdd 0.2
-* The radio's 150 uA reference sink: 1 Mohm, 1 pF source impedance, 0.2 V compliance.
+
+* ------------------------------------------------------------------------------------------------
+* Supply through the package, reference, code pins, load
+* ------------------------------------------------------------------------------------------------
+VSUP  vs    0     {vsup}
+RPKG  vs    vp    0.2
+LPKG  vp    vdd   1n
+
+* The radio's 150 uA sink: 1 Mohm, 1 pF source impedance, 0.2 V compliance.
 BIREF iref 0 I = 150u*min(1, max(0, v(iref)/0.2))
 RIREF iref 0 1meg
 CIREF iref 0 1p
-* Code pins: the tester's logic on the same supply through 200 ohm (D5 the MSB).
+
+* The tester's logic on the same supply through 200 ohm (D5 the MSB).
 RD0 @@D0@@ d0 200
 RD1 @@D1@@ d1 200
 RD2 @@D2@@ d2 200
 RD3 @@D3@@ d3 200
 RD4 @@D4@@ d4 200
 RD5 @@D5@@ d5 200
+
 XVCO vdd 0 iref d0 d1 d2 d3 d4 d5 outp outn kasel_vco
 CLP outp 0 20f
 CLN outn 0 20f
+
 .ic v(xvco.tp)=0.70 v(xvco.tn)=0.66
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xvco.tp xvco.tn
+save xvco.tp xvco.tn xvco.vtop
 tran @@STEP@@ 40n 0 @@STEP@@
 let vd = v(xvco.tp) - v(xvco.tn)
-wrdata @@OUT@@ vd
+let tp = v(xvco.tp)
+let tn = v(xvco.tn)
+let vtop = v(xvco.vtop)
+wrdata @@OUT@@ vd tp tn vtop
 .endc
 .end

@@ -11,6 +11,9 @@ Definitions (the specification's "Transients" rules):
 - start-up time: the first time after t0 that |v| reaches 90 % of the settled amplitude,
   linearly interpolated between samples (it can lead the peak envelope by up to a quarter cycle).
 - power: time average of v * i over the window (trapezoidal integration).
+- mean and fundamental: the time average of v over the window, and the peak amplitude of its
+  component at f (trapezoidal integration of v e^(-j 2 pi f t); the window must hold whole
+  cycles of f).
 """
 from dataclasses import dataclass
 
@@ -155,6 +158,36 @@ def startup_time(t, v, amp, t0=0.0, frac=0.9):
         return float(t[k] - t0)
     tk = t[k - 1] + (level - a[k - 1]) * (t[k] - t[k - 1]) / (a[k] - a[k - 1])
     return float(tk - t0)
+
+
+def _window(t, v, t_start, t_stop):
+    """Samples inside [t_start, t_stop] with the ends interpolated."""
+    t, v = _check_record(t, v)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise MeasureError("window lies outside the record")
+    inside = (t > t_start) & (t < t_stop)
+    tw = np.concatenate(([t_start], t[inside], [t_stop]))
+    vw = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    return tw, vw
+
+
+def window_mean(t, v, t_start, t_stop):
+    """Time average of v over [t_start, t_stop]."""
+    tw, vw = _window(t, v, t_start, t_stop)
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (t_stop - t_start))
+
+
+def fundamental(t, v, t_start, t_stop, f_hz):
+    """Peak amplitude of the component of v at f_hz over a window of whole cycles."""
+    if not (np.isfinite(f_hz) and f_hz > 0):
+        raise MeasureError(f"frequency {f_hz!r} is not a finite positive number")
+    cycles = (t_stop - t_start) * f_hz
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-3:
+        raise MeasureError(f"window holds {cycles:.4f} cycles, not a whole number")
+    tw, vw = _window(t, v, t_start, t_stop)
+    z = vw * np.exp(-2j * np.pi * f_hz * (tw - t_start))
+    c = np.sum(0.5 * (z[1:] + z[:-1]) * np.diff(tw)) / (t_stop - t_start)
+    return float(2 * abs(c))
 
 
 def average_power(t, v, i, t_start, t_stop):

@@ -15,10 +15,13 @@ import os
 import subprocess
 import sys
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from kasel.leeson import flicker_corner, leeson_dbc, leeson_white_dbc, noise_factor, psig
-from kasel.measure import MeasureError, oscillation, read_wrdata
+from kasel.measure import (MeasureError, Oscillation, fundamental, oscillation, read_wrdata,
+                           window_mean)
 from kasel.tester import search
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -53,6 +56,15 @@ def code_fields(code, env):
     return f
 
 
+@dataclass
+class Measurement:
+    osc: Oscillation
+    amp_fund_v: float     # fundamental of the differential tank voltage, peak
+    tp_mean_v: float      # time averages over the settled window: the mean operating point
+    tn_mean_v: float
+    vtop_mean_v: float
+
+
 def transient(code, env, run_dir, step=STEP):
     name = f"tran_code{code:02d}" + ("" if step == STEP else "_half")
     fields = code_fields(code, env)
@@ -61,7 +73,14 @@ def transient(code, env, run_dir, step=STEP):
     fill("benches/trim_tran.sp", deck, fields)
     run_ngspice(deck, run_dir)
     d = read_wrdata(os.path.join(run_dir, name + ".dat"))
-    return oscillation(d["time"], d["vd"], min_cycles=20)
+    for k in ("vd", "tp", "tn", "vtop"):
+        if k not in d:
+            raise MeasureError(f"{name}.dat: vector {k} missing")
+    t = d["time"]
+    osc = oscillation(t, d["vd"], min_cycles=20)
+    window = (osc.t_start, osc.t_stop)
+    return Measurement(osc, fundamental(t, d["vd"], *window, osc.f_hz),
+                       *(window_mean(t, d[k], *window) for k in ("tp", "tn", "vtop")))
 
 
 def interp(f, x, y):
@@ -70,55 +89,75 @@ def interp(f, x, y):
     return float(np.interp(f, x, y))
 
 
-def small_signal(code, f0, env, run_dir, temp_k):
+def loaded_q(f0, f, b, g):
+    """QL = (w0 / 2G) dB/dw at f0, from the resonator's susceptance b(f) and its loss G."""
+    if not g > 0:
+        raise MeasureError(f"tank conductance {g:.4g} S is not positive")
+    slope = interp(f0, f, np.gradient(b, 2 * np.pi * f))
+    if not slope > 0:
+        raise MeasureError(f"susceptance slope {slope:.4g} F is not positive at {f0:.4g} Hz")
+    return 2 * np.pi * f0 / (2 * g) * slope
+
+
+def norton(sv, y):
+    """Norton noise current density at a port: its open noise voltage density times |Y|^2."""
+    return np.asarray(sv) * np.abs(y) ** 2
+
+
+def read_grid(run_dir, name, f=None):
+    d = read_wrdata(os.path.join(run_dir, name), scale="frequency")
+    if f is not None and (len(d["frequency"]) != len(f)
+                          or not np.allclose(d["frequency"], f, rtol=1e-9)):
+        raise MeasureError(f"{name}: frequency grid differs from the ac run's")
+    return d
+
+
+def small_signal(code, meas, env, run_dir, temp_k):
     """QL, Rp, F and the flicker corner at the trimmed code (estimates from .noise)."""
+    f0 = meas.osc.f_hz
     name = f"noise_code{code:02d}"
     fields = code_fields(code, env)
-    fields.update(OUT=name, FLO=f"{0.9 * f0:.6g}", FHI=f"{1.1 * f0:.6g}")
+    fields.update(OUT=name, FLO=f"{0.9 * f0:.6g}", FHI=f"{1.1 * f0:.6g}",
+                  TPM=f"{meas.tp_mean_v:.6f}", TNM=f"{meas.tn_mean_v:.6f}",
+                  VTM=f"{meas.vtop_mean_v:.6f}")
     deck = os.path.join(run_dir, name + ".sp")
     fill("benches/trim_noise.sp", deck, fields)
     run_ngspice(deck, run_dir)
-    ac = read_wrdata(os.path.join(run_dir, name + "_ac.dat"), scale="frequency")
+    four_kt = 4 * K * temp_k
+
+    # mean point, around f0
+    ac = read_grid(run_dir, name + "_ac.dat")
     f = ac["frequency"]
-    ytank = (ac["ytr"] - ac["ycr"]) + 1j * (ac["yti"] - ac["yci"])
-    g = interp(f0, f, ytank.real)
-    if not g > 0:
-        raise MeasureError(f"loaded tank conductance {g:.4g} S is not positive")
-    dbdw = np.gradient(ytank.imag, 2 * np.pi * f)
-    ql = 2 * np.pi * f0 / (2 * g) * interp(f0, f, dbdw)      # Q = (w0 / 2G) dB/dw
-    ytot = ac["ytr"] + 1j * ac["yti"]
-    # the core's Norton noise current around f0 (port at AC ground: cross-coupling broken)
-    si_core = norton(run_dir, name + "_z3.dat", name + "_ncore.dat", f)
-    si_core_f0 = interp(f0, f, si_core)
-    # the tank's: Nyquist on its conductance (coil, bank, wiring; the buffer's own noise is left out)
-    si_tank = 4 * K * temp_k * g
-    F = noise_factor(si_core_f0 + si_tank, si_tank)
-    # cross-check: the whole circuit's Norton noise against the sum (1 when consistent)
-    nf = read_wrdata(os.path.join(run_dir, name + "_nfull.dat"), scale="frequency")
-    if len(nf["frequency"]) != len(f):
-        raise MeasureError("ac and noise grids differ")
-    si_full = interp(f0, f, nf["svfull"] * np.abs(ytot) ** 2)
-    # flicker: the core's low-frequency noise S = W (1 + f1/f); Leeson's corner is where its 1/f
-    # part, W f1 / f, equals the core's white noise at f0 (conservative: the low-frequency
-    # plateau W also holds the gate-bias devices' noise, higher than the core's noise at f0)
-    flf = read_wrdata(os.path.join(run_dir, name + "_z3lf.dat"), scale="frequency")["frequency"]
-    si_lf = norton(run_dir, name + "_z3lf.dat", name + "_ncorelf.dat", flf)
-    band = (flf >= 1e3) & (flf <= 1e7)
-    f1 = flicker_corner(flf[band], si_lf[band])
-    w_lf = float(np.median(si_lf[band] / (1 + f1 / flf[band])))
-    fc = w_lf * f1 / si_core_f0
+    y_open = ac["yor"] + 1j * ac["yoi"]
+    g = interp(f0, f, ac["yor"])
+    ql = loaded_q(f0, f, ac["yci"], g)
+    s_total = interp(f0, f, norton(read_grid(run_dir, name + "_noise.dat", f)["sv"], y_open))
+    s_tank = four_kt * g
+    F = noise_factor(s_total, s_tank)
+
+    # flicker: the core's low-frequency noise is the port's Norton noise less the tank's own
+    # (4kT Re Y, the coil's R_DC below a few MHz), fitted to W (1 + f1 / f); Leeson's corner is
+    # where W f1 / f equals the core's white noise at f0
+    lf = read_grid(run_dir, name + "_aclf.dat")
+    flf = lf["frequency"]
+    y_lf = lf["yor"] + 1j * lf["yoi"]
+    s_lf = norton(read_grid(run_dir, name + "_noiself.dat", flf)["sv"], y_lf)
+    band = (flf >= 1e4) & (flf <= 1e7)
+    s_core_lf = s_lf[band] - four_kt * lf["yor"][band]
+    if not np.all(s_core_lf > 0):
+        raise MeasureError("the port's low-frequency noise does not exceed the tank's own")
+    f1 = flicker_corner(flf[band], s_core_lf)
+    w_lf = float(np.median(s_core_lf / (1 + f1 / flf[band])))
+    fc = w_lf * f1 / (s_total - s_tank)
+
+    # DC equilibrium, around f0 (printed beside, an estimate)
+    acdc = read_grid(run_dir, name + "_acdc.dat", f)
+    g_dc = interp(f0, f, acdc["yor"])
+    y_dc = acdc["yor"] + 1j * acdc["yoi"]
+    s_dc = interp(f0, f, norton(read_grid(run_dir, name + "_noisedc.dat", f)["sv"], y_dc))
     return {"q_loaded": ql, "rp_ohm": 1 / g, "noise_factor": F, "f_corner_hz": fc,
-            "si_tank_a2hz": si_tank, "si_core_a2hz": si_core_f0,
-            "noise_check": si_full / (si_core_f0 + si_tank)}
-
-
-def norton(run_dir, z_file, n_file, f):
-    """Norton noise current density of the core copy: its noise voltage over |Z_port|^2."""
-    z = read_wrdata(os.path.join(run_dir, z_file), scale="frequency")
-    n = read_wrdata(os.path.join(run_dir, n_file), scale="frequency")
-    if len(z["frequency"]) != len(f) or len(n["frequency"]) != len(f):
-        raise MeasureError(f"{z_file} and {n_file}: grids differ")
-    return n["svcore"] / (z["z3r"] ** 2 + z["z3i"] ** 2)
+            "si_tank_a2hz": s_tank, "si_total_a2hz": s_total,
+            "noise_factor_dc": noise_factor(s_dc, four_kt * g_dc)}
 
 
 def design_runs(argv, env, run_dir):
@@ -128,12 +167,13 @@ def design_runs(argv, env, run_dir):
     try:
         if argv[0] == "--codes":
             for c in map(int, argv[1:]):
-                o = transient(c, env, run_dir)
+                o = transient(c, env, run_dir).osc
                 print(f"f_code{c} = {o.f_hz:.9g}")
                 print(f"amp_code{c} = {o.amp_v:.6g}")
         elif argv[0] == "--half-step":
             c = int(argv[1])
-            full, half = transient(c, env, run_dir), transient(c, env, run_dir, step="2p")
+            full = transient(c, env, run_dir).osc
+            half = transient(c, env, run_dir, step="2p").osc
             print(f"f_step4p_code{c} = {full.f_hz:.9g}")
             print(f"f_step2p_code{c} = {half.f_hz:.9g}")
             print(f"half_step_diff_mhz = {abs(full.f_hz - half.f_hz) * 1e-6:.4g}")
@@ -158,16 +198,17 @@ def main():
     seed = int(env.get("SIGNOFF_SEED") or 0)
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
     try:
-        osc = {}
+        runs = {}
 
         def measure_f(code):
-            osc[code] = transient(code, env, run_dir)
-            return osc[code].f_hz
+            runs[code] = transient(code, env, run_dir)
+            return runs[code].osc.f_hz
 
         res = search(measure_f, rng=np.random.default_rng(seed))
-        chosen = osc[res.code]
-        ss = small_signal(res.code, chosen.f_hz, env, run_dir, temp_k)
-        p = psig(chosen.amp_v, ss["rp_ohm"])
+        meas = runs[res.code]
+        chosen = meas.osc
+        ss = small_signal(res.code, meas, env, run_dir, temp_k)
+        p = psig(meas.amp_fund_v, ss["rp_ohm"])
         args = (DF, chosen.f_hz, ss["noise_factor"], temp_k, p, ss["q_loaded"])
         pn = leeson_dbc(*args, ss["f_corner_hz"])
         pn_white = leeson_white_dbc(*args)
@@ -175,6 +216,8 @@ def main():
         print(f"trim: {e}", file=sys.stderr)
         return 1
     fig = {"f_err_mhz": abs(chosen.f_hz - F_TARGET) * 1e-6, "amp_vpk": chosen.amp_v,
+           "amp_fund_v": meas.amp_fund_v, "tp_mean_v": meas.tp_mean_v,
+           "tn_mean_v": meas.tn_mean_v, "vtop_mean_v": meas.vtop_mean_v,
            "pn_1m_dbc": pn, "pn_1m_white_dbc": pn_white, "code": res.code, "counts": res.count,
            "out_of_range": res.out_of_range, "f_ghz": chosen.f_hz * 1e-9,
            "transients": len(res.table)}

@@ -11,8 +11,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kasel.measure import (MeasureError, average_power, oscillation, read_wrdata,  # noqa: E402
-                           startup_time)
+from kasel.measure import (MeasureError, average_power, fundamental,  # noqa: E402
+                           oscillation, read_wrdata, startup_time, window_mean)
 
 F0 = 1.987654e9   # not a round number: a period error cannot hide in a coincidence
 AMP = 0.7
@@ -231,3 +231,46 @@ def test_lc_ring_frequency(ring):
 
 def test_lc_ring_half_step_agrees(ring):
     assert abs(ring["lc_ring_h.txt"].f_hz - ring["lc_ring_h2.txt"].f_hz) < 0.5e6
+
+
+# ---- mean point and fundamental ----------------------------------------------------------
+
+def test_window_mean_of_offset_sine_with_harmonic():
+    t, v = sine_record()
+    w = 0.61 + v + 0.2 * np.sin(2 * 2 * np.pi * F0 * t + 0.4)
+    t0, t1 = 10 / F0, 30 / F0
+    # the plain sample mean is biased by the jittered step; the time average is not
+    assert window_mean(t, w, t0, t1) == pytest.approx(0.61, abs=2e-4)
+    # half a cycle more pulls the mean by the sine's half-cycle area, 2 A / pi / 20.5
+    assert window_mean(t, w, t0, t1 + 0.5 / F0) > 0.61 + 0.01
+
+
+def test_window_mean_of_a_ramp_is_its_middle():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    assert window_mean(t, 2 * t, 1.0, 4.0) == pytest.approx(5.0, rel=1e-12)
+    assert window_mean(t, 2 * t, 0.5, 3.5) == pytest.approx(4.0, rel=1e-12)
+
+
+def test_fundamental_of_sine_with_third_harmonic():
+    t, v = sine_record()
+    w = 0.3 + v + 0.25 * AMP * np.sin(3 * 2 * np.pi * F0 * t)
+    a = fundamental(t, w, 10 / F0, 30 / F0, F0)
+    # the fundamental, not half peak-to-peak (which the third harmonic moves by 14 %)
+    assert a == pytest.approx(AMP, rel=2e-4)
+    o = oscillation(t, w)
+    assert abs(o.amp_v - AMP) > 0.05 * AMP
+
+
+def test_fundamental_rejects_a_window_of_broken_cycles():
+    t, v = sine_record()
+    with pytest.raises(MeasureError, match="whole"):
+        fundamental(t, v, 10 / F0, 30.4 / F0, F0)
+    with pytest.raises(MeasureError, match="positive"):
+        fundamental(t, v, 10 / F0, 30 / F0, math.nan)
+
+
+@pytest.mark.parametrize("t0, t1", [(-1e-9, 10e-9), (5e-9, 1.0), (8e-9, 6e-9)])
+def test_window_outside_the_record_raises(t0, t1):
+    t, v = sine_record()
+    with pytest.raises(MeasureError, match="outside"):
+        window_mean(t, v, t0, t1)

@@ -43,7 +43,8 @@ def test_code_fields_maps_bit_b_to_Db(code, high):
 
 @pytest.mark.parametrize("template, extra", [
     ("benches/trim_tran.sp", {"STEP": "4p", "OUT": "tran_code32.dat"}),
-    ("benches/trim_noise.sp", {"OUT": "noise_code32", "FLO": "1.8e+09", "FHI": "2.2e+09"}),
+    ("benches/trim_noise.sp", {"OUT": "noise_code32", "FLO": "1.8e+09", "FHI": "2.2e+09",
+                               "TPM": "0.55", "TNM": "0.56", "VTM": "1.2"}),
 ])
 def test_bench_decks_fill_completely(tmp_path, template, extra):
     fields = trim_bench.code_fields(32, ENV)
@@ -51,8 +52,10 @@ def test_bench_decks_fill_completely(tmp_path, template, extra):
     out = tmp_path / "deck.sp"
     trim_bench.fill(template, str(out), fields)
     text = out.read_text()
-    drives = dict(re.findall(r"^RD(\d) (\S+) d\1 ", text, flags=re.M))
-    assert drives == {"0": "0", "1": "0", "2": "0", "3": "0", "4": "0", "5": "vdd"}
+    drives = re.findall(r"^RD[QMN]?(\d) (\S+) d\1[qmn]? ", text, flags=re.M)
+    assert drives and len(drives) % 6 == 0
+    assert set(drives) == {("0", "0"), ("1", "0"), ("2", "0"), ("3", "0"), ("4", "0"),
+                           ("5", "vdd")}
     assert f".include {ENV['SIGNOFF_NETLIST']}" in text
 
 
@@ -65,3 +68,108 @@ def test_interp_inside_and_outside_the_range():
     for f in (1.899e9, 2.101e9):
         with pytest.raises(MeasureError, match="outside"):
             trim_bench.interp(f, x, y)
+
+
+# ---- resonator Q and noise from the ac and noise records
+
+K = 1.380649e-23
+R_P, L_T, C_T = 400.0, 4.7e-9, 1.3e-12          # parallel RLC: Q = R sqrt(C / L)
+F_RES = 1 / (2 * np.pi * np.sqrt(L_T * C_T))
+Q_RLC = R_P * np.sqrt(C_T / L_T)                 # 6.65
+
+
+def rlc(f):
+    w = 2 * np.pi * f
+    return 1 / R_P + 1j * (w * C_T - 1 / (w * L_T))
+
+
+def test_loaded_q_of_a_parallel_rlc():
+    f = np.linspace(0.9, 1.1, 201) * F_RES
+    y = rlc(f)
+    q = trim_bench.loaded_q(F_RES, f, y.imag, 1 / R_P)
+    assert q == pytest.approx(Q_RLC, rel=1e-3)      # 2 Q (or Q / 2) is far outside
+    with pytest.raises(MeasureError, match="not positive"):
+        trim_bench.loaded_q(F_RES, f, -y.imag, 1 / R_P)      # susceptance of the wrong sign
+    with pytest.raises(MeasureError, match="not positive"):
+        trim_bench.loaded_q(F_RES, f, y.imag, 0.0)
+    with pytest.raises(MeasureError, match="outside"):
+        trim_bench.loaded_q(1.2 * F_RES, f, y.imag, 1 / R_P)
+
+
+def test_norton_of_a_resistor():
+    # a resistor's open noise voltage 4kTR times |1/R|^2 is its Norton current 4kT/R
+    t = 300.0
+    assert trim_bench.norton(4 * K * t * R_P, 1 / R_P + 0j) == pytest.approx(4 * K * t / R_P)
+
+
+def write_grid(path, f, columns):
+    names = ["frequency"] + list(columns)
+    rows = np.column_stack([f] + [columns[k] for k in columns])
+    with open(path, "w") as out:
+        out.write(" " + " ".join(names) + "\n")
+        np.savetxt(out, rows, fmt="% .12e")
+
+
+@pytest.fixture
+def noise_run(tmp_path, monkeypatch):
+    """The files of a trim_noise run on a synthetic tank: F = 3.5 at the mean point, 6 at the
+    DC equilibrium, a core flicker corner f1 = 200 kHz at a low-frequency white level of twice
+    the core's white noise at f0."""
+    t = 300.0
+    s_tank = 4 * K * t / R_P
+    core = 2.5 * s_tank
+    f = np.linspace(0.9, 1.1, 201) * F_RES
+    y = rlc(f)
+    yc = y - 2.2 / R_P                               # the closed resonator: same susceptance
+    write_grid(tmp_path / "noise_code32_ac.dat", f,
+               {"ycr": yc.real, "yci": yc.imag, "yor": y.real, "yoi": y.imag})
+    write_grid(tmp_path / "noise_code32_noise.dat", f, {"sv": (s_tank + core) / abs(y) ** 2})
+    write_grid(tmp_path / "noise_code32_acdc.dat", f, {"yor": y.real, "yoi": y.imag})
+    write_grid(tmp_path / "noise_code32_noisedc.dat", f, {"sv": 6 * s_tank / abs(y) ** 2})
+    flf = np.logspace(4, 8, 41)
+    r_dc = 4.5
+    ylf = 1 / r_dc + 1j * 2 * np.pi * flf * 1e-13
+    s_lf = 4 * K * t / r_dc + 2 * core * (1 + 2e5 / flf)
+    write_grid(tmp_path / "noise_code32_aclf.dat", flf, {"yor": ylf.real, "yoi": ylf.imag})
+    write_grid(tmp_path / "noise_code32_noiself.dat", flf, {"sv": s_lf / abs(ylf) ** 2})
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda deck, run_dir: None)
+    return tmp_path, t
+
+
+def measurement():
+    osc = trim_bench.Oscillation(F_RES, 1.0, 20, 0.0, 20 / F_RES, 0.0, np.ones(20))
+    return trim_bench.Measurement(osc, 1.02, 0.55, 0.56, 1.2)
+
+
+def test_small_signal_known_answers(noise_run):
+    run_dir, t = noise_run
+    ss = trim_bench.small_signal(32, measurement(), ENV, str(run_dir), t)
+    assert ss["noise_factor"] == pytest.approx(3.5, rel=1e-3)
+    assert ss["noise_factor_dc"] == pytest.approx(6.0, rel=1e-3)
+    assert ss["rp_ohm"] == pytest.approx(R_P, rel=1e-6)
+    assert ss["q_loaded"] == pytest.approx(Q_RLC, rel=1e-3)
+    # Leeson's corner: W f1 / S_core(f0) = 2 x 200 kHz
+    assert ss["f_corner_hz"] == pytest.approx(4e5, rel=1e-2)
+    deck = (run_dir / "noise_code32.sp").read_text()
+    assert "VHPN  hpn   0     0.550000" in deck and "VNGP  ngpn  0     0.560000" in deck
+
+
+@pytest.mark.parametrize("name", ["noise_code32_noise.dat", "noise_code32_aclf.dat"])
+def test_small_signal_missing_or_garbled_files_fail(noise_run, name):
+    run_dir, t = noise_run
+    target = run_dir / name
+    lines = target.read_text().splitlines()
+    target.write_text("\n".join(lines[:1] + [lines[3], lines[2]] + lines[4:]) + "\n")
+    with pytest.raises(MeasureError):
+        trim_bench.small_signal(32, measurement(), ENV, str(run_dir), t)
+    target.unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        trim_bench.small_signal(32, measurement(), ENV, str(run_dir), t)
+
+
+def test_small_signal_fails_when_the_port_noise_is_below_the_tank(noise_run):
+    run_dir, t = noise_run
+    f = np.linspace(0.9, 1.1, 201) * F_RES
+    write_grid(run_dir / "noise_code32_noise.dat", f, {"sv": 0.5 * 4 * K * t / R_P / abs(rlc(f)) ** 2})
+    with pytest.raises(ValueError, match="F = "):
+        trim_bench.small_signal(32, measurement(), ENV, str(run_dir), t)

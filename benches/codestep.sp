@@ -1,0 +1,72 @@
+* codestep: device stress of the Kasel oscillator across code steps 63 to 0 and 0 to 63
+* ------------------------------------------------------------------------------------------------
+* codestep.sp    device stress across full code steps
+* ------------------------------------------------------------------------------------------------
+* Code 63 from the DC equilibrium, 63 to 0 at 40 ns, 0 to 63 at 100 ns, 150 ns in all.
+* python3 -m kasel.tran_figures --codestep 40e-9 judges every recorded pair from the first step
+* to the end. The kick is a .ic of 0.70 and 0.66 V on TP and TN, released at t = 0, so the coil
+* also carries 40 mV / R_DC at t = 0 and the first cycles ring at hundreds of mV.
+.include spice/kasel_coil.spice
+.include spice/kasel_vco.spice
+.param vsup={vdd}
+
+* ------------------------------------------------------------------------------------------------
+* Supply through the package, reference, load
+* ------------------------------------------------------------------------------------------------
+VSUP  vs    0     {vsup}
+RPKG  vs    vp    0.2
+LPKG  vp    vdd   1n
+
+* The radio's 150 uA sink: 1 Mohm, 1 pF source impedance, 0.2 V compliance.
+BIREF iref 0 I = 150u*min(1, max(0, v(iref)/0.2))
+RIREF iref 0 1meg
+CIREF iref 0 1p
+
+XVCO vdd 0 iref d0 d1 d2 d3 d4 d5 outp outn kasel_vco
+CLP outp 0 20f
+CLN outn 0 20f
+
+* ------------------------------------------------------------------------------------------------
+* Code pins
+* ------------------------------------------------------------------------------------------------
+* Logic on the macro's own supply pin, 100 ps edges, through 200 ohm.
+VSTEP step  0     pwl(0 1 40n 1 40.1n 0 100n 0 100.1n 1)
+BLOGIC dh   0     V = v(vdd)*v(step)
+RD0   dh    d0    200
+RD1   dh    d1    200
+RD2   dh    d2    200
+RD3   dh    d3    200
+RD4   dh    d4    200
+RD5   dh    d5    200
+
+.ic v(xvco.tp)=0.70 v(xvco.tn)=0.66
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xvco.g3 xvco.g4 xvco.g5 xvco.r0
++ xvco.r1 xvco.r2 xvco.r3 xvco.r4 xvco.r5 xvco.tn xvco.tp xvco.vtop xvco.xbuf.gb1 xvco.xbuf.gb2
++ xvco.xbuf.vb xvco.xbuf.vbn xvco.xcoil.nmid xvco.xcoil.sn xvco.xcoil.sp xvco.xctl.vmid
++ xvco.xctl.xdrv0.dl xvco.xctl.xdrv0.dn xvco.xctl.xdrv0.dp xvco.xctl.xdrv0.gn xvco.xctl.xdrv0.gx
++ xvco.xctl.xdrv1.dl xvco.xctl.xdrv1.dn xvco.xctl.xdrv1.dp xvco.xctl.xdrv1.gn xvco.xctl.xdrv1.gx
++ xvco.xctl.xdrv2.dl xvco.xctl.xdrv2.dn xvco.xctl.xdrv2.dp xvco.xctl.xdrv2.gn xvco.xctl.xdrv2.gx
++ xvco.xctl.xdrv3.dl xvco.xctl.xdrv3.dn xvco.xctl.xdrv3.dp xvco.xctl.xdrv3.gn xvco.xctl.xdrv3.gx
++ xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp xvco.xctl.xdrv4.gn xvco.xctl.xdrv4.gx
++ xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp xvco.xctl.xdrv5.gn xvco.xctl.xdrv5.gx
++ xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
+tran 4p 150n 0 4p
+let vd = v(xvco.tp) - v(xvco.tn)
+wrdata codestep_wave.dat vd d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xvco.g3
++ xvco.g4 xvco.g5 xvco.r0 xvco.r1 xvco.r2 xvco.r3 xvco.r4 xvco.r5 xvco.tn xvco.tp xvco.vtop
++ xvco.xbuf.gb1 xvco.xbuf.gb2 xvco.xbuf.vb xvco.xbuf.vbn xvco.xcoil.nmid xvco.xcoil.sn
++ xvco.xcoil.sp xvco.xctl.vmid xvco.xctl.xdrv0.dl xvco.xctl.xdrv0.dn xvco.xctl.xdrv0.dp
++ xvco.xctl.xdrv0.gn xvco.xctl.xdrv0.gx xvco.xctl.xdrv1.dl xvco.xctl.xdrv1.dn xvco.xctl.xdrv1.dp
++ xvco.xctl.xdrv1.gn xvco.xctl.xdrv1.gx xvco.xctl.xdrv2.dl xvco.xctl.xdrv2.dn xvco.xctl.xdrv2.dp
++ xvco.xctl.xdrv2.gn xvco.xctl.xdrv2.gx xvco.xctl.xdrv3.dl xvco.xctl.xdrv3.dn xvco.xctl.xdrv3.dp
++ xvco.xctl.xdrv3.gn xvco.xctl.xdrv3.gx xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp
++ xvco.xctl.xdrv4.gn xvco.xctl.xdrv4.gx xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp
++ xvco.xctl.xdrv5.gn xvco.xctl.xdrv5.gx xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
+.endc
+.end
