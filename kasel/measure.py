@@ -1,20 +1,21 @@
-"""Frequency, amplitude, start-up time and power from ngspice transient records.
+# ------------------------------------------------------------------------------------------------
+# measure.py        frequency, amplitude, mean and power of records
+# ------------------------------------------------------------------------------------------------
+# ---- definitions
+# - frequency: rising zero crossings of the differential waveform, linearly interpolated
+#   between samples; f = whole cycles / (last used crossing - first used crossing).
+# - window: the last `min_cycles` whole cycles of the record (rising crossing to rising crossing).
+# - amplitude: peak amplitude, half the mean per-cycle peak-to-peak over the window; each cycle's
+#   maximum and minimum are refined by a parabola through the extreme sample and its neighbours.
+# - settled: the least-squares slope of the per-cycle amplitude over the window, times the
+#   window's cycles, relative to the mean amplitude, is at most `settle_tol` in magnitude.
+# - start-up time: the first time after t0 that |v| reaches 90 % of the settled amplitude,
+#   linearly interpolated between samples (it can lead the peak envelope by up to a quarter cycle).
+# - power: time average of v * i over the window (trapezoidal integration).
+# - mean and fundamental: the time average of v over the window, and the peak amplitude of its
+#   component at f (trapezoidal integration of v e^(-j 2 pi f t); the window must hold whole
+#   cycles of f).
 
-Definitions (the specification's "Transients" rules):
-- frequency: rising zero crossings of the differential waveform, linearly interpolated
-  between samples; f = whole cycles / (last used crossing - first used crossing).
-- window: the last `min_cycles` whole cycles of the record (rising crossing to rising crossing).
-- amplitude: peak amplitude, half the mean per-cycle peak-to-peak over the window; each cycle's
-  maximum and minimum are refined by a parabola through the extreme sample and its neighbours.
-- settled: the least-squares slope of the per-cycle amplitude over the window, times the
-  window's cycles, relative to the mean amplitude, is at most `settle_tol` in magnitude.
-- start-up time: the first time after t0 that |v| reaches 90 % of the settled amplitude,
-  linearly interpolated between samples (it can lead the peak envelope by up to a quarter cycle).
-- power: time average of v * i over the window (trapezoidal integration).
-- mean and fundamental: the time average of v over the window, and the peak amplitude of its
-  component at f (trapezoidal integration of v e^(-j 2 pi f t); the window must hold whole
-  cycles of f).
-"""
 from dataclasses import dataclass
 
 import numpy as np

@@ -161,12 +161,6 @@ def worst_pair(record, pairs, window, rail=None):
     return float(v[k]), pairs[k[0]]
 
 
-def save_line(pairs):
-    """The ngspice save and wrdata lines for a bench that records every judged net."""
-    nets = nets_of(pairs)
-    return nets
-
-
 def main():
     for n in nets_of(macro_pairs()):
         print(n)

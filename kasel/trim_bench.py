@@ -1,16 +1,6 @@
-"""trim: the tester's trim search on the Kasel oscillator, then the Leeson estimate at its code.
-
-signoff's command bench (runs once per corner and sample, in $SIGNOFF_DIR, with $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST). Each tester measurement is one transistor transient of 40 ns from a kick
-(benches/trim_tran.sp); its frequency comes from interpolated zero crossings over the last 20
-whole cycles of a settled envelope (kasel.measure), and becomes the integer count that
-rtl/kasel_trim.sv would see (kasel.tester: 2^9 cycles of 20 MHz, a seeded gate phase). The search
-sets bits MSB first, compares the bracketing codes on counts and saturates at 0 and 63 (R6).
-At the chosen code: the tank amplitude from its transient; one ac and two .noise
-(benches/trim_noise.sp) for QL, Rp, F and the flicker corner; then Leeson's formula in Lee and
-Hajimiri's form. Every phase-noise figure is an estimate from .noise at the mean operating point.
-Exits non-zero when any simulation or measure fails.
-"""
+# ------------------------------------------------------------------------------------------------
+# trim_bench.py     tester's trim search and Leeson estimate
+# ------------------------------------------------------------------------------------------------
 import os
 import subprocess
 import sys
@@ -28,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 2.000e9
 DF = 1e6                # offset of the phase-noise figure
 STEP = "4p"             # maximum step of the frequency-measuring transients (T0/100 or less)
+CYCLE_INSTANTS = 12     # instants of the settled cycle for the cycle-weighted noise
 K = 1.380649e-23
 
 
@@ -63,6 +54,7 @@ class Measurement:
     tp_mean_v: float      # time averages over the settled window: the mean operating point
     tn_mean_v: float
     vtop_mean_v: float
+    record: dict = None   # the transient's vectors
 
 
 def transient(code, env, run_dir, step=STEP):
@@ -80,7 +72,7 @@ def transient(code, env, run_dir, step=STEP):
     osc = oscillation(t, d["vd"], min_cycles=20)
     window = (osc.t_start, osc.t_stop)
     return Measurement(osc, fundamental(t, d["vd"], *window, osc.f_hz),
-                       *(window_mean(t, d[k], *window) for k in ("tp", "tn", "vtop")))
+                       *(window_mean(t, d[k], *window) for k in ("tp", "tn", "vtop")), d)
 
 
 def interp(f, x, y):
@@ -160,6 +152,77 @@ def small_signal(code, meas, env, run_dir, temp_k):
             "noise_factor_dc": noise_factor(s_dc, four_kt * g_dc)}
 
 
+def cycle_instants(meas, count=CYCLE_INSTANTS):
+    """Node levels and impulse sensitivity at equally spaced instants of the window's last cycle.
+
+    The impulse sensitivity of a near-sinusoidal tank is its voltage's slope over w0 A, so the
+    weights are Gamma^2 normalised to a sum of 1 (a constant noise keeps its value)."""
+    d, osc = meas.record, meas.osc
+    if d is None:
+        raise MeasureError("no transient record for the cycle's instants")
+    t = d["time"]
+    period = 1 / osc.f_hz
+    times = osc.t_stop - period + period * np.arange(count) / count
+    slope = np.gradient(d["vd"], t)
+    gamma = -np.interp(times, t, slope) / (2 * np.pi * osc.f_hz * meas.amp_fund_v)
+    if not np.sum(gamma ** 2) > 0:
+        raise MeasureError("the cycle's slope is zero everywhere")
+    return [{"t": float(tk), "tp": float(np.interp(tk, t, d["tp"])),
+             "tn": float(np.interp(tk, t, d["tn"])), "vtop": float(np.interp(tk, t, d["vtop"])),
+             "weight": float(g ** 2 / np.sum(gamma ** 2))} for tk, g in zip(times, gamma)]
+
+
+def cycle_block(instants, f0, out):
+    """Control lines of benches/trim_cycle.sp: one ac and two .noise at each instant."""
+    lines = []
+    for k, p in enumerate(instants):
+        tp, tn, vt = (f"{p[n]:.6f}" for n in ("tp", "tn", "vtop"))
+        lines += [f"* ---- instant {k}: t = {p['t']:.6e} s",
+                  f"alter VHPN dc = {tp}", f"alter VHNN dc = {tn}", f"alter VHTN dc = {vt}",
+                  f"alter VNGP dc = {tn}", f"alter VCFP dc = {tn}",
+                  f"alter VNGN dc = {tp}", f"alter VCFN dc = {tp}",
+                  f"alter VHPH dc = {tp}", f"alter VHNH dc = {tn}", f"alter VHTH dc = {vt}",
+                  f"alter VNGPH dc = {tn}", f"alter VCFPH dc = {tn}",
+                  f"alter VNGNH dc = {tp}", f"alter VCFNH dc = {tp}",
+                  f"ac lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}",
+                  "let yn = 1/(v(tpn) - v(tnn))", "let yh = 1/(v(tph) - v(tnh))",
+                  "let ynr = real(yn)", "let yni = imag(yn)",
+                  "let yhr = real(yh)", "let yhi = imag(yh)",
+                  f"wrdata {out}_{k:02d}_ac.dat ynr yni yhr yhi",
+                  f"noise v(tpn, tnn) IACN lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}",
+                  f"setplot noise{4 * k + 1}", "let sv = onoise_spectrum^2",
+                  f"wrdata {out}_{k:02d}_noisen.dat sv",
+                  f"noise v(tph, tnh) IACH lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}",
+                  f"setplot noise{4 * k + 3}", "let sv = onoise_spectrum^2",
+                  f"wrdata {out}_{k:02d}_noiseh.dat sv", ""]
+    return "\n".join(lines)
+
+
+def cycle_noise(code, meas, s_tank, env, run_dir):
+    """Cycle-weighted Norton noise (VTOP through a choke) and the tail's part of it (the drop
+    when VTOP is held), in A^2/Hz: estimates beside the mean-point figure."""
+    f0 = meas.osc.f_hz
+    name = f"cycle_code{code:02d}"
+    instants = cycle_instants(meas)
+    fields = code_fields(code, env)
+    fields.update(INSTANTS=cycle_block(instants, f0, name))
+    deck = os.path.join(run_dir, name + ".sp")
+    fill("benches/trim_cycle.sp", deck, fields)
+    run_ngspice(deck, run_dir)
+    total = tail = 0.0
+    for k, p in enumerate(instants):
+        ac = read_grid(run_dir, f"{name}_{k:02d}_ac.dat")
+        f = ac["frequency"]
+        s_n = interp(f0, f, norton(read_grid(run_dir, f"{name}_{k:02d}_noisen.dat", f)["sv"],
+                                   ac["ynr"] + 1j * ac["yni"]))
+        s_h = interp(f0, f, norton(read_grid(run_dir, f"{name}_{k:02d}_noiseh.dat", f)["sv"],
+                                   ac["yhr"] + 1j * ac["yhi"]))
+        total += p["weight"] * s_n
+        tail += p["weight"] * (s_n - s_h)
+    return {"noise_factor_cycle": noise_factor(total, s_tank),
+            "noise_factor_cycle_tail": tail / s_tank}
+
+
 def design_runs(argv, env, run_dir):
     """Runs recorded outside CI, in a folder that a signoff run of this bench left (its
     header.spice and cells.spice): `--codes 0 63` prints each code's transient frequency;
@@ -212,6 +275,9 @@ def main():
         args = (DF, chosen.f_hz, ss["noise_factor"], temp_k, p, ss["q_loaded"])
         pn = leeson_dbc(*args, ss["f_corner_hz"])
         pn_white = leeson_white_dbc(*args)
+        cyc = cycle_noise(res.code, meas, ss["si_tank_a2hz"], env, run_dir)
+        pn_cycle = leeson_dbc(DF, chosen.f_hz, cyc["noise_factor_cycle"], temp_k, p,
+                              ss["q_loaded"], ss["f_corner_hz"])
     except (MeasureError, RuntimeError, ValueError) as e:
         print(f"trim: {e}", file=sys.stderr)
         return 1
@@ -222,6 +288,8 @@ def main():
            "out_of_range": res.out_of_range, "f_ghz": chosen.f_hz * 1e-9,
            "transients": len(res.table)}
     fig.update(ss)
+    fig.update(cyc)
+    fig["pn_1m_cycle_dbc"] = pn_cycle
     for c, f, n in res.table:
         print(f"trim: code {c:2d}  f = {f * 1e-9:.6f} GHz  count {n}")
     for k, v in fig.items():

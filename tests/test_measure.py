@@ -1,4 +1,6 @@
-"""Frequency, amplitude, start-up and power measurement; wrdata reading; the ideal LC ring."""
+# ------------------------------------------------------------------------------------------------
+# test_measure.py       frequency, amplitude, mean and power
+# ------------------------------------------------------------------------------------------------
 import math
 import pathlib
 import shutil

@@ -1,4 +1,6 @@
-"""Figures and swing rules of the tran bench (kasel.tran_figures) on synthetic wrdata records."""
+# ------------------------------------------------------------------------------------------------
+# test_tran_figures.py  tran and code-step figures
+# ------------------------------------------------------------------------------------------------
 import math
 import pathlib
 import sys

@@ -1,4 +1,6 @@
-"""The trim bench's deck filling, code-to-bit mapping and interpolation (no simulation here)."""
+# ------------------------------------------------------------------------------------------------
+# test_trim_bench.py    trim bench decks, resonator Q and noise
+# ------------------------------------------------------------------------------------------------
 import pathlib
 import re
 import sys
@@ -45,6 +47,7 @@ def test_code_fields_maps_bit_b_to_Db(code, high):
     ("benches/trim_tran.sp", {"STEP": "4p", "OUT": "tran_code32.dat"}),
     ("benches/trim_noise.sp", {"OUT": "noise_code32", "FLO": "1.8e+09", "FHI": "2.2e+09",
                                "TPM": "0.55", "TNM": "0.56", "VTM": "1.2"}),
+    ("benches/trim_cycle.sp", {"INSTANTS": "op"}),
 ])
 def test_bench_decks_fill_completely(tmp_path, template, extra):
     fields = trim_bench.code_fields(32, ENV)
@@ -173,3 +176,68 @@ def test_small_signal_fails_when_the_port_noise_is_below_the_tank(noise_run):
     write_grid(run_dir / "noise_code32_noise.dat", f, {"sv": 0.5 * 4 * K * t / R_P / abs(rlc(f)) ** 2})
     with pytest.raises(ValueError, match="F = "):
         trim_bench.small_signal(32, measurement(), ENV, str(run_dir), t)
+
+
+# ---- cycle-weighted noise
+
+def sine_measurement(n_cycles=22, points=200):
+    t = np.arange(n_cycles * points + 1) / (points * F_RES)
+    ph = 2 * np.pi * F_RES * t
+    vd = 1.1 * np.cos(ph)
+    d = {"time": t, "vd": vd, "tp": 0.55 + vd / 2, "tn": 0.55 - vd / 2,
+         "vtop": 1.15 + 0.05 * np.cos(2 * ph)}
+    osc = trim_bench.Oscillation(F_RES, 1.1, 20, 1 / F_RES, 21 / F_RES, 0.0, np.ones(20))
+    return trim_bench.Measurement(osc, 1.1, 0.55, 0.55, 1.15, d)
+
+
+def test_cycle_instants_follow_the_impulse_sensitivity():
+    inst = trim_bench.cycle_instants(sine_measurement(), count=12)
+    assert len(inst) == 12
+    w = np.array([p["weight"] for p in inst])
+    phase = 2 * np.pi * np.arange(12) / 12          # the window starts on a peak of cos
+    assert w.sum() == pytest.approx(1.0, rel=1e-12)
+    # Gamma = sin: zero at the peaks, largest at the zero crossings
+    assert w == pytest.approx(np.sin(phase) ** 2 / 6, abs=1e-4)
+    assert inst[0]["tp"] == pytest.approx(0.55 + 0.55, abs=1e-4)    # TP high at the peak
+    assert inst[6]["tn"] == pytest.approx(0.55 + 0.55, abs=1e-4)
+
+
+def test_cycle_instants_need_the_record():
+    m = sine_measurement()
+    with pytest.raises(MeasureError, match="record"):
+        trim_bench.cycle_instants(trim_bench.Measurement(m.osc, 1.1, 0.55, 0.55, 1.15))
+
+
+@pytest.fixture
+def cycle_run(tmp_path, monkeypatch):
+    """Noise at each instant: S_n = s_tank (3 + 2 sin^2), the held-VTOP copy 0.5 s_tank below."""
+    s_tank = 4 * K * 300.0 / R_P
+    f = np.array([0.999, 1.0, 1.001]) * F_RES
+    y = rlc(f)
+    for k in range(12):
+        s_n = s_tank * (3 + 2 * np.sin(2 * np.pi * k / 12) ** 2)
+        write_grid(tmp_path / f"cycle_code32_{k:02d}_ac.dat", f,
+                   {"ynr": y.real, "yni": y.imag, "yhr": y.real, "yhi": y.imag})
+        write_grid(tmp_path / f"cycle_code32_{k:02d}_noisen.dat", f,
+                   {"sv": s_n * np.ones(3) / abs(y) ** 2})
+        write_grid(tmp_path / f"cycle_code32_{k:02d}_noiseh.dat", f,
+                   {"sv": (s_n - 0.5 * s_tank) * np.ones(3) / abs(y) ** 2})
+    monkeypatch.setattr(trim_bench, "run_ngspice", lambda deck, run_dir: None)
+    return tmp_path, s_tank
+
+
+def test_cycle_noise_known_answers(cycle_run):
+    run_dir, s_tank = cycle_run
+    out = trim_bench.cycle_noise(32, sine_measurement(), s_tank, ENV, str(run_dir))
+    # weighted by sin^2: <(3 + 2 sin^2) sin^2> / <sin^2> = 3 + 2 x 3/4 = 4.5 (unweighted: 4)
+    assert out["noise_factor_cycle"] == pytest.approx(4.5, rel=1e-3)
+    assert out["noise_factor_cycle_tail"] == pytest.approx(0.5, rel=1e-3)
+    deck = (run_dir / "cycle_code32.sp").read_text()
+    assert deck.count("noise v(tpn, tnn)") == 12 and deck.count("noise v(tph, tnh)") == 12
+
+
+def test_cycle_noise_missing_file_fails(cycle_run):
+    run_dir, s_tank = cycle_run
+    (run_dir / "cycle_code32_07_noiseh.dat").unlink()
+    with pytest.raises(MeasureError, match="cannot read"):
+        trim_bench.cycle_noise(32, sine_measurement(), s_tank, ENV, str(run_dir))

@@ -84,16 +84,45 @@ were plain ngspice runs of the blocks with the kit's `.lib`.
   the same linear grid around f0, the tank's by Nyquist on its conductance; the whole-circuit
   figure is kept as a printed cross-check (noise_check).
 
+## Benches on the drawn core's views
+- The first trim run on the reworked decks stopped with "unfilled field": a comment in
+  trim_tran.sp named the fill marker itself, and the filler takes any marker left in a deck as a
+  field it was not given. Fix: the comments say "marked fields".
+- The start-up deck's control block stopped with 'RHS "(go - gt)/go" invalid'. Cause: gt (and
+  its kin) is a comparison operator in ngspice's control language, so it cannot name a vector.
+  Fix: the conductances are named gcl and gop.
+- A scratch rerun of a trim noise deck outside signoff failed with "could not find a valid
+  modelname". Cause: signoff runs ngspice with its own start-up file (SPICE_USERINIT_DIR, which
+  sets ngbehavior=hsa), and the scratch folder had none. Fix: point SPICE_USERINIT_DIR at the
+  spice folder of the signoff run whose header and cells the scratch run uses.
+- `signoff sim signoff/kasel.toml startup` (and trim) cannot run on the committed sources:
+  "the schematic of kasel_core_open has no .subckt kasel_tail". spice/kasel_core_open.spice uses
+  the pairs, tail and unit cell from spice/kasel_core.spice without holding them, and signoff reads
+  each listed cell's schematic alone. The bench runs in doc/bench_runs.md used a configuration in
+  build/ that is kasel.toml with kasel_core_open's schematic pointed at a file holding both.
+  Open: spice/gen_core.py should write the three sub-circuits into kasel_core_open.spice too.
+
 ## Open (not met yet, in signoff/pending where a row judges it)
 - Bank code-0 Q 17 at tt: the plate bias devices' channel loss. It costs ~10 % of the tank's Rp at
   code 32; start-up and amplitude rows still pass at tt.
 - Bank code change: plates settle in 24-31 ns, and during a 63 to 0 step at fast_hot a switch
   terminal pair reaches 2.008 V for a few ns (benches/bank_swing.sp, last run after the V_MID
-  change; 2.01-2.07 V in earlier runs). The trim logic waits 3.2 us after each code change; the
-  overshoot breaks rule (b) briefly and is not yet judged by a row.
+  change; 2.01-2.07 V in earlier runs). The plates now sit inside the drawn core, so no whole
+  circuit bench can see them, and tran no longer prints plate extremes; bank_swing is their check.
+- Code steps at fast_hot (codestep, 63 to 0 at 40 ns and 0 to 63 at 100 ns, code pins driven
+  through 200 ohm with 100 ps edges): bit 0's gate bus G0 falls to -0.547 V at 100.16 ns, 2.522 V
+  from VDD, and each driver's delay node DL rises to 2.33 V at 40.7 ns and falls to -0.37 V at
+  100.3 ns, 0.35 V outside the rails. Both rows of the code step fail (pair 2.522 V against
+  1.98 V, 547 mV over the rail against 10 mV). The driver's long delay device couples the input
+  edge onto DL; its fix belongs to kasel_bank_ctl.
 - The plan's design targets missed where no locked row fails (full signoff run, schematic): tank
   amplitude 1.149 V at tt against 1.2 V, phase noise -116.1 dBc/Hz at tt against -121 (the
   stretch row) and -113.1 to -113.7 at the hot corners against -115, start-up ratio 2.23 at
   slow_hot code 63 against 2.3. The core's noise factor is 8-15 against the plan's 3-5, and the
   amplitude at fast_hot (0.818 V) is 2 % above its row's 0.8 V: VTOP (0.89 V there) limits the
   swing.
+- During the 20 ns supply ramp at tt (tran with the package model) the on rail R5 rises to
+  0.776 V while VDD is 0.572 V (6.3 ns), and R4 and R3 follow: 204 mV over the macro's rail
+  against the 10 mV of the ramp_over_rail row. The rail settles to its on level after the ramp.
+  No device pair exceeds 1.98 V there, but the row fails at tt until the bank driver holds its
+  rails under VDD during the ramp.
