@@ -54,16 +54,17 @@ def swing_rules(w):
 
 def stress(d, pairs, window, ramp):
     """Largest pair over the window, largest excess over the rail during the ramp window, and
-    the rail's highest point."""
+    the rail's highest point.
+
+    These are judged by their own rows and never stop the run: an exit would void the locked
+    figures of the same run and hide the value that broke the rule."""
     pair, worst = worst_pair(d, pairs, window)
     over, over_pair = worst_pair(d, pairs, ramp, rail="vdd")
     fig = {"pair_max_v": pair, "ramp_over_rail_mv": over * 1e3,
            "rail_max_v": float(np.max(d["vdd"]))}
     notes = [f"largest pair {worst[0]} - {worst[1]}",
              f"largest excess over the rail {over_pair[0]} - {over_pair[1]}"]
-    bad = [f"{worst[0]} - {worst[1]} reaches {pair:.3f} V (> {V_MAX_PAIR} V)"] \
-        if pair > V_MAX_PAIR else []
-    return fig, bad, notes
+    return fig, notes
 
 
 def figures(path, pairs=None):
@@ -85,9 +86,9 @@ def figures(path, pairs=None):
     sel = (t >= window[0]) & (t <= window[1])
     rules, bad = swing_rules({k: v[sel] for k, v in d.items()})
     fig.update(rules)
-    more, worse, notes = stress(d, pairs, window, (0.0, RAMP_END))
+    more, notes = stress(d, pairs, window, (0.0, RAMP_END))
     fig.update(more)
-    return fig, bad + worse, notes
+    return fig, bad, notes
 
 
 def codestep_figures(path, t_first_step, pairs=None):

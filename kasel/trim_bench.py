@@ -118,6 +118,10 @@ def small_signal(code, meas, env, run_dir, temp_k):
     four_kt = 4 * K * temp_k
 
     # mean point, around f0
+    # Norton densities are taken at f0 although the open copy resonates higher (its held gates
+    # take their capacitance off the tank), because they hardly change across the band. The
+    # tank's own noise is 4kT Re(Y_open), which counts the pairs' drain conductance with the
+    # tank as the start-up figure does; QL uses the closed resonator's susceptance.
     ac = read_grid(run_dir, name + "_ac.dat")
     f = ac["frequency"]
     y_open = ac["yor"] + 1j * ac["yoi"]

@@ -58,7 +58,7 @@ def write(path, d, drop=()):
 def kinds(bad):
     """Which rules a violation list breaks."""
     keys = {"core terminal pair": "core_pair", "tank node falls": "tank_low",
-            "above VTOP": "tank_high", "buffer gate": "buf_gate", "reaches": "pair"}
+            "above VTOP": "tank_high", "buffer gate": "buf_gate"}
     out = set()
     for msg in bad:
         hit = [v for k, v in keys.items() if k in msg]
@@ -96,8 +96,12 @@ def test_swing_and_stress_of_a_clean_record(good):
 @pytest.mark.parametrize("change, expect", [
     (lambda d: d.update({"xvco.tp": d["xvco.tp"] - 0.65}), {"tank_low"}),    # -0.35 V
     (lambda d: d.update({"xvco.vtop": d["xvco.vtop"] - 0.5}), {"tank_high"}),  # 0.4 V above
-    (lambda d: d.update({"xvco.g5": d["xvco.g5"] + 0.2}), {"pair"}),         # 2.0 V gate-to-body
-    (lambda d: d.update({"xvco.g5": d["xvco.g5"] + 0.17}), set()),           # 1.97 V
+    # 2.0 V gate-to-body: judged by its row, so the run goes on
+    (lambda d: d.update({"xvco.g5": d["xvco.g5"] + 0.2}), set()),
+    # TP and TN 2.0 V apart: a core pair
+    (lambda d: d.update({"xvco.tp": 0.9 + 1.0 * d["vd"] / A_TANK,
+                         "xvco.tn": 0.9 - 1.0 * d["vd"] / A_TANK,
+                         "xvco.vtop": np.full_like(d["time"], 2.0)}), {"core_pair"}),
     (lambda d: d.update({"xvco.xbuf.gb1": d["xvco.xbuf.gb1"] + 0.5}), {"buf_gate"}),
 ])
 def test_swing_rules(tmp_path, change, expect):
@@ -161,5 +165,14 @@ def test_main_fails(monkeypatch, tmp_path):
     assert run_main(monkeypatch, tmp_path, text=" time vd\n 0 1.0\n 1e-12 x\n") == 1  # garbled
     assert run_main(monkeypatch, tmp_path, d=record(), drop=("xvco.tp",)) == 1  # a vector missing
     d = record()
-    d["xvco.g5"] = d["xvco.g5"] + 0.2
+    d["xvco.tp"] = d["xvco.tp"] - 0.65
     assert run_main(monkeypatch, tmp_path, d=d) == 1                           # a rule broken
+
+
+def test_a_pair_over_the_limit_is_printed_not_an_exit(monkeypatch, tmp_path, capsys):
+    d = record()
+    d["xvco.g5"] = d["xvco.g5"] + 0.2
+    assert run_main(monkeypatch, tmp_path, d=d) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+               if " = " in line)
+    assert float(out["pair_max_v"]) == pytest.approx(2.0, abs=1e-3)

@@ -126,3 +126,8 @@ were plain ngspice runs of the blocks with the kit's `.lib`.
   against the 10 mV of the ramp_over_rail row. The rail settles to its on level after the ramp.
   No device pair exceeds 1.98 V there, but the row fails at tt until the bank driver holds its
   rails under VDD during the ramp.
+- Settled at fast_hot (tran, code 32), the gate bus G5 of the 32 on switches reaches 2.012 V
+  against VSS, which is the switches' body: the pair_highest row fails there. The first version
+  of the pair figure also stopped tran's run on it, which voided lo_swing and power at fast_hot.
+  Fix of the bench: the pair figures are judged by their rows and never stop the run. The bus
+  itself is open for kasel_bank_ctl.
