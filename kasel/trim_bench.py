@@ -126,7 +126,7 @@ def small_signal(code, meas, env, run_dir, temp_k):
     f = ac["frequency"]
     y_open = ac["yor"] + 1j * ac["yoi"]
     g = interp(f0, f, ac["yor"])
-    ql = loaded_q(f0, f, ac["yci"], g)
+    ql = loaded_q(f0, f, read_grid(run_dir, name + "_acc.dat", f)["yci"], g)
     s_total = interp(f0, f, norton(read_grid(run_dir, name + "_noise.dat", f)["sv"], y_open))
     s_tank = four_kt * g
     F = noise_factor(s_total, s_tank)
@@ -177,29 +177,32 @@ def cycle_instants(meas, count=CYCLE_INSTANTS):
 
 
 def cycle_block(instants, f0, out):
-    """Control lines of benches/trim_cycle.sp: one ac and two .noise at each instant."""
+    """Control lines of benches/trim_cycle.sp: at each instant one ac and one .noise with VTOP
+    through its choke, then with VTOP held."""
+    sweep = f"lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}"
     lines = []
     for k, p in enumerate(instants):
         tp, tn, vt = (f"{p[n]:.6f}" for n in ("tp", "tn", "vtop"))
         lines += [f"* ---- instant {k}: t = {p['t']:.6e} s",
-                  f"alter VHPN dc = {tp}", f"alter VHNN dc = {tn}", f"alter VHTN dc = {vt}",
-                  f"alter VNGP dc = {tn}", f"alter VCFP dc = {tn}",
-                  f"alter VNGN dc = {tp}", f"alter VCFN dc = {tp}",
-                  f"alter VHPH dc = {tp}", f"alter VHNH dc = {tn}", f"alter VHTH dc = {vt}",
-                  f"alter VNGPH dc = {tn}", f"alter VCFPH dc = {tn}",
-                  f"alter VNGNH dc = {tp}", f"alter VCFNH dc = {tp}",
-                  f"ac lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}",
-                  "let yn = 1/(v(tpn) - v(tnn))", "let yh = 1/(v(tph) - v(tnh))",
-                  "let ynr = real(yn)", "let yni = imag(yn)",
-                  "let yhr = real(yh)", "let yhi = imag(yh)",
-                  f"wrdata {out}_{k:02d}_ac.dat ynr yni yhr yhi",
-                  f"noise v(tpn, tnn) IACN lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}",
-                  f"setplot noise{4 * k + 1}", "let sv = onoise_spectrum^2",
-                  f"wrdata {out}_{k:02d}_noisen.dat sv",
-                  f"noise v(tph, tnh) IACH lin 3 {0.999 * f0:.6g} {1.001 * f0:.6g}",
-                  f"setplot noise{4 * k + 3}", "let sv = onoise_spectrum^2",
-                  f"wrdata {out}_{k:02d}_noiseh.dat sv", ""]
+                  f"alter VCP dc = {tp}", f"alter VCN dc = {tn}", f"alter VCT dc = {vt}",
+                  f"alter VHNGP dc = {tn}", f"alter VHCFP dc = {tn}",
+                  f"alter VHNGN dc = {tp}", f"alter VHCFN dc = {tp}"]
+        for mode, rdt in (("n", "10g"), ("h", "10m")):
+            lines += [f"alter RDT = {rdt}", f"ac {sweep}",
+                      "let y = 1/(v(tp) - v(tn))", "let yr = real(y)", "let yi = imag(y)",
+                      f"wrdata {out}_{k:02d}_ac{mode}.dat yr yi",
+                      f"noise v(tp, tn) IAC {sweep}",
+                      "setplot previous", "let sv = onoise_spectrum^2",
+                      f"wrdata {out}_{k:02d}_noise{mode}.dat sv"]
+        lines.append("")
     return "\n".join(lines)
+
+
+def port_noise(run_dir, stem, mode, f0):
+    """Norton noise density at f0 from one instant's ac and .noise records."""
+    ac = read_grid(run_dir, f"{stem}_ac{mode}.dat")
+    sv = read_grid(run_dir, f"{stem}_noise{mode}.dat", ac["frequency"])["sv"]
+    return interp(f0, ac["frequency"], norton(sv, ac["yr"] + 1j * ac["yi"]))
 
 
 def cycle_noise(code, meas, s_tank, env, run_dir):
@@ -215,12 +218,7 @@ def cycle_noise(code, meas, s_tank, env, run_dir):
     run_ngspice(deck, run_dir)
     total = tail = 0.0
     for k, p in enumerate(instants):
-        ac = read_grid(run_dir, f"{name}_{k:02d}_ac.dat")
-        f = ac["frequency"]
-        s_n = interp(f0, f, norton(read_grid(run_dir, f"{name}_{k:02d}_noisen.dat", f)["sv"],
-                                   ac["ynr"] + 1j * ac["yni"]))
-        s_h = interp(f0, f, norton(read_grid(run_dir, f"{name}_{k:02d}_noiseh.dat", f)["sv"],
-                                   ac["yhr"] + 1j * ac["yhi"]))
+        s_n, s_h = (port_noise(run_dir, f"{name}_{k:02d}", mode, f0) for mode in "nh")
         total += p["weight"] * s_n
         tail += p["weight"] * (s_n - s_h)
     return {"noise_factor_cycle": noise_factor(total, s_tank),

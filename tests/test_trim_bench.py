@@ -124,8 +124,8 @@ def noise_run(tmp_path, monkeypatch):
     f = np.linspace(0.9, 1.1, 201) * F_RES
     y = rlc(f)
     yc = y - 2.2 / R_P                               # the closed resonator: same susceptance
-    write_grid(tmp_path / "noise_code32_ac.dat", f,
-               {"ycr": yc.real, "yci": yc.imag, "yor": y.real, "yoi": y.imag})
+    write_grid(tmp_path / "noise_code32_acc.dat", f, {"ycr": yc.real, "yci": yc.imag})
+    write_grid(tmp_path / "noise_code32_ac.dat", f, {"yor": y.real, "yoi": y.imag})
     write_grid(tmp_path / "noise_code32_noise.dat", f, {"sv": (s_tank + core) / abs(y) ** 2})
     write_grid(tmp_path / "noise_code32_acdc.dat", f, {"yor": y.real, "yoi": y.imag})
     write_grid(tmp_path / "noise_code32_noisedc.dat", f, {"sv": 6 * s_tank / abs(y) ** 2})
@@ -154,10 +154,11 @@ def test_small_signal_known_answers(noise_run):
     # Leeson's corner: W f1 / S_core(f0) = 2 x 200 kHz
     assert ss["f_corner_hz"] == pytest.approx(4e5, rel=1e-2)
     deck = (run_dir / "noise_code32.sp").read_text()
-    assert "VHPN  hpn   0     0.550000" in deck and "VNGP  ngpn  0     0.560000" in deck
+    assert "VCP   htp   0     0.550000" in deck and "VHNGP hngp  0     0.560000" in deck
 
 
-@pytest.mark.parametrize("name", ["noise_code32_noise.dat", "noise_code32_aclf.dat"])
+@pytest.mark.parametrize("name", ["noise_code32_noise.dat", "noise_code32_aclf.dat",
+                                  "noise_code32_acc.dat"])
 def test_small_signal_missing_or_garbled_files_fail(noise_run, name):
     run_dir, t = noise_run
     target = run_dir / name
@@ -216,8 +217,9 @@ def cycle_run(tmp_path, monkeypatch):
     y = rlc(f)
     for k in range(12):
         s_n = s_tank * (3 + 2 * np.sin(2 * np.pi * k / 12) ** 2)
-        write_grid(tmp_path / f"cycle_code32_{k:02d}_ac.dat", f,
-                   {"ynr": y.real, "yni": y.imag, "yhr": y.real, "yhi": y.imag})
+        for mode in "nh":
+            write_grid(tmp_path / f"cycle_code32_{k:02d}_ac{mode}.dat", f,
+                       {"yr": y.real, "yi": y.imag})
         write_grid(tmp_path / f"cycle_code32_{k:02d}_noisen.dat", f,
                    {"sv": s_n * np.ones(3) / abs(y) ** 2})
         write_grid(tmp_path / f"cycle_code32_{k:02d}_noiseh.dat", f,
@@ -233,7 +235,8 @@ def test_cycle_noise_known_answers(cycle_run):
     assert out["noise_factor_cycle"] == pytest.approx(4.5, rel=1e-3)
     assert out["noise_factor_cycle_tail"] == pytest.approx(0.5, rel=1e-3)
     deck = (run_dir / "cycle_code32.sp").read_text()
-    assert deck.count("noise v(tpn, tnn)") == 12 and deck.count("noise v(tph, tnh)") == 12
+    assert deck.count("noise v(tp, tn)") == 24
+    assert deck.count("alter RDT = 10g") == 12 and deck.count("alter RDT = 10m") == 12
 
 
 def test_cycle_noise_missing_file_fails(cycle_run):
