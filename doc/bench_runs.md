@@ -15,8 +15,12 @@ schematic alone (doc/failures.md). Every phase-noise figure is an estimate from 
 
 ## 2. Start-up
 
-The start-up figures below come from one run at tt and slow_hot (`--out build/bench_startup`)
-and one at slow_cold and fast_hot (`--out build/bench_startup_cold_fast`). G_m and the tank's
+The start-up figures below come from one run at tt (`--out build/bench_startup1`, 16 s of CPU)
+and one at slow_hot, slow_cold and fast_hot (`--out build/bench_startup2`), both on the deck
+with one kasel_vco_open. The earlier three-copy deck (`build/bench_startup`,
+`build/bench_startup_cold_fast`) gave the same figures within 1e-4. Twelve mismatch samples at tt
+(`--out build/bench_startup_mm`) gave gm_ratio_code0 from 3.749 to 3.801 and gm_ratio_code63
+from 3.208 to 3.255. G_m and the tank's
 loss are taken at the frequency where Im(Y_total) = 0, and the pairs' drain conductance is
 counted with the tank.
 
@@ -34,7 +38,9 @@ counted with the tank.
 
 ## 3. Trim and phase noise
 
-The trim figures come from one run at tt and slow_hot (`--out build/bench_trim`). The rows use
+The trim figures come from one run at tt and slow_hot on the final decks
+(`--out build/bench_trim2`); the earlier decks with three copies (`build/bench_trim`) gave the
+same figures within 1e-4. The rows use
 the mean-point estimate (pn_1m_dbc). The cycle-weighted noise holds the PMOS gates at V_G,
 because no port reaches them, so its tail share is a lower bound.
 
@@ -58,8 +64,8 @@ because no port reaches them, so its tail share is a lower bound.
 | pn_1m_white_dbc | -121.31 | -118.98 |
 | pn_1m_cycle_dbc (estimate) | -118.54 | -115.86 |
 
-The trim command at tt alone, with the cycle-weighted noise, took 188 s of CPU (3 min 4.8 s user
-and 3.2 s system, `--out build/bench_trim_tt`, beside a tran run on another core): six
+The trim command at tt alone, on the final decks with the cycle-weighted noise, took 160 s of
+CPU (157.5 s user and 2.3 s system, `--out build/bench_trim_tt2`, alone on its core): six
 transients of 40 ns, the noise deck and the cycle deck. Its figures equal those above.
 
 ## 4. Transient and device stress

@@ -95,6 +95,15 @@ were plain ngspice runs of the blocks with the kit's `.lib`.
   modelname". Cause: signoff runs ngspice with its own start-up file (SPICE_USERINIT_DIR, which
   sets ngbehavior=hsa), and the scratch folder had none. Fix: point SPICE_USERINIT_DIR at the
   spice folder of the signoff run whose header and cells the scratch run uses.
+- The first start-up and noise decks on kasel_vco_open held the closed, open and forced copies
+  as separate instances. Under mismatch each instance draws its own devices, so Y_open and
+  Y_total (and the noise and the closed resonator) would have come from different circuits.
+  Fix: one instance, its cross-coupling ports, chokes and VTOP force switched between 10 mohm
+  and 10 Gohm by alter; the figures at tt agree with the three-copy decks within 1e-4 and a run
+  takes 16 s instead of 60 s.
+- After that change the noise deck stopped with "no such plot named noise1": ngspice numbers a
+  noise analysis's plots after the ac plots before it, so the fixed plot names of the first deck
+  pointed at nothing or at the integrated plot. Fix: `setplot previous` after each noise run.
 - `signoff sim signoff/kasel.toml startup` (and trim) cannot run on the committed sources:
   "the schematic of kasel_core_open has no .subckt kasel_tail". spice/kasel_core_open.spice uses
   the pairs, tail and unit cell from spice/kasel_core.spice without holding them, and signoff reads
