@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kasel.measure import MeasureError  # noqa: E402
-from kasel.stress import macro_pairs, nets_of, read_subckts, worst_pair  # noqa: E402
+from kasel.stress import flatten, macro_pairs, nets_of, read_subckts, worst_pair  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +47,6 @@ def test_nested_instances_are_flattened(tmp_path):
         "XJ N Q VSS inner\n"
         ".ends\n")
     sub = read_subckts([tmp_path / "a.spice"])
-    from kasel.stress import flatten
     devices = flatten(sub, "outer", {"P": "p", "Q": "q", "VSS": "0"}, "x1")
     assert devices == [("x1.xi.xm1", ["p", "x1.xi.g", "0", "0"]),
                        ("x1.xi.xc1", ["x1.xi.g", "x1.n"]),
