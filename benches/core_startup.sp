@@ -1,93 +1,107 @@
-* core_startup: start-up ratio of the drawn core alone at code 63 (op and ac only)
+* core_startup: start-up ratio of the drawn core alone at code 63, op and ac only
 * ------------------------------------------------------------------------------------------------
-* Two copies of kasel_core_open, each with the coil, the buffer's input and the bias sink. Copy A
-* closes the cross-coupling in the bench and gives Y_total; copy B holds NGP, NGN, CFP and CFN
-* at copy A's operating point (AC ground) and gives Y_open. At the frequency where Im(Y_total)
-* = 0, G_m = Re(Y_open) - Re(Y_total) and the ratio is G_m / Re(Y_open).
+* core_startup.sp    start-up ratio of kasel_core at code 63
 * ------------------------------------------------------------------------------------------------
+* One kasel_core_open with the coil and the buffer's input. Its cross-coupling ports reach TN and
+* TP through link resistors, and DC sources through hold resistors, each either 10 mohm (on) or
+* 10 Gohm (off), set by alter.
+*   closed  links on, holds off: Y_total = 1/(v(TP) - v(TN)) for 1 A differential into TP/TN
+*   open    links off, holds on at the closed operating point: Y_open
+* At the frequency where Im(Y_total) = 0: G_m = Re(Y_open) - Re(Y_total) and
+* gm_ratio = G_m / Re(Y_open).
 .include spice/kasel_coil.spice
 .include spice/kasel_buf.spice
 .param vsup={vdd}
-VSUP vdd 0 {vsup}
 
-* copy A: cross-coupling closed
-BIREFA vbpa 0 I = 150u*min(1, max(0, v(vbpa)/0.2))
-RIREFA vbpa 0 1meg
-CIREFA vbpa 0 1p
-RGA0 vdd ga0 200
-RGA1 vdd ga1 200
-RGA2 vdd ga2 200
-RGA3 vdd ga3 200
-RGA4 vdd ga4 200
-RGA5 vdd ga5 200
-RRA0 0 ra0 200
-RRA1 0 ra1 200
-RRA2 0 ra2 200
-RRA3 0 ra3 200
-RRA4 0 ra4 200
-RRA5 0 ra5 200
-XCOREA tpa tna vtopa vbpa tna tpa tna tpa ga0 ga1 ga2 ga3 ga4 ga5 ra0 ra1 ra2 ra3 ra4 ra5 vdd 0
-+ kasel_core_open
-XCOILA tpa tna 0 kasel_coil
-XBUFA tpa tna vbpa outpa outna vdd 0 kasel_buf
-CLPA outpa 0 20f
-CLNA outna 0 20f
-IACA tna tpa dc 0 ac 1
+* ------------------------------------------------------------------------------------------------
+* Supply, reference, code 63
+* ------------------------------------------------------------------------------------------------
+VSUP  vdd   0     {vsup}
 
-* copy B: cross-coupling held at copy A's operating point
-BIREFB vbpb 0 I = 150u*min(1, max(0, v(vbpb)/0.2))
-RIREFB vbpb 0 1meg
-CIREFB vbpb 0 1p
-RGB0 vdd gb0 200
-RGB1 vdd gb1 200
-RGB2 vdd gb2 200
-RGB3 vdd gb3 200
-RGB4 vdd gb4 200
-RGB5 vdd gb5 200
-RRB0 0 rb0 200
-RRB1 0 rb1 200
-RRB2 0 rb2 200
-RRB3 0 rb3 200
-RRB4 0 rb4 200
-RRB5 0 rb5 200
-XCOREB tpb tnb vtopb vbpb ngpb ngnb cfpb cfnb gb0 gb1 gb2 gb3 gb4 gb5 rb0 rb1 rb2 rb3 rb4 rb5
-+ vdd 0 kasel_core_open
-XCOILB tpb tnb 0 kasel_coil
-XBUFB tpb tnb vbpb outpb outnb vdd 0 kasel_buf
-CLPB outpb 0 20f
-CLNB outnb 0 20f
-IACB tnb tpb dc 0 ac 1
-VNGP ngpb 0 dc 0.7
-VNGN ngnb 0 dc 0.7
-VCFP cfpb 0 dc 0.7
-VCFN cfnb 0 dc 0.7
+* The radio's 150 uA sink: 1 Mohm, 1 pF source impedance, 0.2 V compliance.
+BIREF vbp 0 I = 150u*min(1, max(0, v(vbp)/0.2))
+RIREF vbp 0 1meg
+CIREF vbp 0 1p
+
+RG0 vdd g0 200
+RG1 vdd g1 200
+RG2 vdd g2 200
+RG3 vdd g3 200
+RG4 vdd g4 200
+RG5 vdd g5 200
+RR0 0 r0 200
+RR1 0 r1 200
+RR2 0 r2 200
+RR3 0 r3 200
+RR4 0 r4 200
+RR5 0 r5 200
+
+* ------------------------------------------------------------------------------------------------
+* Core, coil, buffer input
+* ------------------------------------------------------------------------------------------------
+XCORE tp tn vtop vbp ngp ngn cfp cfn g0 g1 g2 g3 g4 g5 r0 r1 r2 r3 r4 r5 vdd 0 kasel_core_open
+XCOIL tp tn 0 kasel_coil
+XBUF  tp tn vbp outp outn vdd 0 kasel_buf
+CLP   outp 0 20f
+CLN   outn 0 20f
+IAC   tn tp dc 0 ac 1
+
+* Cross-coupling: links to the tank, holds to DC sources
+RLNGP ngp tn 10m
+RLCFP cfp tn 10m
+RLNGN ngn tp 10m
+RLCFN cfn tp 10m
+RHNGP ngp hngp 10g
+RHCFP cfp hcfp 10g
+RHNGN ngn hngn 10g
+RHCFN cfn hcfn 10g
+VHNGP hngp 0 dc 0.7
+VHCFP hcfp 0 dc 0.7
+VHNGN hngn 0 dc 0.7
+VHCFN hcfn 0 dc 0.7
 
 .control
 set num_threads=1
+
+* closed
 op
-let vp = v(tpa)
-let vn = v(tna)
+let vp = v(tp)
+let vn = v(tn)
 let vcm = 0.5*(vp + vn)
 set vpv = "$&vp"
 set vnv = "$&vn"
 set vcmv = "$&vcm"
-alter VNGP dc = $vnv
-alter VCFP dc = $vnv
-alter VNGN dc = $vpv
-alter VCFN dc = $vpv
 ac lin 1401 1.4g 2.8g
-let ytot = 1/(v(tpa) - v(tna))
-let yopen = 1/(v(tpb) - v(tnb))
+let ytot = 1/(v(tp) - v(tn))
 let imy = imag(ytot)
 let gtot = real(ytot)
-let gopen = real(yopen)
 meas ac fss when imy=0 cross=1
 meas ac gtotal find gtot at=fss
-meas ac gopenf find gopen at=fss
-let gm = gopenf - gtotal
+set fssv = "$&fss"
+set gtotv = "$&gtotal"
+
+* open, held at the closed operating point
+alter VHNGP dc = $vnv
+alter VHCFP dc = $vnv
+alter VHNGN dc = $vpv
+alter VHCFN dc = $vpv
+alter RLNGP = 1e10
+alter RLCFP = 1e10
+alter RLNGN = 1e10
+alter RLCFN = 1e10
+alter RHNGP = 0.01
+alter RHCFP = 0.01
+alter RHNGN = 0.01
+alter RHCFN = 0.01
+op
+ac lin 1401 1.4g 2.8g
+let yopen = 1/(v(tp) - v(tn))
+let gopen = real(yopen)
+meas ac gopenf find gopen at=$fssv
+let gm = gopenf - $gtotv
 let ratio = gm/gopenf
 echo "gm_ratio_code63 = $&ratio"
-echo "f_ss_code63 = $&fss"
+echo "f_ss_code63 = $fssv"
 echo "vcm_code63 = $vcmv"
 .endc
 .end
