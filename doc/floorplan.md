@@ -93,7 +93,7 @@ over them.
 
 Extraction is capacitance only, so the routes' series resistance must be added at the top
 level with the kit's metal resistor models. The script prints it and writes it to
-build/layout/kasel_core_routes.txt; the run at commit 17cde2b gave the following table (typical
+build/layout/kasel_core_routes.txt; the run at commit 719f6e5 gave the following table (typical
 sheet resistance of res_generic_m4 and res_generic_m5).
 
 | net | layer | length (um) | width (um) | squares | typical (mohm) |
@@ -109,7 +109,7 @@ figure in the table.
 
 ## 5. Extracted figures
 
-The figures below come from `signoff run signoff/kasel_core.toml` on commit 17cde2b, which
+The figures below come from `signoff run signoff/kasel_core.toml` on commit 719f6e5, which
 ended in SIGNOFF PASS. The cell measures 175.8 x 213.3 um (37,483 um2). Magic extracts 605 MOS
 fingers (215 pfet_01v8, 324 nfet_01v8_lvt, 66 nfet_01v8, the shorted dummies included) and
 185 MIMs from each cell, with about 1,300 wiring capacitors. A transient of the extracted
@@ -129,7 +129,7 @@ commit.
 | tt | 3.21 | 1.623 | 3.71 | 1.807 |
 | slow_cold | 3.66 | 1.546 | 4.17 | 1.704 |
 | slow_hot | 2.04 | 1.508 | 2.39 | 1.661 |
-| fast_hot | 2.98 | 1.712 | 3.49 | 1.931 |
+| fast_hot | 2.98 | 1.712 | 3.48 | 1.931 |
 
 At slow_hot the row (at least 2) holds by 2 % on the extracted core. The loss of G_m is
 small; the lower frequency lowers the coil's parallel resistance, which scales about as the
