@@ -815,8 +815,8 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             level_y.append(unit_top + 1500 + (k // 2) * FIX_PITCH)
         else:
             level_y.append(ya - 1300 - (k // 2) * FIX_PITCH - fw)
-    y_low = min(level_y) - 140 - 200
-    y_high = max(level_y) + fw + 140 + 200
+    y_low = min(level_y + [ya - 1300]) - 140 - 200
+    y_high = max(level_y + [ya + ROWS * CELL_H - fw]) + fw + 140 + 200
     x_end = x0 + 4 * PAIR_W + 3 * PAIR_GAP
     columns = []
     for p in range(COLUMNS // 2):
