@@ -2,11 +2,24 @@
 * kasel_vco.spice    Kasel oscillator top level (hand-written)
 * ------------------------------------------------------------------------------------------------
 .subckt kasel_vco VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN
-XCORE TP TN VTOP IREF G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core
+XCORE TPC TNC VTOP IREF G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core
 XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_bank_ctl
 XCOIL TP TN VSS kasel_coil
 XBUF TP TN IREF OUTP OUTN VDD VSS kasel_buf
 XDECAP VDD VSS kasel_decap
+
+* ------------------------------------------------------------------------------------------------
+* Tank routes inside the core
+* ------------------------------------------------------------------------------------------------
+* The core's extraction holds capacitance only, so the series resistance of its tank routes is
+* added here with the kit's metal resistor models (layout/kasel_core.py reports the squares). The
+* circulating current leaves the metal-5 bus along the bank and reaches the pairs at its far end
+* (about a quarter of the tank's capacitance), so each length is weighted by the mean square of
+* the current it carries: 0.44 of the 141 um metal-5 bus, and 1/16 of a third of the metal-4 strap.
+RTP5 TP  TPM sky130_fd_pr__res_generic_m5 w=10   l=62
+RTP4 TPM TPC sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
+RTN5 TN  TNM sky130_fd_pr__res_generic_m5 w=10   l=62
+RTN4 TNM TNC sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
 
 * ------------------------------------------------------------------------------------------------
 * Estimated wire loads
@@ -15,8 +28,6 @@ XDECAP VDD VSS kasel_decap
 * Tank, core to coil and buffer: 150 um of wide metal 5 a side
 CWTP TP VSS 15f
 CWTN TN VSS 15f
-* VTOP, tail to pairs: 100 um of wide metal 4, inside the core until it is extracted
-CWTOP VTOP VSS 20f
 * IREF and VBP, pin to tail and buffer bias: 250 um
 CWIR IREF VSS 25f
 * Outputs, buffer to the macro's edge: 80 um a side

@@ -2,22 +2,34 @@
 * kasel_vco_open.spice    Kasel top level, core cross-coupling on pins (hand-written)
 * ------------------------------------------------------------------------------------------------
 * The same top as kasel_vco with kasel_core_open: the bench closes or holds the cross-coupling.
+* TP and TN are the core's side of the tank routes, where the cross-coupling is tapped.
 .subckt kasel_vco_open VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN TP TN VTOP NGP NGN CFP CFN
 XCORE TP TN VTOP IREF NGP NGN CFP CFN G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core_open
 XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_bank_ctl
-XCOIL TP TN VSS kasel_coil
-XBUF TP TN IREF OUTP OUTN VDD VSS kasel_buf
+XCOIL TPL TNL VSS kasel_coil
+XBUF TPL TNL IREF OUTP OUTN VDD VSS kasel_buf
 XDECAP VDD VSS kasel_decap
+
+* ------------------------------------------------------------------------------------------------
+* Tank routes inside the core
+* ------------------------------------------------------------------------------------------------
+* The core's extraction holds capacitance only, so the series resistance of its tank routes is
+* added here with the kit's metal resistor models (layout/kasel_core.py reports the squares). The
+* circulating current leaves the metal-5 bus along the bank and reaches the pairs at its far end
+* (about a quarter of the tank's capacitance), so each length is weighted by the mean square of
+* the current it carries: 0.44 of the 141 um metal-5 bus, and 1/16 of a third of the metal-4 strap.
+RTP5 TPL TPM sky130_fd_pr__res_generic_m5 w=10   l=62
+RTP4 TPM TP   sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
+RTN5 TNL TNM sky130_fd_pr__res_generic_m5 w=10   l=62
+RTN4 TNM TN   sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
 
 * ------------------------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------------------------
 * C to VSS at about 0.1 fF/um of metal 3-5 over substrate, from the floorplan's route lengths.
 * Tank, core to coil and buffer: 150 um of wide metal 5 a side
-CWTP TP VSS 15f
-CWTN TN VSS 15f
-* VTOP, tail to pairs: 100 um of wide metal 4, inside the core until it is extracted
-CWTOP VTOP VSS 20f
+CWTP TPL VSS 15f
+CWTN TNL VSS 15f
 * IREF and VBP, pin to tail and buffer bias: 250 um
 CWIR IREF VSS 25f
 * Outputs, buffer to the macro's edge: 80 um a side

@@ -32,8 +32,8 @@ def test_known_pairs_of_the_macro(pairs):
 
 def test_no_net_inside_the_core(pairs):
     assert not [n for n in nets_of(pairs) if "xcore" in n]
-    # G and R of one bit share no device of the core's own
-    assert ("xvco.g0", "xvco.r0") not in pairs
+    # a bit's on-state plate pull-down joins its G and R buses
+    assert ("xvco.g0", "xvco.r0") in pairs
 
 
 def test_nested_instances_are_flattened(tmp_path):
