@@ -1,22 +1,27 @@
 * ------------------------------------------------------------------------------------------------
 * kasel_bank_unit.spice    switched MIM unit cell of the bank (hand-written)
 * ------------------------------------------------------------------------------------------------
+* Bit on: G high, RAIL near VSS, the switch joins plates A and B. Bit off: G at VSS, RAIL at
+* V_MID, the plates swing about V_MID. Only n+ diffusions sit on the plates.
 .subckt kasel_bank_unit TP TN G RAIL VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
-XCA  A TP sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-XCB  B TN sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 
 * Switch
-XMS  A G B VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Regular Vt for a low off leakage; W sets the code-63 loss
+XMS  A G    B    VSS sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * On-state plate pull-down to the rail
-XMBA A G RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBB B G RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gated by G, so it is off with the bit; W = 2 um holds the on plates' 2f common mode
+XMBA A G    RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMBB B G    RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * Off-state plate clamp
-* Gate on the rail, so each conducts only while its plate is below V_MID - Vt: an off plate is held
-* above VSS by a clamp that is idle over most of the cycle, instead of a channel always on.
-XMCA A RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCB B RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Gate on the rail: each conducts only while its plate is below V_MID - Vt, so an off plate is
+* kept above VSS by a device idle over most of the cycle. A channel always on (gate at VDD) was
+* the bank's main loss at code 0.
+XMCA A RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMCB B RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends kasel_bank_unit

@@ -3,41 +3,36 @@
 * ------------------------------------------------------------------------------------------------
 * GENERATED FILE, do not edit. Made by python3 spice/gen_core.py from spice/kasel_gm.spice,
 * spice/kasel_tail.spice and spice/kasel_bank_unit.spice.
-* Units per bit G0..G5: 1, 2, 4, 8, 16, 32 (63 cells). Fixed MIM: 52 units of w = l = 2.09 um,
-* 0.5218 pF differential nominal (C_FIX_PF = 0.52).
+* Units per bit G0..G5: 1, 2, 4, 8, 16, 32 (63 cells). Fixed MIM: 44 units of w = l = 2.09 um,
+* 0.4415 pF differential nominal (C_FIX_PF = 0.44).
 
 * ---- copied from spice/kasel_gm.spice ----
 * ------------------------------------------------------------------------------------------------
 * kasel_gm.spice    complementary cross-coupled pairs (hand-written)
 * ------------------------------------------------------------------------------------------------
-* The cross-coupling is wired by the level above (kasel_core: NGP = CFP = TN, NGN = CFN = TP), so
-* that kasel_core_open can end it on pins for the start-up and noise benches.
-* NMOS pair DC cross-coupled: the tank's common mode is the NMOS Vgs and does not follow VDD.
-* PMOS pair AC-coupled by MIM from the opposite tank node, gates biased at V_G of their own, so
-* VTOP = V_G + |Vgs_p| does not stack on Vgs_n and the tail keeps headroom at 1.62 V (R1).
+* The level above wires the cross-coupling (kasel_core: NGP = CFP = TN, NGN = CFN = TP), so that
+* kasel_core_open can end it on pins.
 .subckt kasel_gm TP TN NGP NGN CFP CFN VTOP VG VSS
-* NMOS pair: lvt for Vgs ~0.7 V at 1.5 mA; L = 0.25 um, above minimum, to avoid the short-channel
-* Vt rise at cold (L = 0.15 passes 2.2 uA/um at 0.7 V ss -40 C against 4.1 at 0.25); W = 160 um puts
-* 1.5 mA at about 10 uA/um (moderate inversion, gm/Id ~ 12); 32 fingers of 5 um.
-XMN1 TP NGP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=89.28 ps=94.86
-XMN2 TN NGN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=89.28 ps=94.86
-* PMOS pair: minimum L for the most gm per gate capacitance; pfet_01v8 is weak (|Vgs| ~ 0.95 V at
-* 6 uA/um, tt), so W = 240 um keeps |Vgs| near 1.1 V at slow-cold and VTOP below 1.4 V there.
-XMP1 TP GP1 VTOP VTOP sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=133.9 ps=139.5
-XMP2 TN GP2 VTOP VTOP sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=133.9 ps=139.5
-* Coupling MIMs, ~0.15 pF each against the PMOS gate's ~0.3 pF: ~0.35 of the opposite node's swing
-* reaches the gate, so the gate stays inside the range where its bias device conducts both ways
-* (below VTOP - Vt_lvt) and above about -0.1 V (no n+ junction forward).
+
+* NMOS pair
+* lvt; L above minimum against the short-channel Vt rise at cold
+XMN1 TP  NGP VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=89.28 ps=94.86
+XMN2 TN  NGN VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 nf=32 ad=23.2 as=24.65 pd=89.28 ps=94.86
+
+* PMOS pair, n-well at VTOP
+XMP1 TP  GP1 VTOP VTOP sky130_fd_pr__pfet_01v8     w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=133.9 ps=139.5
+XMP2 TN  GP2 VTOP VTOP sky130_fd_pr__pfet_01v8     w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=133.9 ps=139.5
+
+* Gate coupling
+* 0.15 pF against the gate's own: the gates swing 0.05-0.66 V at slow_cold (core_swing)
 XCC1 CFP GP1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCC2 CFN GP2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* Gate bias devices: lvt, gated by VTOP (~0.9 V above V_G): on over the whole gate swing, so they
-* conduct both ways and the gate's mean, not its peak, sits at V_G (a device off at the top of the
-* swing rectifies it and pumps the gate up). W/L = 4/0.5: ~1.3 kOhm, seen from the tank through
-* the coupling about 10 kOhm a side (~2 % of the tank's loss); with the gate's ~0.45 pF it settles
-* in under 1 ns, so the gate's mean follows the amplitude inside a 40 ns trim transient (at
-* W = 0.42 it crept for ~30 ns and left the envelope 1 % unsettled at slow_hot).
-XMB1 GP1 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 GP2 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Gate bias
+* Gated by VTOP, one pair Vsg above V_G, so each conducts both ways over the gate's swing and holds
+* its mean at V_G instead of pumping it. W/L = 4/0.5 settles the gates well inside a 40 ns run.
+XMB1 GP1 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
+XMB2 GP2 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
 .ends kasel_gm
 
 * ---- copied from spice/kasel_tail.spice ----
@@ -47,24 +42,30 @@ XMB2 GP2 VTOP VG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 
 .subckt kasel_tail VDD VBP VTOP VG VSS
 
 * Mirror
-XMD  VBP  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80   l=0.5 nf=4   ad=11.6 as=17.4 pd=41.16 ps=61.74
-XMT  VTOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2160 l=0.5 nf=108 ad=313.2 as=319 pd=1111.3 ps=1131.9
+* 150 uA at 1.9 uA/um, the output's L for a matched ratio
+XMD  VBP  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80   l=0.5  nf=4   ad=11.6  as=17.4 pd=41.16  ps=61.74
+* 1:27, 3.6-3.8 mA at the operating point (startup, every corner)
+XMT  VTOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2160 l=0.5  nf=108 ad=313.2 as=319  pd=1111.3 ps=1131.9
 
 * Reference bypass
-XCB1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCB2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCB1 VBP  VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCB2 VBP  VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * Pair gate level V_G
-* V_G = VDD - Vsg(XMVD): XMVD is a pair device at a higher current density, so VTOP = V_G +
-* Vsg(pair) sits below VDD by the difference of the two overdrives, which holds the tail at the
-* edge of saturation plus a margin at every corner and supply.
-XMPM VNR  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=0.5 nf=1   ad=5.8  as=5.8  pd=40.58 ps=40.58
-XMNR VNR  VNR VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMNS VG   VNR VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMVD VG   VG  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75    l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58  ps=2.58
+* V_G = VDD - Vsg(XMVD), and VTOP = V_G + Vsg(pair). XMVD is a pair device (L = 0.15 um) run at
+* a higher current density, so the tail's Vds is the difference of the two overdrives and VTOP
+* follows VDD, process and temperature at the tail's edge of saturation plus a margin.
+* 1/4 of the reference
+XMPM VNR  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=1   ad=5.8   as=5.8  pd=40.58  ps=40.58
+XMNR VNR  VNR VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1   ad=0.58  as=0.58 pd=4.58   ps=4.58
+XMNS VG   VNR VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1   ad=0.58  as=0.58 pd=4.58   ps=4.58
+* W sets the tail margin: 0.6 / 0.75 / 1.0 um gave 145 / 87 / 26 mV at slow_cold (startup)
+XMVD VG   VG  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1   ad=0.22  as=0.22 pd=2.08   ps=2.08
+* Bypass to VDD, so V_G moves with VDD on a supply step
 XCG  VG   VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VTOP filter
+* 3.9 pF: the tail's noise and the pairs' 2f current stay off VDD
 XCT1 VTOP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCT2 VTOP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends kasel_tail
@@ -73,24 +74,29 @@ XCT2 VTOP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * ------------------------------------------------------------------------------------------------
 * kasel_bank_unit.spice    switched MIM unit cell of the bank (hand-written)
 * ------------------------------------------------------------------------------------------------
+* Bit on: G high, RAIL near VSS, the switch joins plates A and B. Bit off: G at VSS, RAIL at
+* V_MID, the plates swing about V_MID. Only n+ diffusions sit on the plates.
 .subckt kasel_bank_unit TP TN G RAIL VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
-XCA  A TP sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-XCB  B TN sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 
 * Switch
-XMS  A G B VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Regular Vt for a low off leakage; W sets the code-63 loss
+XMS  A G    B    VSS sky130_fd_pr__nfet_01v8     w=8    l=0.15 nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
 
 * On-state plate pull-down to the rail
-XMBA A G RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBB B G RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gated by G, so it is off with the bit; W = 2 um holds the on plates' 2f common mode
+XMBA A G    RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMBB B G    RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * Off-state plate clamp
-* Gate on the rail, so each conducts only while its plate is below V_MID - Vt: an off plate is held
-* above VSS by a clamp that is idle over most of the cycle, instead of a channel always on.
-XMCA A RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCB B RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Gate on the rail: each conducts only while its plate is below V_MID - Vt, so an off plate is
+* kept above VSS by a device idle over most of the cycle. A channel always on (gate at VDD) was
+* the bank's main loss at code 0.
+XMCA A RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMCB B RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends kasel_bank_unit
 
 * ------------------------------------------------------------------------------------------------
@@ -206,12 +212,4 @@ XCF40 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF41 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF42 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF43 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF44 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF45 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF46 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF47 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF48 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF49 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF50 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF51 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends kasel_core

@@ -116,12 +116,4 @@ XCF40 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF41 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF42 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF43 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF44 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF45 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF46 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF47 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF48 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF49 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF50 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF51 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends kasel_core_open
