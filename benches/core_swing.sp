@@ -57,6 +57,7 @@ foreach code 0 32 63
   meas tran vgavg avg v(xvco.xcore.vg) from=32n to=40n
   meas tran gbmax max v(xvco.xbuf.gb1) from=32n to=40n
   meas tran opp pp v(outp) from=32n to=40n
+  meas tran ocm avg v(outp) from=32n to=40n
   meas tran iavg avg i(vsup) from=32n to=40n
   meas tran ipp pp i(vsup) from=32n to=40n
   meas tran vddavg avg v(vdd) from=32n to=40n
@@ -81,6 +82,7 @@ foreach code 0 32 63
   echo "vg_mean_v_code$code = $&vgavg"
   echo "buffer_gate_over_vdd_v_code$code = $&gbover"
   echo "out_pp_v_code$code = $&opp"
+  echo "out_cm_v_code$code = $&ocm"
   echo "supply_mw_code$code = $&pmw"
   echo "supply_ripple_pp_ma_code$code = $&ippma"
   destroy all

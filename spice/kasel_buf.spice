@@ -8,7 +8,7 @@ XMPB VB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.
 * Level shift: a follower's device at half its current density (12/40 of its W at 37.5/250 uA):
 * VB - VBN is ~40 mV under Vgs_f, so the output common mode sits just under VBN and VB stays
 * low enough (1.25-1.4 V) that the gate's peak stays near VDD at 1.62 V.
-XMNB2 VB VB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+XMNB2 VB VB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=52.64 ps=59.22
 * Sink diode, lvt, the sinks' L (0.3 um) for matching; VBN (~0.6 V) is the output common mode,
 * low enough that VB = VBN + Vgs_f (~1.25 V) plus the gate swing stays below VDD at 1.62 V.
 XMNB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -23,8 +23,8 @@ XMS2 OUTN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=52 l=0.3 nf=4 ad=7.54 as=11.
 * ~0.65 of the tank swing (the output still reaches 0.4 V peak at fast-hot, where the tank swing
 * is smallest), which keeps the gate below VDD at 1.62 V (no p+ junction of the bias
 * device forward) and loads the tank by only ~12 fF a side.
-XCC1 TP GB1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCC2 TN GB2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCC1 TP GB1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCC2 TN GB2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * Gate bias: long PMOS, gate at VSS, so it conducts both ways over the whole gate swing (its source,
 * the higher terminal, stays above |Vtp|); an NMOS gated by VDD would be off above VDD - Vt and
 * rectify the swing. W/L = 0.42/1: ~150 kOhm, high-pass corner ~ 20 MHz, settles in ~8 ns.
