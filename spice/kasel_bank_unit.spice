@@ -6,8 +6,9 @@
 .subckt kasel_bank_unit TP TN G RAIL VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
-XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+* 3.29 um: the code-0 step is the largest, 9.15 MHz at tt with 3.38 um (trim --codes, tt)
+XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
+XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 
 * Switch
 * Regular Vt for a low off leakage; W sets the code-63 loss
