@@ -6,7 +6,8 @@
 .subckt kasel_bank_unit TP TN G RAIL VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
-* 3.29 um: the code-0 step is the largest, 9.15 MHz at tt with 3.38 um (trim --codes, tt)
+* 3.29 um: the code-0 step, the largest, is 8.65 MHz at tt against 9.15 MHz with 3.38 um
+* (trim --codes 0 1, tt)
 XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 
@@ -22,7 +23,7 @@ XMBB B G    RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as
 * Off-state plate clamp
 * Gate on the rail: each conducts only while its plate is below V_MID - Vt, so an off plate is
 * kept above VSS by a device idle over most of the cycle. A channel always on (gate at VDD) was
-* the bank's main loss at code 0.
+* the bank's main loss: code-0 Rp 2.83 kOhm with it, 413 kOhm now (bank_ac, tt).
 XMCA A RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMCB B RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends kasel_bank_unit

@@ -7,8 +7,8 @@
 * 1/4 of the reference
 XMPB  VB   VBP  VDD  VDD sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=2  ad=2.9   as=5.8   pd=10.58 ps=21.16
 * Level shift at 1/15 of a follower's current density, so VB sits low enough that the gate's peak
-* stays under VDD at slow_cold: @GBOVER@ (core_swing). The output's common mode then sits under
-* VBN: @OCM@ over the corners (core_swing).
+* stays 13 mV under VDD at slow_cold, code 0 (core_swing). The output's common mode then sits
+* under VBN, at 0.32-0.47 V over the four corners (core_swing).
 XMNB2 VB   VB   VBN  VSS sky130_fd_pr__nfet_01v8_lvt w=96   l=0.15 nf=16 ad=13.92 as=15.66 pd=52.64 ps=59.22
 * Sink diode, the sinks' L for matching
 XMNB1 VBN  VBN  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.3  nf=1  ad=2.32  as=2.32  pd=16.58 ps=16.58
@@ -22,7 +22,7 @@ XMS1  OUTP VBN  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=52   l=0.3  nf=4  ad=7.54
 XMS2  OUTN VBN  VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=52   l=0.3  nf=4  ad=7.54  as=11.31 pd=27.16 ps=40.74
 
 * Coupling
-* 22 fF: the output's peak swing is @OPP@ over the corners (core_swing)
+* 22 fF: 0.47-0.66 V of output swing, peak differential, over the four corners (core_swing)
 XCC1  TP   GB1  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCC2  TN   GB2  sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 

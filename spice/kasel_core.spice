@@ -30,7 +30,8 @@ XCC2 CFN GP2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * Gate bias
 * Gated by VTOP, one pair Vsg above V_G, so each conducts both ways over the gate's swing and holds
-* its mean at V_G instead of pumping it. W/L = 4/0.5 settles the gates well inside a 40 ns run.
+* its mean at V_G instead of pumping it. W/L = 4/0.5 settles the gates fast: the envelope holds
+* within 0.06 % between 24-28 ns and 32-40 ns at tt (core_swing).
 XMB1 GP1 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
 XMB2 GP2 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
 .ends kasel_gm
@@ -44,7 +45,7 @@ XMB2 GP2 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as
 * Mirror
 * 150 uA at 1.9 uA/um, the output's L for a matched ratio
 XMD  VBP  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80   l=0.5  nf=4   ad=11.6  as=17.4 pd=41.16  ps=61.74
-* 1:27, 3.6-3.8 mA at the operating point (startup, every corner)
+* 1:27: the macro takes 7.8-8.0 mW at tt (core_swing)
 XMT  VTOP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2160 l=0.5  nf=108 ad=313.2 as=319  pd=1111.3 ps=1131.9
 
 * Reference bypass
@@ -59,13 +60,13 @@ XCB2 VBP  VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XMPM VNR  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=0.5  nf=1   ad=5.8   as=5.8  pd=40.58  ps=40.58
 XMNR VNR  VNR VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1   ad=0.58  as=0.58 pd=4.58   ps=4.58
 XMNS VG   VNR VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1   ad=0.58  as=0.58 pd=4.58   ps=4.58
-* W sets the tail margin: 0.6 / 0.75 / 1.0 um gave 145 / 87 / 26 mV at slow_cold (startup)
+* W sets the tail margin: 0.75 / 1.0 um gave 87 / 26 mV at slow_cold (startup)
 XMVD VG   VG  VDD VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1   ad=0.22  as=0.22 pd=2.08   ps=2.08
 * Bypass to VDD, so V_G moves with VDD on a supply step
 XCG  VG   VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VTOP filter
-* 3.9 pF: the tail's noise and the pairs' 2f current stay off VDD
+* 3.9 pF takes the pairs' 2f current: the supply carries 0.6-1.6 mA p-p at tt (core_swing)
 XCT1 VTOP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCT2 VTOP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends kasel_tail
@@ -79,7 +80,8 @@ XCT2 VTOP VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .subckt kasel_bank_unit TP TN G RAIL VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
-* 3.29 um: the code-0 step is the largest, 9.15 MHz at tt with 3.38 um (trim --codes, tt)
+* 3.29 um: the code-0 step, the largest, is 8.65 MHz at tt against 9.15 MHz with 3.38 um
+* (trim --codes 0 1, tt)
 XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 
@@ -95,7 +97,7 @@ XMBB B G    RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 nf=1 ad=0.58   as
 * Off-state plate clamp
 * Gate on the rail: each conducts only while its plate is below V_MID - Vt, so an off plate is
 * kept above VSS by a device idle over most of the cycle. A channel always on (gate at VDD) was
-* the bank's main loss at code 0.
+* the bank's main loss: code-0 Rp 2.83 kOhm with it, 413 kOhm now (bank_ac, tt).
 XMCA A RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMCB B RAIL RAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    nf=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 .ends kasel_bank_unit

@@ -21,7 +21,8 @@ XCC2 CFN GP2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * Gate bias
 * Gated by VTOP, one pair Vsg above V_G, so each conducts both ways over the gate's swing and holds
-* its mean at V_G instead of pumping it. W/L = 4/0.5 settles the gates well inside a 40 ns run.
+* its mean at V_G instead of pumping it. W/L = 4/0.5 settles the gates fast: the envelope holds
+* within 0.06 % between 24-28 ns and 32-40 ns at tt (core_swing).
 XMB1 GP1 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
 XMB2 GP2 VTOP VG  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5  nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58
 .ends kasel_gm
