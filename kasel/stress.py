@@ -13,14 +13,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICE = os.path.join(ROOT, "spice")
 
 # ---- netlists judged
-# The leaves outside the drawn core are judged on every net. The core is judged through its
-# ports only: a pair of its schematic's devices counts when both nets are ports, because inside
-# nets are renumbered once the core is extracted.
+# The leaves outside the drawn core are judged on every net. Inside the core a pair of its
+# schematic's devices counts when both nets are ports or probed nets: the plates of the first
+# unit cell of each bit, which the benches probe by their schematic names.
 TOP = "kasel_vco"
 TOP_FILE = "kasel_vco.spice"
 LEAF_FILES = ("kasel_bank_ctl.spice", "kasel_buf.spice", "kasel_decap.spice", "kasel_coil.spice")
 CORE = "kasel_core"
 CORE_FILE = "kasel_core.spice"
+PROBED_CORE_NETS = tuple(f"xu{bit}_00.{plate}" for bit in range(6) for plate in ("a", "b"))
 
 # ---- bench nets
 # The bench instantiates kasel_vco as XVCO with these nets on its pins; VSS is ground.
@@ -106,7 +107,8 @@ def _pairs(devices, keep):
 
 
 def macro_pairs(spice_dir=SPICE):
-    """Net pairs judged: every device pair of the leaves, and the core's port pairs."""
+    """Net pairs judged: every device pair of the leaves, and the core's pairs of ports and
+    probed nets."""
     top = read_subckts([os.path.join(spice_dir, TOP_FILE)])
     leaves = read_subckts([os.path.join(spice_dir, f) for f in LEAF_FILES])
     core = read_subckts([os.path.join(spice_dir, CORE_FILE)])
@@ -118,9 +120,11 @@ def macro_pairs(spice_dir=SPICE):
         outer = [netmap.get(n.upper(), f"{INSTANCE}.{n.lower()}") for n in nets]
         if master == CORE:
             core_ports = core[CORE][0]
-            inside = flatten(core, CORE, {p: f"@{n}" for p, n in zip(core_ports, outer)},
-                             f"{INSTANCE}.{inst.lower()}")
-            pairs |= {(a[1:], b[1:]) for a, b in _pairs(inside, lambda n: n.startswith("@"))}
+            path = f"{INSTANCE}.{inst.lower()}"
+            probed = {f"{path}.{n}" for n in PROBED_CORE_NETS}
+            inside = flatten(core, CORE, {p: f"@{n}" for p, n in zip(core_ports, outer)}, path)
+            kept = _pairs(inside, lambda n: n.startswith("@") or n in probed)
+            pairs |= {(a.lstrip("@"), b.lstrip("@")) for a, b in kept}
         elif master in leaves:
             sub_ports = leaves[master][0]
             pairs |= _pairs(flatten(leaves, master, dict(zip(sub_ports, outer)),

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from kasel.measure import MeasureError, average_power, oscillation, read_wrdata, startup_time
-from kasel.stress import macro_pairs, worst_pair
+from kasel.stress import PROBED_CORE_NETS, macro_pairs, worst_pair
 
 # ---- limits and windows
 WINDOW_CYCLES = 40      # whole cycles at the end of the record (>= 20, about 20 ns)
@@ -18,6 +18,7 @@ V_FWD = 0.3             # a junction forward by more than this is taken as condu
 
 TP, TN, VTOP = "xvco.tp", "xvco.tn", "xvco.vtop"
 GB1, GB2 = "xvco.xbuf.gb1", "xvco.xbuf.gb2"
+PLATES = tuple(f"xvco.xcore.{n}" for n in PROBED_CORE_NETS)
 
 
 def require(d, names, path):
@@ -88,7 +89,22 @@ def figures(path, pairs=None):
     fig.update(rules)
     more, notes = stress(d, pairs, window, (0.0, RAMP_END))
     fig.update(more)
-    return fig, bad, notes
+    plates, plate_notes = plate_figures(d, pairs, window)
+    fig.update(plates)
+    return fig, bad, notes + plate_notes
+
+
+def plate_figures(d, pairs, window):
+    """The probed bank plates' lowest point, and the largest pair of a device on them, over the
+    settled window."""
+    require(d, PLATES, "the record")
+    t = d["time"]
+    sel = (t >= window[0]) & (t <= window[1])
+    lowest = min(float(np.min(d[n][sel])) for n in PLATES)
+    on_plates = [p for p in pairs if p[0] in PLATES or p[1] in PLATES]
+    pair, worst = worst_pair(d, on_plates, window)
+    return ({"plate_min_v": lowest, "switch_pair_max_v": pair},
+            [f"largest pair on a plate {worst[0]} - {worst[1]}"])
 
 
 def codestep_figures(path, t_first_step, pairs=None):

@@ -9,6 +9,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+import gen_core  # noqa: E402  fixed MIM count, one place for it
+
 # ------------------------------------------------------------------------------------------------
 # Device sizes (um), as in spice/kasel_gm.spice, kasel_tail.spice, kasel_bank_unit.spice, gen_core.py
 # ------------------------------------------------------------------------------------------------
@@ -26,11 +29,11 @@ SIZES = {
     "vg_sink":        {"w": 2.0,    "l": 1.0},              # XMNS, nfet_01v8
     "vg_drop":        {"w": 0.75,   "l": 0.15},             # XMVD, pfet_01v8
     "vg_mim":         {"w": 22.0,   "l": 22.0},             # XCG
-    "unit_mim":       {"w": 3.38,   "l": 3.38},             # XCA, XCB
+    "unit_mim":       {"w": 3.29,   "l": 3.29},             # XCA, XCB
     "switch":         {"w": 8.0,    "l": 0.15},             # XMS, nfet_01v8
     "plate_pulldown": {"w": 2.0,    "l": 0.15},             # XMBA, XMBB, nfet_01v8_lvt
     "plate_clamp":    {"w": 0.42,   "l": 2.0},              # XMCA, XMCB, nfet_01v8_lvt
-    "fixed_mim":      {"w": 2.09,   "l": 2.09, "count": 52},# XCF00..
+    "fixed_mim":      {"w": gen_core.FIX_W, "l": gen_core.FIX_W, "count": gen_core.fix_count()},  # XCF00..
     "bits":           {"count": 6},                         # unit cells 2**bit for bit 0..5
 }
 

@@ -27,7 +27,7 @@ OPEN_FILE = HERE / "kasel_core_open.spice"
 NBITS = 6
 
 # Fixed differential MIM between TP and TN, in pF (nominal ca and dw).
-C_FIX_PF = 0.44
+C_FIX_PF = 0.10
 
 # Fixed unit: one MIM straight across TP-TN, nominal 2 fF/um2 x (w + 0.15)^2 = 10.04 fF.
 FIX_W = 2.09

@@ -82,38 +82,4 @@ XCF06 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF07 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF08 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCF09 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF10 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF11 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF12 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF13 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF14 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF15 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF16 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF17 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF18 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF19 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF20 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF21 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF22 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF23 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF24 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF25 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF26 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF27 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF28 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF29 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF30 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF31 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF32 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF33 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF34 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF35 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF36 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF37 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF38 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF39 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF40 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF41 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF42 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
-XCF43 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends kasel_core_open

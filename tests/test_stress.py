@@ -30,8 +30,13 @@ def test_known_pairs_of_the_macro(pairs):
         assert p in pairs, p
 
 
-def test_no_net_inside_the_core(pairs):
-    assert not [n for n in nets_of(pairs) if "xcore" in n]
+def test_only_probed_plates_inside_the_core(pairs):
+    inside = {n for n in nets_of(pairs) if "xcore" in n}
+    assert inside == {f"xvco.xcore.xu{b}_00.{p}" for b in range(6) for p in "ab"}
+    # switch across the plates, its gate bus, the clamp's rail, the plate's bottom on the tank
+    for p in [("xvco.xcore.xu5_00.a", "xvco.xcore.xu5_00.b"), ("xvco.g5", "xvco.xcore.xu5_00.a"),
+              ("xvco.r0", "xvco.xcore.xu0_00.b"), ("xvco.tpc", "xvco.xcore.xu3_00.a")]:
+        assert p in pairs, p
     # a bit's on-state plate pull-down joins its G and R buses
     assert ("xvco.g0", "xvco.r0") in pairs
 

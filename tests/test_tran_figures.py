@@ -25,10 +25,12 @@ IDD = -3.5e-3      # ngspice's i(vsup): current into the source's + node, negati
 # Start-up: on the ramp |vd| peaks at 1.055 V (< 0.9 * 1.2 V, near 1.76 cycles), so the 90 % level
 # is first met on the first full-amplitude cycle, a quarter-wave fraction asin(0.9) past T_ON + T_RAMP.
 STARTUP_NS = (T_ON + T_RAMP + math.asin(0.9) / (2 * math.pi * F)) * 1e9    # 3.0891 ns
+PLATES = list(tran_figures.PLATES)
 PAIRS = [("0", "vdd"), ("0", "xvco.tp"), ("xvco.tn", "xvco.tp"), ("vdd", "xvco.xbuf.gb1"),
-         ("0", "xvco.g5")]
+         ("0", "xvco.g5"), ("xvco.g5", "xvco.xcore.xu5_00.a"),
+         ("xvco.xcore.xu5_00.a", "xvco.xcore.xu5_00.b")]
 NAMES = ["time", "vd", "vo", "vdd", "idd", "xvco.tp", "xvco.tn", "xvco.vtop", "xvco.xbuf.gb1",
-         "xvco.xbuf.gb2", "xvco.g5"]
+         "xvco.xbuf.gb2", "xvco.g5"] + PLATES
 
 
 def record():
@@ -43,7 +45,9 @@ def record():
             "idd": np.where(t < 5e-9, -10e-3, IDD * (1 + 0.3 * np.cos(2 * ph))),
             "xvco.tp": 0.9 + 0.5 * A_TANK * s, "xvco.tn": 0.9 - 0.5 * A_TANK * s,
             "xvco.vtop": np.full_like(t, 1.6), "xvco.xbuf.gb1": 1.3 + 0.35 * s,
-            "xvco.xbuf.gb2": 1.3 - 0.35 * s, "xvco.g5": np.full_like(t, VDD)}
+            "xvco.xbuf.gb2": 1.3 - 0.35 * s, "xvco.g5": np.full_like(t, VDD),
+            # plates: A 0.3-0.9 V, B in antiphase
+            **{n: 0.6 + (0.3 if n.endswith(".a") else -0.3) * s for n in PLATES}}
 
 
 def write(path, d, drop=()):
@@ -109,6 +113,28 @@ def test_swing_rules(tmp_path, change, expect):
     change(d)
     _, bad, _ = tran_figures.figures(write(tmp_path / "w.dat", d), PAIRS)
     assert kinds(bad) == expect
+
+
+def test_plate_figures_of_a_clean_record(good):
+    fig, _, notes = good
+    assert fig["plate_min_v"] == pytest.approx(0.3, abs=1e-3)
+    # G5 at 1.8 V over plate A at its 0.3 V trough; A to B reaches only 0.6 V
+    assert fig["switch_pair_max_v"] == pytest.approx(1.5, abs=1e-3)
+    assert any("xu5_00.a" in n for n in notes)
+
+
+def test_a_low_plate_is_a_figure_not_an_exit(tmp_path):
+    d = record()
+    d["xvco.xcore.xu2_00.b"] = d["xvco.xcore.xu2_00.b"] - 0.7
+    fig, bad, _ = tran_figures.figures(write(tmp_path / "w.dat", d), PAIRS)
+    assert fig["plate_min_v"] == pytest.approx(-0.4, abs=1e-3)
+    assert bad == []
+
+
+def test_a_missing_plate_fails(tmp_path):
+    with pytest.raises(MeasureError, match="xu3_00.a"):
+        tran_figures.figures(write(tmp_path / "w.dat", record(), drop=("xvco.xcore.xu3_00.a",)),
+                             PAIRS)
 
 
 def test_ramp_excess_over_the_instantaneous_rail(tmp_path):
