@@ -4,10 +4,15 @@
 #               configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make gen    regenerate the coil model and the core netlists
 #   make layout draw kasel_core and kasel_core_open into build/layout
+#   make crossings -j4   start-up, trim and tran at the crossings outside the locked corners
 PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: sim test gen check-generated pytest signoff layout
+CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_highrc
+CROSSING_BENCHES = startup trim tran
+CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
+
+.PHONY: sim test gen check-generated pytest signoff layout crossings
 
 sim:
 	signoff sim signoff/kasel.toml tran --corner tt
@@ -18,6 +23,13 @@ gen:
 
 layout:
 	$(PYTHON_EXE) layout/kasel_core.py build/layout
+
+crossings: $(CROSSING_RUNS)
+
+build/crossings/%.log: layout
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/kasel_crossings.toml $(firstword $(subst _, ,$*)) \
+	  --corner $(subst $(firstword $(subst _, ,$*))_,,$*) --samples 0 --out build/crossings/$* > $@ 2>&1
 
 check-generated:
 	$(PYTHON) -m kasel.coil kasel/coil_geometry.toml -o spice/kasel_coil.spice --check

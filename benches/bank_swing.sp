@@ -19,7 +19,7 @@
 * Array, one bit a level
 * ------------------------------------------------------------------------------------------------
 .subckt bank_bit0 TP TN G R VDD VSS
-XU TP TN G R VDD VSS kasel_bank_unit
+XU TP TN G R A B VDD VSS kasel_bank_unit
 .ends bank_bit0
 .subckt bank_bit1 TP TN G R VDD VSS
 XA TP TN G R VDD VSS bank_bit0

@@ -15,13 +15,13 @@ SPICE = os.path.join(ROOT, "spice")
 # ---- netlists judged
 # The leaves outside the drawn core are judged on every net. Inside the core a pair of its
 # schematic's devices counts when both nets are ports or probed nets: the plates of the first
-# unit cell of each bit, which the benches probe by their schematic names.
+# unit cell of each bit, which the layout labels with their schematic names.
 TOP = "kasel_vco"
 TOP_FILE = "kasel_vco.spice"
 LEAF_FILES = ("kasel_bank_ctl.spice", "kasel_buf.spice", "kasel_decap.spice", "kasel_coil.spice")
 CORE = "kasel_core"
 CORE_FILE = "kasel_core.spice"
-PROBED_CORE_NETS = tuple(f"xu{bit}_00.{plate}" for bit in range(6) for plate in ("a", "b"))
+PROBED_CORE_NETS = tuple(f"u{bit}_00{plate}" for bit in range(6) for plate in ("a", "b"))
 
 # ---- bench nets
 # The bench instantiates kasel_vco as XVCO with these nets on its pins; VSS is ground.

@@ -102,6 +102,12 @@ class Pen:
             self.cell.shapes(self.index[layer]).insert(db.Box(ax1, y1, ax2, y2))
         return (x1, y1, x2, y2)
 
+    def label(self, metal, name, x, y):
+        """A net name without a pin, at a point of this pen's frame."""
+        if self.mirror_x is not None:
+            x = 2 * self.mirror_x - x
+        self.cell.shapes(self.layout.layer(*TEXT[metal])).insert(db.Text(name, db.Trans(db.Point(int(x), int(y)))))
+
     def pin(self, metal, name, x1, y1, x2, y2):
         if self.mirror_x is not None:
             x1, x2 = 2 * self.mirror_x - x1, 2 * self.mirror_x - x2
@@ -658,11 +664,12 @@ def bottom_band(pen):
 # ------------------------------------------------------------------------------------------------
 # Bank: unit cells in column pairs around a met3 bundle of the control lines
 # ------------------------------------------------------------------------------------------------
-def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
+def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
     """One unit cell with its TP strip at ox (local left) and TN strip at ox + CELL_W.
 
     bit: 0..5, or None for the spare slot (no capacitor, every device tied to VSS).
     tracks: absolute x of each control track's left edge; to_local maps them into this pen.
+    probe: the schematic's name of the unit (U<bit>_00), whose plates are labelled with it.
     """
     sw, clamp, pull = SIZES["switch"], SIZES["plate_clamp"], SIZES["plate_pulldown"]
     cw = UNIT_CW
@@ -711,6 +718,9 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog):
     _, pb_b = pb["straps"][0]
     pen.box("met1", pa_a[0], Y(top - 1100), sa[2], Y(top - 840))
     pen.box("met1", sb[0], Y(top - 1100), pb_b[2], Y(top - 840))
+    if probe:
+        pen.label("met1", probe + "A", (sa[0] + sa[2]) // 2, Y(top - 970))
+        pen.label("met1", probe + "B", (sb[0] + sb[2]) // 2, Y(top - 970))
     pen.box("met1", pa["bars"][0][2][0], sbar[1], pb["bars"][0][2][2], sbar[3])
     stubs.append((rail, Y(top - 600), Y(top - 280), pa["straps"][0][1][0]))
     for row, k in ((pa, 0), (pb, 1)):
@@ -790,6 +800,7 @@ def bank(pen, ya):
     assert SIZES["bits"]["count"] == 6 and ROWS * COLUMNS == 64
     x_start = -snap((4 * PAIR_W + 3 * PAIR_GAP) // 2)
     grid = assign_bits()
+    probed = set()
     tracks_all = []
     for p in range(COLUMNS // 2):
         px = x_start + p * (PAIR_W + PAIR_GAP)
@@ -801,7 +812,10 @@ def bank(pen, ya):
             pn = pen if half == 0 else pen.mirrored(axis)
             to_local = (lambda t: t) if half == 0 else (lambda t, a=axis: (2 * a - t[1], 2 * a - t[0]))
             for r in range(ROWS):
-                unit_cell(pn, px, ya + r * CELL_H, grid[r][c], tracks, to_local, half == 1)
+                bit = grid[r][c]
+                probe = f"U{bit}_00" if bit is not None and bit not in probed else None
+                probed.add(bit)
+                unit_cell(pn, px, ya + r * CELL_H, bit, tracks, to_local, half == 1, probe)
     return {"x0": x_start, "tracks": tracks_all}
 
 

@@ -59,7 +59,8 @@ def body(name: str, ports: str, gm_line: str, c_fix_pf: float) -> list[str]:
     out.append(gm_line)
     for bit in range(NBITS):
         for k in range(2 ** bit):
-            out.append(f"XU{bit}_{k:02d} TP TN G{bit} R{bit} VDD VSS kasel_bank_unit")
+            unit = f"U{bit}_{k:02d}"
+            out.append(f"X{unit} TP TN G{bit} R{bit} {unit}A {unit}B VDD VSS kasel_bank_unit")
     # Fixed units alternate their bottom plate (metal 3) between TP and TN, so its substrate
     # parasitic splits evenly between the tank nodes.
     for k in range(fix_count(c_fix_pf)):

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------------------------
 * Bit on: G high, RAIL near VSS, the switch joins plates A and B. Bit off: G at VSS, RAIL at
 * V_MID, the plates swing about V_MID. Only n+ diffusions sit on the plates.
-.subckt kasel_bank_unit TP TN G RAIL VDD VSS
+.subckt kasel_bank_unit TP TN G RAIL A B VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
 * 3.29 um: the code-0 step, the largest, is 8.65 MHz at tt against 9.15 MHz with 3.38 um

@@ -138,7 +138,7 @@ def test_garbled_netlist_fails():
 def test_unit_count_check_sees_a_wrong_weight():
     gen = load_gen()
     text = gen.generate_core()
-    one_less = text.replace("XU5_31 TP TN G5 R5 VDD VSS kasel_bank_unit\n", "")
+    one_less = text.replace("XU5_31 TP TN G5 R5 U5_31A U5_31B VDD VSS kasel_bank_unit\n", "")
     assert one_less != text
     assert units_per_bit(one_less) == [1, 2, 4, 8, 16, 31]
 

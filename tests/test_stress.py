@@ -32,10 +32,10 @@ def test_known_pairs_of_the_macro(pairs):
 
 def test_only_probed_plates_inside_the_core(pairs):
     inside = {n for n in nets_of(pairs) if "xcore" in n}
-    assert inside == {f"xvco.xcore.xu{b}_00.{p}" for b in range(6) for p in "ab"}
+    assert inside == {f"xvco.xcore.u{b}_00{p}" for b in range(6) for p in "ab"}
     # switch across the plates, its gate bus, the clamp's rail, the plate's bottom on the tank
-    for p in [("xvco.xcore.xu5_00.a", "xvco.xcore.xu5_00.b"), ("xvco.g5", "xvco.xcore.xu5_00.a"),
-              ("xvco.r0", "xvco.xcore.xu0_00.b"), ("xvco.tpc", "xvco.xcore.xu3_00.a")]:
+    for p in [("xvco.xcore.u5_00a", "xvco.xcore.u5_00b"), ("xvco.g5", "xvco.xcore.u5_00a"),
+              ("xvco.r0", "xvco.xcore.u0_00b"), ("xvco.tpc", "xvco.xcore.u3_00a")]:
         assert p in pairs, p
     # a bit's on-state plate pull-down joins its G and R buses
     assert ("xvco.g0", "xvco.r0") in pairs

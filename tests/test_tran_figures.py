@@ -27,8 +27,8 @@ IDD = -3.5e-3      # ngspice's i(vsup): current into the source's + node, negati
 STARTUP_NS = (T_ON + T_RAMP + math.asin(0.9) / (2 * math.pi * F)) * 1e9    # 3.0891 ns
 PLATES = list(tran_figures.PLATES)
 PAIRS = [("0", "vdd"), ("0", "xvco.tp"), ("xvco.tn", "xvco.tp"), ("vdd", "xvco.xbuf.gb1"),
-         ("0", "xvco.g5"), ("xvco.g5", "xvco.xcore.xu5_00.a"),
-         ("xvco.xcore.xu5_00.a", "xvco.xcore.xu5_00.b")]
+         ("0", "xvco.g5"), ("xvco.g5", "xvco.xcore.u5_00a"),
+         ("xvco.xcore.u5_00a", "xvco.xcore.u5_00b")]
 NAMES = ["time", "vd", "vo", "vdd", "idd", "xvco.tp", "xvco.tn", "xvco.vtop", "xvco.xbuf.gb1",
          "xvco.xbuf.gb2", "xvco.g5"] + PLATES
 
@@ -120,20 +120,20 @@ def test_plate_figures_of_a_clean_record(good):
     assert fig["plate_min_v"] == pytest.approx(0.3, abs=1e-3)
     # G5 at 1.8 V over plate A at its 0.3 V trough; A to B reaches only 0.6 V
     assert fig["switch_pair_max_v"] == pytest.approx(1.5, abs=1e-3)
-    assert any("xu5_00.a" in n for n in notes)
+    assert any("u5_00a" in n for n in notes)
 
 
 def test_a_low_plate_is_a_figure_not_an_exit(tmp_path):
     d = record()
-    d["xvco.xcore.xu2_00.b"] = d["xvco.xcore.xu2_00.b"] - 0.7
+    d["xvco.xcore.u2_00b"] = d["xvco.xcore.u2_00b"] - 0.7
     fig, bad, _ = tran_figures.figures(write(tmp_path / "w.dat", d), PAIRS)
     assert fig["plate_min_v"] == pytest.approx(-0.4, abs=1e-3)
     assert bad == []
 
 
 def test_a_missing_plate_fails(tmp_path):
-    with pytest.raises(MeasureError, match="xu3_00.a"):
-        tran_figures.figures(write(tmp_path / "w.dat", record(), drop=("xvco.xcore.xu3_00.a",)),
+    with pytest.raises(MeasureError, match="u3_00a"):
+        tran_figures.figures(write(tmp_path / "w.dat", record(), drop=("xvco.xcore.u3_00a",)),
                              PAIRS)
 
 

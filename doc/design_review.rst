@@ -1,0 +1,327 @@
+.. ------------------------------------------------------------------------------------------------
+.. design_review.rst    review findings, their fixes and the runs that cover them
+.. ------------------------------------------------------------------------------------------------
+
+==============================
+Kasel design review
+==============================
+
+1. Scope
+========
+
+The plan was reviewed four times: the plan itself (R1 to R13), a second reading of it (C1, C2),
+the first circuit (S1 to S12), the revised plan (T1 to T5), and the floorplan of the drawn core
+(F1 to F8). Each finding is listed below with the case that fails, its severity, the fix or the
+reason for none, and the test or run that covers it with its result.
+
+Unless a row says otherwise, results come from the extracted core (kasel_core and
+kasel_core_open extracted by Magic with parasitics "c", the other blocks as schematics) in
+the sign-off run ``signoff run signoff/kasel.toml`` that `.ci/run` makes, at the commit that
+carries this table (the full run). Figures from earlier circuits are marked as such. Severity
+is high when a locked row or the function fails, medium when a figure or a method is biased,
+low when only the documents or the form are affected.
+
+2. Plan review (R1 to R13)
+==========================
+
+The findings of the plan's review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The DC-coupled complementary stack does not fit in 1.62 V: at slow_cold the tail is left
+       in triode.
+     - high
+     - PMOS gates AC-coupled and biased at V_G. V_G comes from a pair-replica diode, so VTOP
+       tracks the tail's saturation edge.
+     - startup prints tail_margin_v. Full run: @R1@
+   * - R2
+     - The bank's off plates, pulled to VDD through p+, forward-bias on each peak.
+     - high
+     - n+ devices only on the plates. Off plates are clamped from V_MID by devices gated by the
+       rail, on plates pulled down by devices gated by G.
+     - Rows plate_lowest and switch_pair_highest on the probed plates of each bit's first unit
+       (tran, code 32, settled window), pair_highest over every device. Full run: @R2@
+   * - R3
+     - Nothing starts a symmetric, noiseless simulation, so a dead run can pass.
+     - high
+     - Seeded differential kick. The envelope must settle (< 0.5 %) over >= 20 cycles, else the
+       bench exits non-zero.
+     - tests/test_measure.py (flat, decaying and growing waveforms fail). Every tran and trim
+       transient of the full run passed the check.
+   * - R4
+     - The time step, not interpolation, limits the frequency.
+     - medium
+     - 4 ps maximum step in frequency transients.
+     - Ideal LC ring through the measurement code (tests/cases/lc_ring.cir, pytest). First
+       circuit, schematic: 0.373 MHz between 4 ps and 2 ps runs at tt, code 32 (limit 0.5 MHz).
+       Not repeated on the extracted core.
+   * - R5
+     - 1/(2 pi sqrt(LC)) cannot come within 0.5 %.
+     - medium
+     - Series loss, large-signal C and all fixed C in the model.
+     - Comes with the model (signoff/pending: model, kasel:spec:model_agreement). Not built.
+   * - R6
+     - The trim bench decides on exact frequency, the tester on quantised counts.
+     - high
+     - Counts of a 2^9-cycle window (0.625 MHz a count), seeded gate phase, saturation at 0 and
+       63 with out_of_range.
+     - tests/test_tester.py. Full run: @R6@
+   * - R7
+     - The count crossing times as a synchronous path.
+     - high
+     - Asynchronous crossing with a bounded count bus (T5).
+     - Comes with the trim logic and its flow (signoff/pending). Not built.
+   * - R8
+     - The start-up ratio is taken above the oscillation frequency.
+     - medium
+     - Ratio taken where Im(Y_core + Y_tank) = 0.
+     - startup prints f_ss. @R8@
+   * - R9
+     - Start-up targets ignore the coil's corners.
+     - high
+     - Targets set at slow_hot, code 63.
+     - Rows startup_code63 and startup_code63_mismatch at every corner. Full run: @R9@
+   * - R10
+     - The phase-noise target needs more swing, and the formula dropped the 1/f^3 term.
+     - medium
+     - Leeson with (1 + f_c/df), white-only figure printed beside.
+     - tests/test_leeson.py. Full run: @R10@
+   * - R11
+     - The tail's bias cannot settle inside a 150 ns transient.
+     - medium
+     - tran lasts 300 ns and its envelope must settle.
+     - tran prints startup_ns. Full run: @R11@
+   * - R12
+     - The CI time budget left out samples and fault reruns.
+     - low
+     - Trim transients of 40 ns from a kick, circuit faults aimed at startup.
+     - .ci/run prints its wall time. @R12@
+   * - R13
+     - The MIM spread was understated.
+     - high
+     - Frequency plan widened. The fixed MIM is re-centred on the extraction (S3).
+     - Trim codes and startup's f_ss at codes 0 and 63 at every corner. Full run: @R13@
+
+3. Second reading (C1, C2)
+==========================
+
+The findings of the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - C1
+     - The assembled core was never checked or extracted, so the TP/TN wiring and a short
+       between leaves go unseen.
+     - high
+     - kasel_core is one drawn cell with its own schematic, DRC, LVS and extraction. Every
+       start-up, trim, amplitude and phase-noise row is judged on its extraction.
+     - ``signoff run signoff/kasel_core.toml``: @C1@
+   * - C2
+     - An NMOS pull-up gated by VDD rectifies the plate swing to about 2.1 V.
+     - high
+     - Off plates biased from V_MID through devices that conduct both ways.
+     - Rows plate_lowest and switch_pair_highest (R2).
+
+4. First circuit (S1 to S12)
+============================
+
+The findings of the review of the first circuit are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - The core is voltage-limited: amplitude 0.818 V at fast_hot against the row's 0.8 V.
+     - high
+     - VTOP from a pair-replica diode (XMVD), so the tail sits at its saturation edge plus a
+       margin at every corner.
+     - trim's amp_vpk and startup's tail_margin_v. Full run: @S1@
+   * - S2
+     - Start-up margin of 2.23 at slow_hot code 63 on the schematic, before layout.
+     - high
+     - Tail current 1:27 (about 4 mA), higher VTOP, re-centred fixed MIM.
+     - startup_code63 and its mismatch row at every corner. Full run: @S2@
+   * - S3
+     - The frequency plan has 4 % left for layout capacitance.
+     - high
+     - Fixed MIM re-centred on the extracted core: C_FIX_PF 0.52 to 0.10 pF (10 units).
+     - Trim codes at every corner. Full run: @S3@
+   * - S4
+     - The off bank is lossy: code-0 Q 17 at tt.
+     - medium
+     - Off-plate clamps gated by the rail instead of channels always on.
+     - benches/bank_ac.sp (block run at tt, schematic): code-0 Rp of the array 413 kOhm against
+       2.83 kOhm before. Not recorded at the other corners, and not on the extraction.
+   * - S5
+     - The phase-noise estimate is not made at the mean operating point, and QL is biased.
+     - medium
+     - Mean-point .noise with chokes, QL from the whole resonator, A the fundamental.
+     - tests/test_leeson.py and tests/test_trim_bench.py (QL of a synthetic RLC, a factor of 2
+       caught). Full run: @S5@
+   * - S6
+     - The tail holds a metal-resistor strap between IREF and VBP.
+     - low
+     - One port, VBP.
+     - LVS of kasel_core: match.
+   * - S7
+     - The tail mirror's noise reaches the tank.
+     - medium
+     - 3.9 pF of MIM on VTOP.
+     - trim prints noise_factor_cycle_tail. Full run: @S7@
+   * - S8
+     - Device stress over 1.98 V at fast_hot (G5 at 2.012 V, a code step at 2.008 V).
+     - high
+     - Gate buses held by a bleeder and 0.45 pF of MIM a cell. Every terminal pair judged.
+     - Rows pair_highest, ramp_over_rail, rail_highest (tran, every corner), codestep rows
+       (fast_hot). Full run: @S8@
+   * - S9
+     - The supply carries 3.5 mA peak-to-peak at 2f and 4f, unseen behind an ideal source.
+     - medium
+     - Package model (0.2 ohm, 1 nH) in every bench, damped decoupling in the macro
+       (kasel_decap).
+     - tran at every corner. Full run: @S9@
+   * - S10
+     - Comments disagree with the waveforms (buffer gate, V_G ripple, the PMOS gate mean).
+     - low
+     - Buffer level-shift device widened, so the follower gates stay under VDD. Comments quote
+       the run that showed each figure.
+     - tran's buf_gate_over_vdd_v. Full run: @S10@
+   * - S11
+     - The trim and pushing kick is larger than described.
+     - low
+     - Described as it is: a .ic of 0.70 and 0.66 V released at t = 0, which also drives
+       40 mV / R_DC through the coil.
+     - The decks' comments.
+   * - S12
+     - The documents miss the specification's form.
+     - low
+     - This table, doc/ in place of docs/, ruled banners.
+     - Read at this review.
+
+5. Revised plan (T1 to T5)
+==========================
+
+The findings of the review of the revised plan are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - T1
+     - Benches that copy kasel_gm and kasel_tail or probe devices by name break on the
+       extracted core, or print schematic figures as extracted.
+     - high
+     - kasel_core_open drawn by the same script, with its own LVS and extraction. startup and
+       trim take Y_core and the noise from it, and tail_margin_v from node voltages.
+     - LVS of kasel_core_open: match. No bench names kasel_gm or kasel_tail.
+   * - T2
+     - The mean-point F cannot see the tail.
+     - medium
+     - Cycle-weighted F, its estimate and the tail's share printed beside.
+     - trim. Full run: @T2@
+   * - T3
+     - A schematic-only fault inside the drawn core only breaks LVS.
+     - medium
+     - fault_circuit patches both spice/kasel_tail.spice and layout/kasel_core.py
+       (build = "make gen layout").
+     - faults check of the full run: @T3@
+   * - T4
+     - With a package model the supply rings over 1.98 V on the ramp.
+     - medium
+     - Damped decoupling. Ramp and code steps judged against the instantaneous internal rail,
+       rail overshoot as its own row.
+     - Rows ramp_over_rail and rail_highest. Full run: @T4@
+   * - T5
+     - The count bus cannot be bounded as planned in OpenSTA.
+     - high
+     - set_max_delay -ignore_clock_latency with set_false_path -hold.
+     - Comes with the trim logic's flow (signoff/pending). Not built.
+
+6. Floorplan (F1 to F8)
+=======================
+
+The floorplan of kasel_core was reviewed by hand calculation before drawing. Its findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - The two tank buses are in series in the tank loop: 2 x 0.825 ohm adds 22 % to the tank's
+       loss.
+     - high
+     - Buses of 10 um on metal 5 with metal-4 straps over the pair drains. The drawn squares
+       are added at the top with res_generic_m5 and res_generic_m4 (kasel_vco.spice).
+     - build/layout/kasel_core_routes.txt: @F1@
+   * - F2
+     - Gate poly resistance is in no view: about 40 ohm a device, 18 % of the tank's loss.
+     - high
+     - Fingers of 5 um contacted at both ends.
+     - Drawn (doc/floorplan.md). Not simulated: extraction has no poly resistance.
+   * - F3
+     - TP and TN down opposite sides of the array form a 0.22 nH loop.
+     - medium
+     - The buses run side by side, 12 um apart, down the middle.
+     - Drawn. The remaining loop inductance is not modelled.
+   * - F4
+     - kasel_core_open loses the gate loads on the tank that the closed core carries.
+     - medium
+     - None in the cell. The benches close the cross-coupling ports through link resistors
+       (10 mohm) to find the resonance and QL, so the gate loads stay on the tank there, and
+       open them (10 Gohm) only for the core's admittance and noise.
+     - startup evaluates at Im(Y_total) = 0 of the closed core, trim takes QL from the closed
+       resonator.
+   * - F5
+     - No substrate or well taps, and a clean KLayout DRC proves nothing about latch-up.
+     - medium
+     - p-tap strips in every bank cell and about the NMOS pair, n-taps on both wells.
+     - Magic DRC of kasel_core: clean.
+   * - F6
+     - The bank placement cannot be built as written.
+     - low
+     - Bit 5 on the checkerboard, bits 1 to 4 in point symmetry, bit 0 half a pitch off the
+       centre.
+     - doc/floorplan.md, section 3. LVS: match.
+   * - F7
+     - No CPU budget for extracted transients.
+     - medium
+     - Measured: one 40 ns trim transient of the extracted macro takes about 1 minute of one
+       core.
+     - @F7@
+   * - F8
+     - The metal-5 resistor would need a marker in the layout.
+     - low
+     - None needed: the route resistors stand at the top level, outside the core's schematic.
+     - LVS of kasel_core: match.

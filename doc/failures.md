@@ -1,147 +1,96 @@
-# Design failures
+# Kasel design failures
 
-Each failure met while designing Kasel: what was seen (and in which run), its cause, and the fix.
-Runs are `signoff sim signoff/kasel.toml BENCH --corner C` unless named otherwise; scratch decks
-were plain ngspice runs of the blocks with the kit's `.lib`.
+Each design failure met while building Kasel is noted here with what was seen, its cause and
+the fix. Runs named by bench and corner are `signoff sim` runs of that bench on the sources of
+their time. Scratch decks were plain ngspice runs of a block with the kit's `.lib`.
 
-## kasel_gm: the PMOS gates rectified their own swing
-- Seen: first whole-circuit transient (scratch deck, tt, ideal coil and a fixed capacitor for the
-  bank): PMOS gate mean 0.68 V against V_G = 0.33 V, VTOP 1.47 V in oscillation against 1.0 V at
-  the operating point, leaving 0.33 V for the tail at 1.8 V.
-- Cause: 1.2 pF coupling MIMs passed ~0.75 of the tank swing to the gates (+/-0.6 V); the gate bias
-  device, an NMOS gated by VTOP, turned off at the top of that swing and conducted only at the
-  bottom, so it pumped the gates up (the same mechanism as an NMOS pull-up on a bank plate).
-- Fix: coupling MIMs cut to 0.15 pF (~0.35 of the swing reaches the gate) and lvt bias devices, so
-  the device conducts over the whole gate swing.
+## 1. First circuit (schematic)
 
-## kasel_gm: the envelope settled over ~100 ns
-- Seen: tran at tt failed its settled-envelope check (-0.52 % across the last 40 cycles at 300 ns);
-  VTOP drifted from 1.54 to 1.24 V over the run.
-- Cause: V_G came from a ~200 kOhm divider with a 0.5 pF bypass, and the gates' charge returned
-  through it: a time constant of ~100 ns.
-- Fix: no bypass on V_G (the two gates' ripple cancels on it), a ~20 kOhm divider (50 uA) and
-  gate bias devices of L = 0.5 um; the 40 ns pushing transients then settle within 25 ns.
+### 1.1 The PMOS gates rectified their own swing
+The first whole-circuit transient at tt (scratch deck) put the PMOS gate mean at 0.68 V against
+V_G = 0.33 V, and VTOP rose to 1.47 V. The 1.2 pF coupling MIMs passed about 0.75 of the tank's
+swing, and the gate bias device, gated by VTOP, turned off at the top of that swing, so it
+pumped the gates up. The coupling was cut to 0.15 pF and the bias devices made lvt, so they
+conduct over the whole gate swing.
 
-## kasel_buf: the follower gates rose above VDD
-- Seen: scratch deck at tt: follower gate bias VB = 1.64 V and gate peaks at 2.07 V, over VDD.
-- Cause: VB was two regular-Vt diodes stacked; with the gate swing on top, the p+ of the PMOS gate
-  bias device (n-well at VDD) was forward biased.
-- Fix: lvt sink diode at a lower current density and an lvt level-shift device at half the
-  followers' density; VB 1.3 V at tt. The tran bench now prints the buffer gates' highest point
-  above VDD and fails when it exceeds 0.3 V.
+### 1.2 The envelope settled over 100 ns
+tran at tt failed its settled-envelope check (-0.52 % over the last 40 cycles), with VTOP
+drifting from 1.54 to 1.24 V. V_G came from a 200 kOhm divider with a 0.5 pF bypass, a time
+constant of about 100 ns for the gates' charge. The divider was cut to 20 kOhm without a bypass,
+and the gate bias devices to L = 0.5 um.
 
-## kasel_tail: a gate filter with no body terminal
-- Seen: the first kasel_tail had an NMOS pass device between IREF and VBP (an RC filter on the
-  mirror gate); the block's ports (VDD IREF VTOP VBP) give it no VSS for its body.
-- Fix: IREF and VBP are one net joined by the drawn met1 strap (the kit's metal resistor model);
-  the bypass MIM and the diode's 1/gm filter the reference.
+### 1.3 The follower gates rose above VDD
+In a scratch deck at tt the buffer's follower gates peaked at 2.07 V, forward-biasing the p+ of
+their bias pfets, because VB was two stacked regular-Vt diodes. An lvt sink diode and an lvt
+level-shift device lowered VB to 1.3 V, and tran prints the gates' highest point above VDD.
 
-## kasel_bank: loss, turn-off and rail faults (block runs of benches/bank_ac.sp and bank_swing.sp)
-- Code-0 loss hidden in the lumped model: a long plate-bias channel looked nearly lossless, but the
-  same device cut in 8 series pieces showed 2-4 x the loss (a channel with its gate at AC ground is
-  an RC line at 2 GHz). Fix: minimum W, L = 2 um, where the two agree within 16 % at tt; the
-  bank's code-0 Q is 17 at tt (Rp 2.8 kOhm differential), listed below as open.
-- Plates swung to -0.5 V on turn-off (63 to 0 at fast_hot): the switch opened while the plates were
-  still near VSS. Fix: the driver holds the switch gate high for 12-21 ns while the rail rises.
-- Switch gate bootstrapped to 2.61 V while undriven during a code change. Fix: the gate is driven
-  until after a delay stage (9 mV overshoot left).
-- On plates dipped to -13 mV under a 1.98 V gate at code 63 (terminal pair above 1.98 V). Fix: the
-  on rail is held at 13-41 mV by a small divider.
-- V_MID fell from 0.79 to 0.32 V on a full turn-off. Fix: wider followers and larger bypasses; it
-  still sagged 0.25-0.3 V for ~25-30 ns after a code change (not re-measured after the V_MID
-  change below; the bank_swing step run now ends with V_MID at 0.807 V).
-- The rail pass device barely conducted at slow_cold (nfet at Vgs 0.88 V). Fix: lvt.
-- pfet_01v8 w=0.42 l=20 stops ngspice at ss ("Pclm is not positive"). Fix: l = 15 um (since
-  cut to 2 um, below).
+### 1.4 A tail filter with no body terminal
+The first kasel_tail held an NMOS pass device between IREF and VBP, but the block had no VSS
+port for its body. IREF and VBP became one net (later one port, VBP).
 
-## kasel_bank: V_MID took microseconds to come up from a supply ramp
-- Seen: tran at tt (supply ramp, code 32) failed its swing rule: the off switches' Vgs reached
-  0.21 V, because the off plates sat at ~0.19 V and swung to -0.21 V. V_MID was 0.15 V at 150 ns
-  against its 0.75 V operating point. The block benches had started from the operating point and
-  never saw it.
-- Cause: the V_MID string ran at 1-3 uA and charged a 4 pF VREF bypass: a slew of ~0.5 V/us.
-- Fix: string at 2.5-8 uA (pfet L 15 to 2 um, level diodes 0.42 to 2 um wide), and the VREF bypass
-  moved from VSS to VDD (0.65 pF), so the supply ramp presets VREF near its level. V_MID is within
-  0.18 V of its level 30 ns after the ramp starts at every corner (block runs); tran at tt then
-  passed every swing rule (plate lowest point -0.014 V).
+### 1.5 The off bank's plate bias
+A long plate-bias channel looked nearly lossless as one device but showed 2 to 4 times the loss
+when cut into 8 series pieces (a channel with its gate at AC ground is an RC line at 2 GHz). In
+a 63-to-0 step at fast_hot the plates swung to -0.5 V, because the switch opened while they
+were still near VSS, so the driver now holds G high until a delay stage has fallen. The rail
+pass device barely conducted at slow_cold and was made lvt. `pfet_01v8 w=0.42 l=20` stopped
+ngspice at ss ("Pclm is not positive").
 
-## kasel_gm: the PMOS gates' mean crept for ~30 ns after a kick
-- Seen: trim at slow_hot and fast_hot: the 40 ns transients from a kick failed the settled-envelope
-  check (+0.98 % and +0.64 % across the last 20 cycles); the amplitude reached 0.72 V in 2 ns and
-  then crept up while VTOP rose 80 mV.
-- Cause: the gate bias devices (lvt, W/L 0.42/0.5, ~12 kOhm) against the gate's ~0.45 pF let the
-  gate's mean follow the growing swing only slowly, and VTOP followed it.
-- Fix: W/L 4/0.5 (~1.3 kOhm, still ~2 % of the tank's loss); the same transients then settled to
-  0.15 % and 0.07 % (scratch runs of the trim deck at code 32).
+### 1.6 V_MID took microseconds to come up
+tran at tt (supply ramp, code 32) found off plates at 0.19 V swinging to -0.21 V, with V_MID
+at 0.15 V 150 ns into the run against its 0.75 V level. The block benches had started from the
+operating point. The V_MID string ran at 1 to 3 uA into a 4 pF bypass. The string now runs at
+2.5 to 8 uA and the VREF bypass goes to VDD, so the ramp presets VREF.
 
-## Benches and measurement
-- The time step: the ideal LC ring (tests/cases/lc_ring.cir) showed that a 5 ps step leaves the
-  half-step rerun only 0.008 MHz inside its 0.5 MHz limit, so frequency transients use a 4 ps
-  maximum step.
-- The Leeson noise factor first came out at 78 at tt (trim, first run): the tank's noise was taken
-  as the whole circuit's Norton noise less the core's, a difference of two numbers 7 % apart
-  read from grids of different density. Fix: the core's Norton noise and the whole circuit's on
-  the same linear grid around f0, the tank's by Nyquist on its conductance; the whole-circuit
-  figure is kept as a printed cross-check (noise_check).
+### 1.7 The PMOS gates' mean crept after a kick
+trim at slow_hot and fast_hot failed the settled-envelope check (+0.98 % and +0.64 %): the gate
+bias devices (W/L 0.42/0.5) let the gate mean follow the growing swing only slowly. At W/L 4/0.5
+the transients settled to 0.15 % and 0.07 %.
 
-## Benches on the drawn core's views
-- The first trim run on the reworked decks stopped with "unfilled field": a comment in
-  trim_tran.sp named the fill marker itself, and the filler takes any marker left in a deck as a
-  field it was not given. Fix: the comments say "marked fields".
-- The start-up deck's control block stopped with 'RHS "(go - gt)/go" invalid'. Cause: gt (and
-  its kin) is a comparison operator in ngspice's control language, so it cannot name a vector.
-  Fix: the conductances are named gcl and gop.
-- A scratch rerun of a trim noise deck outside signoff failed with "could not find a valid
-  modelname". Cause: signoff runs ngspice with its own start-up file (SPICE_USERINIT_DIR, which
-  sets ngbehavior=hsa), and the scratch folder had none. Fix: point SPICE_USERINIT_DIR at the
-  spice folder of the signoff run whose header and cells the scratch run uses.
-- The first start-up and noise decks on kasel_vco_open held the closed, open and forced copies
-  as separate instances. Under mismatch each instance draws its own devices, so Y_open and
-  Y_total (and the noise and the closed resonator) would have come from different circuits.
-  Fix: one instance, its cross-coupling ports, chokes and VTOP force switched between 10 mohm
-  and 10 Gohm by alter; the figures at tt agree with the three-copy decks within 1e-4 and a run
-  takes 16 s instead of 60 s.
-- After that change the noise deck stopped with "no such plot named noise1": ngspice numbers a
-  noise analysis's plots after the ac plots before it, so the fixed plot names of the first deck
-  pointed at nothing or at the integrated plot. Fix: `setplot previous` after each noise run.
-- `signoff sim signoff/kasel.toml startup` (and trim) cannot run on the committed sources:
-  "the schematic of kasel_core_open has no .subckt kasel_tail". spice/kasel_core_open.spice uses
-  the pairs, tail and unit cell from spice/kasel_core.spice without holding them, and signoff reads
-  each listed cell's schematic alone. The bench runs in doc/bench_runs.md used a configuration in
-  build/ that is kasel.toml with kasel_core_open's schematic pointed at a file holding both.
-  Open: spice/gen_core.py should write the three sub-circuits into kasel_core_open.spice too.
+### 1.8 Benches and measurement
+- A 5 ps step left the ideal LC ring's half-step rerun only 0.008 MHz inside its 0.5 MHz limit,
+  so frequency transients use 4 ps.
+- The first Leeson noise factor came out at 78 at tt, because the tank's noise was taken as a
+  difference of two close numbers read from different grids. The core's and the whole
+  circuit's Norton noise are now read on one grid, and the tank's comes from its conductance.
+- A comment in trim_tran.sp that named the fill marker made the filler stop with "unfilled
+  field". The comments say "marked fields".
+- `gt` is an operator in ngspice's control language and cannot name a vector. The conductances
+  are named gcl and gop.
+- Scratch reruns of signoff decks need SPICE_USERINIT_DIR pointed at the run's spice folder
+  (it sets ngbehavior=hsa), else "could not find a valid modelname".
+- The first start-up and noise decks held closed, open and forced copies of the core. Under
+  mismatch each copy draws its own devices, so the figures would have come from different
+  circuits. One instance is now switched by alter between 10 mohm and 10 Gohm links.
+- ngspice numbers a noise analysis's plots after the ac plots before it, so the fixed plot
+  names pointed at nothing. The decks use `setplot previous` after each noise run.
+- The pair figures first stopped tran's run, which voided lo_swing and power at fast_hot.
+  They are now judged by their rows and never stop the run.
 
-## Open (not met yet, in signoff/pending where a row judges it)
-- Bank code-0 Q 17 at tt: the plate bias devices' channel loss. It costs ~10 % of the tank's Rp at
-  code 32; start-up and amplitude rows still pass at tt.
-- Bank code change: plates settle in 24-31 ns, and during a 63 to 0 step at fast_hot a switch
-  terminal pair reaches 2.008 V for a few ns (benches/bank_swing.sp, last run after the V_MID
-  change; 2.01-2.07 V in earlier runs). The plates now sit inside the drawn core, so no whole
-  circuit bench can see them, and tran no longer prints plate extremes; bank_swing is their check.
-- Code steps at fast_hot (codestep, 63 to 0 at 40 ns and 0 to 63 at 100 ns, code pins driven
-  through 200 ohm with 100 ps edges): bit 0's gate bus G0 falls to -0.547 V at 100.16 ns, 2.522 V
-  from VDD, and each driver's delay node DL rises to 2.33 V at 40.7 ns and falls to -0.37 V at
-  100.3 ns, 0.35 V outside the rails. Both rows of the code step fail (pair 2.522 V against
-  1.98 V, 547 mV over the rail against 10 mV). The driver's long delay device couples the input
-  edge onto DL; its fix belongs to kasel_bank_ctl.
-- The plan's design targets missed where no locked row fails (full signoff run, schematic): tank
-  amplitude 1.149 V at tt against 1.2 V, phase noise -116.1 dBc/Hz at tt against -121 (the
-  stretch row) and -113.1 to -113.7 at the hot corners against -115, start-up ratio 2.23 at
-  slow_hot code 63 against 2.3. The core's noise factor is 8-15 against the plan's 3-5, and the
-  amplitude at fast_hot (0.818 V) is 2 % above its row's 0.8 V: VTOP (0.89 V there) limits the
-  swing.
-- During the 20 ns supply ramp at tt (tran with the package model) the on rail R5 rises to
-  0.776 V while VDD is 0.572 V (6.3 ns), and R4 and R3 follow: 204 mV over the macro's rail
-  against the 10 mV of the ramp_over_rail row. The rail settles to its on level after the ramp.
-  No device pair exceeds 1.98 V there, but the row fails at tt until the bank driver holds its
-  rails under VDD during the ramp.
-- Settled at fast_hot (tran, code 32), the gate bus G5 of the 32 on switches reaches 2.012 V
-  against VSS, which is the switches' body: the pair_highest row fails there. The first version
-  of the pair figure also stopped tran's run on it, which voided lo_swing and power at fast_hot.
-  Fix of the bench: the pair figures are judged by their rows and never stop the run. The bus
-  itself is open for kasel_bank_ctl.
+## 2. Drawn core
 
-## Circuit revision (block runs)
+### 2.1 The extraction lowered the frequency by 16 %
+The first extracted startup run at tt (fixed MIM 0.52 pF) gave f_ss 1.884 GHz at code 0 and
+1.618 GHz at code 63, and slow_hot's code-63 ratio fell to 1.945. The bank's metal-3 spines and
+plates, the metal-4 fingers and about 1 fF of fringe on each small fixed unit add about 0.4 pF
+across the tank. With no fixed MIM, startup gave 2.337 to 2.440 GHz at code 0 and 1.832 to
+2.024 GHz at code 63 over the four corners. The fixed MIM was set to 0.10 pF (10 units), which
+puts the trimmed codes at 20 (slow_hot), 26 (tt) and 40 (fast_hot), and the layout now takes
+the unit count from spice/gen_core.py.
+
+### 2.2 Tank routes
+The extraction holds no series resistance, so the route resistance of the drawn squares is
+added at the top with the kit's metal resistor models. The met5 path lengths from the coil port
+to the farthest device differ by 3.5 um between TP and TN (126.9 and 123.3 um), because the
+farthest bank finger of each net lies at a different height. The buses themselves are mirror
+images.
+
+### 2.3 Probing inside the core
+The plates left the whole-circuit benches once the core was drawn, and the plate rows were
+dropped. The benches now probe the plates of each bit's first unit cell by their schematic
+names, which signoff maps onto the extraction, and the rows are back.
+
+## 3. Circuit revision (block runs)
 
 Each note gives what was seen, in which run, its cause and the fix. Runs named by bench and corner
 are `signoff sim` runs of that bench; the block benches (bank_ac, bank_swing, core_swing, decap,

@@ -4,7 +4,7 @@
 
 kasel_core holds the two cross-coupled pairs, the tail mirror with its bypass, the V_G source
 and its bypass, the VTOP filter, the pair gate bias devices, and the bank's switch array (63
-unit cells and 52 fixed MIM units). The bit drivers and the V_MID generator stay outside as a
+unit cells and 10 fixed MIM units). The bit drivers and the V_MID generator stay outside as a
 schematic leaf (kasel_bank_ctl). kasel_core_open is the same drawing with the NMOS
 cross-coupling and the PMOS coupling feeds ended on labelled pins (NGP, NGN, CFP, CFN). Both
 are drawn by `layout/kasel_core.py` (`make layout`) into build/layout, and every device size
@@ -21,7 +21,7 @@ The devices are drawn as listed in the following table (sizes as in spice/kasel_
 | V_G source | XMPM (pfet W 20) on an island at the tail row's right end, with a shorted dummy island at the left end; XMNR and XMNS (nfet W 2 L 1) on the axis and XMVD (pfet W 0.75) beside it; XCG (22 x 22 um) at the bottom |
 | VTOP filter | XCT1 and XCT2 (31 x 31 um) either side of the axis at the bottom |
 | gate bias | XMB1 and XMB2 (nfet_01v8_lvt W 4 L 0.5) on the axis under the PMOS pair |
-| bank | 8 x 8 unit cells (63 and one spare), each two 3.38 um MIMs, a W 8 switch, two lvt plate pull-downs (W 2) and two lvt plate clamps (W 0.42 L 2); 52 fixed 2.09 um MIM units |
+| bank | 8 x 8 unit cells (63 and one spare), each two 3.29 um MIMs, a W 8 switch, two lvt plate pull-downs (W 2) and two lvt plate clamps (W 0.42 L 2); 10 fixed 2.09 um MIM units, their count taken from spice/gen_core.py |
 
 ## 2. Placement
 
