@@ -15,10 +15,11 @@ XDECAP VDD VSS kasel_decap
 * added here with the kit's metal resistor models (layout/kasel_core.py reports the squares). The
 * circulating current leaves the metal-5 bus along the bank and reaches the pairs at its far end
 * (about a quarter of the tank's capacitance), so each length is weighted by the mean square of
-* the current it carries: 0.44 of the 141 um metal-5 bus, and 1/16 of a third of the metal-4 strap.
-RTP5 TP  TPM sky130_fd_pr__res_generic_m5 w=10   l=62
+* the current it carries: 0.44 of the metal-5 bus (126.9 and 123.3 um from the coil port to the
+* farthest device, build/layout/kasel_core_routes.txt), and 1/16 of a third of the metal-4 strap.
+RTP5 TP  TPM sky130_fd_pr__res_generic_m5 w=10   l=55.8
 RTP4 TPM TPC sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
-RTN5 TN  TNM sky130_fd_pr__res_generic_m5 w=10   l=62
+RTN5 TN  TNM sky130_fd_pr__res_generic_m5 w=10   l=54.3
 RTN4 TNM TNC sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
 
 * ------------------------------------------------------------------------------------------------
