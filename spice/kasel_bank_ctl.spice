@@ -12,20 +12,35 @@
 .subckt kasel_bank_drv D G RAIL VMID VDD VSS wdn=0.42 ldn=0.5 wup=0.84 wrl=0.42 lrl=0.15 wh=4.6 wg=14.85
 
 * Input inverter
+* The code pin's 100 ps edge ends here. A switching device's channel charge steps its output past
+* the rail, so DN, DP and GN each carry a MIM: 6.0 mV over VDD at worst, on DN (codestep,
+* fast_hot). DN's MIM goes to VDD, so the rising DN draws nothing from the rail at turn-off.
 XMN1 DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 DN D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCN  DN VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* Buffered input
+XMN3 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCP  DP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Turn-off delay
-* A long nfet discharges a 34 fF MIM, so DL follows D late on its fall
-XMN4 DL DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP4 DL DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCD DL VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* DL follows DP through a poly resistor, about 11 ns to the NOR's threshold at fast_hot. A long
+* nfet in its place (w = 0.42, l = 14) pumped DL to 2.33 V and -0.37 V with its channel charge
+* at each code step (codestep, fast_hot).
+XRD  DP DL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26
+XCD  DL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * G = OR(D, DL)
-XMN5 GN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The NOR takes the buffered DP, not the pin. The DP pfet sits at VDD and the DL pfet at GN: at
+* turn-on the DP pfet opens first and GX drains into GN through the DL pfet. In the reverse order
+* the DL pfet opened last and its channel charge pumped the floating GX 63 mV over VDD during the
+* supply ramp (tran, tt).
+XMN5 GN DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN6 GN DL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP5 GN D GX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP6 GX DL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP5 GX DP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP6 GN DL GX VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Gate output
 * The bleeder against the pull-up sets G's high level tens of mV under VDD, and the hold MIM
@@ -38,8 +53,6 @@ XMBL G VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 p
 XCHG G VSS sky130_fd_pr__cap_mim_m3_1 w={wg} l={wg}
 
 * Rail
-XMN3 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP3 DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * lvt pass to V_MID, since VDD - V_MID is its whole gate drive at slow_cold
 XMPS RAIL DN VMID VSS sky130_fd_pr__nfet_01v8_lvt w={wrl} l={lrl} nf=1 ad={wrl*0.29} as={wrl*0.29} pd={2*wrl+0.58} ps={2*wrl+0.58}
 * On level: a weak pull-down against a long pfet pull-up keeps the rail just above VSS
