@@ -207,3 +207,45 @@ with VB, under its 0.6 V target (core_swing), which is listed as open.
   .subckt kasel_tail", because kasel_core_open.spice uses the sub-circuits of kasel_core.spice.
   The trim runs here used a configuration without kasel_core_open in its cells.
 - ngspice's max() and min() take no scalar pairs; bank_swing compares in if blocks instead.
+
+### 9. The delay node was pumped past both rails at a code step
+
+codestep at fast_hot gave 2.34 V between VDD and DL, DL having risen to 2.33 V at 40.7 ns and
+fallen to -0.37 V at 100.3 ns in every driver (over_rail_mv 368.8). The turn-off delay was a
+nfet 14 um long, and its channel charge, formed and removed by each edge of DN, went to DL. DL now
+follows DP through a 26 um poly resistor into a 6 um MIM. The delay to the NOR's threshold is
+10.6 to 10.8 ns at fast_hot against 10.9 to 11.2 ns before (scratch block deck of the six
+drivers and the bank).
+
+### 10. GX rode over VDD during the supply ramp
+
+tran at tt gave ramp_over_rail_mv = 62.8 on GN to GX of bit 5, the bit that is on at code 32.
+GX, between the NOR's two pfets, floated at 63 mV over VDD from 10 ns on: the DL pfet sat at VDD
+and was the last to open, and its channel charge stayed on GX. The same node gave 66 mV after the
+0-to-63 step (codestep, fast_hot). The DP pfet now sits at VDD and the DL pfet at GN.
+
+### 11. Channel charge of the logic devices stepped their outputs past the rails
+
+With the delay fixed, the code pin's 100 ps edge still stepped DN, DP, GN and GX by 20 to 45 mV
+past the rails (scratch block deck, fast_hot): a device that turns off leaves half its channel
+charge on its output. The NOR now takes DP instead of the pin, and DN, DP and GN carry MIMs. The
+worst left is 6.0 mV, DN over VDD at 100.04 ns (codestep, fast_hot), and 5.4, 5.2 and 5.0 mV
+over the rail during the ramp at tt, fast_hot and slow_cold (tran).
+
+### 12. A code step lifts the rail over 1.98 V
+
+codestep at fast_hot still gives pair_max_v = 1.9859 V, open. VDD sits at 1.979 V behind the
+package at fast_hot and its 2f ripple reaches 1.9799 V, so the row leaves about 0.1 mV for
+anything that lifts a node over the supply. The DN step of note 11 (6.0 mV) is the largest pair
+now, and the rail itself reaches 1.9832 V after the 0-to-63 step, as the G pull-ups start all at
+once and ring the package's 1 nH against the decap. A linear model of the package and
+kasel_decap with ideal parts gives 1.3 mV of overshoot over the rail's level before a 1 mA load step, and about
+0.2 mV with the damped MIM at 120 pF. Meeting the row needs the decap raised that far and every
+step on DN, DP and GN brought under the rail, and neither is done.
+
+### 13. The slow_cold transient did not settle
+
+tran at slow_cold on the schematic core stopped in its post step: the envelope moved by 0.508 %
+across the window, over the 0.5 % limit. Read from the same waveform, the excess over the rail
+during the ramp is 5.0 mV and the rail peaks at 1.634 V. The run was not repeated with the
+earlier drivers, so it is not known whether they settled. Open.
