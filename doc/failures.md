@@ -230,11 +230,12 @@ With the delay fixed, the code pin's 100 ps edge still stepped DN, DP, GN and GX
 past the rails (scratch block deck, fast_hot): a device that turns off leaves half its channel
 charge on its output. The NOR now takes DP instead of the pin, and DN, DP and GN carry MIMs. The
 worst left is 6.0 mV, DN over VDD at 100.04 ns (codestep, fast_hot), and 5.4, 5.2 and 5.0 mV
-over the rail during the ramp at tt, fast_hot and slow_cold (tran).
+over the rail during the ramp at tt, fast_hot and slow_cold (tran). On the extracted core the
+same figures are 6.03 mV (codestep, fast_hot) and 5.50 mV (tran, tt).
 
 ### 12. A code step lifts the rail over 1.98 V
 
-codestep at fast_hot still gives pair_max_v = 1.9859 V, open. VDD sits at 1.979 V behind the
+codestep at fast_hot still gives pair_max_v = 1.9859 V (1.9858 V on the extracted core), open. VDD sits at 1.979 V behind the
 package at fast_hot and its 2f ripple reaches 1.9799 V, so the row leaves about 0.1 mV for
 anything that lifts a node over the supply. The DN step of note 11 (6.0 mV) is the largest pair
 now, and the rail itself reaches 1.9832 V after the 0-to-63 step, as the G pull-ups start all at
