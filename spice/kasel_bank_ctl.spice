@@ -27,7 +27,9 @@ XCP  DP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * Turn-off delay
 * DL follows DP through a poly resistor, about 11 ns to the NOR's threshold at fast_hot. A long
 * nfet in its place (w = 0.42, l = 14) pumped DL to 2.33 V and -0.37 V with its channel charge
-* at each code step (codestep, fast_hot).
+* at each code step (codestep, fast_hot), and a pass pair with its gates at the rails (w = 0.42,
+* l = 20) still took DL to 2.03 V at tt (scratch deck of one driver), so the kit's resistor is
+* used here instead of a MOS channel.
 XRD  DP DL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26
 XCD  DL VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
