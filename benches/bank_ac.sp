@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------------------------
 * A block bench in signoff's deck form (models, temperature, {vdd} and the cells come from signoff
 * sim). The array is built here from kasel_bank_unit (included), 2**i cells for bit i as in kasel_core, and
-* driven by kasel_bank_ctl. The fixed MIM of kasel_core (44 units of 2.09 um) is added for the
+* driven by kasel_bank_ctl. The fixed MIM of kasel_core (10 units of 2.09 um) is added for the
 * figures named _fix; the others are the switched array alone.
 .include spice/kasel_bank_unit.spice
 .param vsup={vdd}
@@ -38,26 +38,18 @@ XA TP TN G R VDD VSS bank_bit4
 XB TP TN G R VDD VSS bank_bit4
 .ends bank_bit5
 
-* Fixed MIM: pairs of units with opposite bottom plates, 22 pairs
+* Fixed MIM: pairs of units with opposite bottom plates, 5 pairs
 .subckt bank_fix2 TP TN
 XC1 TN TP sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XC2 TP TN sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 .ends bank_fix2
-.subckt bank_fix8 TP TN
+.subckt bank_fix10 TP TN
 XA TP TN bank_fix2
 XB TP TN bank_fix2
 XC TP TN bank_fix2
 XD TP TN bank_fix2
-.ends bank_fix8
-.subckt bank_fix44 TP TN
-XA TP TN bank_fix8
-XB TP TN bank_fix8
-XC TP TN bank_fix8
-XD TP TN bank_fix8
-XE TP TN bank_fix8
-XG TP TN bank_fix2
-XH TP TN bank_fix2
-.ends bank_fix44
+XE TP TN bank_fix2
+.ends bank_fix10
 
 * ------------------------------------------------------------------------------------------------
 * Drive
@@ -90,7 +82,7 @@ XB2 TP TN G2 R2 VDD 0 bank_bit2
 XB3 TP TN G3 R3 VDD 0 bank_bit3
 XB4 TP TN G4 R4 VDD 0 bank_bit4
 XB5 TP TN G5 R5 VDD 0 bank_bit5
-XFIX TPF TNF bank_fix44
+XFIX TPF TNF bank_fix10
 
 .control
 set num_threads=1

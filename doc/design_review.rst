@@ -171,8 +171,11 @@ The findings of the review of the first circuit are listed in the following tabl
      - The off bank is lossy: code-0 Q 17 at tt.
      - medium
      - Off-plate clamps gated by the rail instead of channels always on.
-     - benches/bank_ac.sp (block run at tt, schematic): code-0 Rp of the array 413 kOhm against
-       2.83 kOhm before. Not recorded at the other corners, and not on the extraction.
+     - benches/bank_ac.sp, a block bench of the schematic array with the 10 fixed units, run at
+       each corner through a scratch configuration that lists it (``signoff sim ... bank_ac
+       --corner C --samples 0``): code-0 Q 1199 (slow_hot) to 1641 (fast_hot), Rp 281 to
+       518 kOhm; code-63 Q 53 (slow_hot) to 96 (fast_hot). Before the fix the code-0 Rp was
+       2.83 kOhm at tt. The array inside the extracted core has no block run of its own.
    * - S5
      - The phase-noise estimate is not made at the mean operating point, and QL is biased.
      - medium

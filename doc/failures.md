@@ -96,20 +96,20 @@ Each note gives what was seen, in which run, its cause and the fix. Runs named b
 are `signoff sim` runs of that bench; the block benches (bank_ac, bank_swing, core_swing, decap,
 tail_bias) were run through a scratch configuration that lists them beside the project's benches.
 
-### 1. The tail lost its margin with the first V_G diode
+### 3.1 The tail lost its margin with the first V_G diode
 
 With XMVD at W = 1 um, startup printed tail_margin_v = 26 mV at slow_cold (66 mV at tt). V_G is
 VDD less the diode's Vsg, so a wider diode at the same current sits at a lower overdrive and lifts
 VTOP. W = 0.75 um gives 87 mV at slow_cold and 127 mV at tt (startup).
 
-### 2. In oscillation VTOP rises above its operating point
+### 3.2 In oscillation VTOP rises above its operating point
 
 At slow_cold, code 0, the mean VTOP is 1.441 V against 1.377 V at the operating point, and the
 tail's Vds falls to 0.147 V (core_swing). The operating point's 87 mV of margin is therefore only
 about 10 mV in oscillation at code 0, and the tail limits the amplitude there. This is left as it
 is, since the amplitude rows hold with margin, and is listed as open.
 
-### 3. The off bank was lossy at code 0
+### 3.3 The off bank was lossy at code 0
 
 bank_ac at tt gave a code-0 Q of 25 with the fixed MIM (array alone 6.7, Rp 2.83 kOhm). Gating
 the plate-bias devices off removed the loss (Rp 267 kOhm), so it was the bias channels, each an
@@ -117,7 +117,7 @@ lvt device gated by VDD and always on. The off plates are now held by clamps gat
 which conduct only near the plate's lowest point, and on plates by pull-downs gated by G. The
 large-signal code-0 Rp of the array is 420 kOhm at fast_hot (bank_swing).
 
-### 4. The switch gate buses rode above VDD
+### 3.4 The switch gate buses rode above VDD
 
 With the tank's 2f common mode in the drive, bank_swing at fast_hot gave G at 2.038 V at code 63
 and 2.076 V across a 63-to-0 step: an on switch's channel couples the plates' common mode into its
@@ -125,27 +125,27 @@ gate, and the pull-up holds G only at DC. A 45 fF hold MIM a cell and a wider pu
 plates left 1.991 V and 2.015 V. The fix is a bleeder that sets G's high level below VDD against
 a weaker pull-up, and a 0.45 pF hold MIM a cell: 1.953 V settled and 1.973 V across the step.
 
-### 5. The trimmed frequency fell with the larger swing
+### 3.5 The trimmed frequency fell with the larger swing
 
 After VTOP was raised, trim transients at tt gave 2.138 GHz at code 0 and 1.757 GHz at code 63
 (scratch 40 ns runs of the whole macro), about 4 % under startup's small-signal 2.235 GHz, because
 the core's large-signal capacitance grows with the swing. C_FIX_PF was cut from 0.52 to 0.44.
 
-### 6. The off plates settle slowly
+### 3.6 The off plates settle slowly
 
 At tt, code 0, the frequency rose by 3 MHz between the windows 30-40 ns and 120-150 ns of a 150 ns
 run (scratch run of the whole macro), and not at code 63. The clamps pump the off plates up
 over many cycles, and their junction capacitance falls as they rise. The 40 ns trim transients
 therefore read a code-0 frequency a few MHz under the settled one. Open.
 
-### 7. The buffer's gates rose above VDD at slow_cold
+### 3.7 The buffer's gates rose above VDD at slow_cold
 
 core_swing at slow_cold put the follower gates 0.133 V over VDD at code 0, which forward-biases
 the p+ of the gate-bias pfets. VB was lowered by running the level-shift device at 1/15 of the
 followers' density (W 12 to 96 um) and the coupling cut to 22 fF. The output common mode fell
 with VB, under its 0.6 V target (core_swing), which is listed as open.
 
-### 8. Bench and tool problems
+### 3.8 Bench and tool problems
 
 - A plain ngspice run of the kit without `set ngbehavior=hsa` fails on the 2160 um tail ("could
   not find a valid modelname"); signoff runs with that mode, so scratch folders carry a
@@ -154,10 +154,13 @@ with VB, under its 0.6 V target (core_swing), which is listed as open.
   and now includes the unit's own file.
 - `signoff sim signoff/kasel.toml trim` stops at once: "the schematic of kasel_core_open has no
   .subckt kasel_tail", because kasel_core_open.spice uses the sub-circuits of kasel_core.spice.
-  The trim runs here used a configuration without kasel_core_open in its cells.
+  The trim runs here used a configuration without kasel_core_open in its cells. The cell entry
+  of kasel_core_open in signoff/kasel.toml now lists both files as its schematic.
+- The kit's combined models stop on an nfet_01v8 of L = 30 um ("could not find a valid
+  modelname"), so 20 um is the longest single device.
 - ngspice's max() and min() take no scalar pairs; bank_swing compares in if blocks instead.
 
-### 9. The delay node was pumped past both rails at a code step
+### 3.9 The delay node was pumped past both rails at a code step
 
 codestep at fast_hot gave 2.34 V between VDD and DL, DL having risen to 2.33 V at 40.7 ns and
 fallen to -0.37 V at 100.3 ns in every driver (over_rail_mv 368.8). The turn-off delay was a
@@ -166,14 +169,14 @@ follows DP through a 26 um poly resistor into a 6 um MIM. The delay to the NOR's
 10.6 to 10.8 ns at fast_hot against 10.9 to 11.2 ns before (scratch block deck of the six
 drivers and the bank).
 
-### 10. GX rode over VDD during the supply ramp
+### 3.10 GX rode over VDD during the supply ramp
 
 tran at tt gave ramp_over_rail_mv = 62.8 on GN to GX of bit 5, the bit that is on at code 32.
 GX, between the NOR's two pfets, floated at 63 mV over VDD from 10 ns on: the DL pfet sat at VDD
 and was the last to open, and its channel charge stayed on GX. The same node gave 66 mV after the
 0-to-63 step (codestep, fast_hot). The DP pfet now sits at VDD and the DL pfet at GN.
 
-### 11. Channel charge of the logic devices stepped their outputs past the rails
+### 3.11 Channel charge of the logic devices stepped their outputs past the rails
 
 With the delay fixed, the code pin's 100 ps edge still stepped DN, DP, GN and GX by 20 to 45 mV
 past the rails (scratch block deck, fast_hot): a device that turns off leaves half its channel
@@ -182,7 +185,7 @@ worst left is 6.0 mV, DN over VDD at 100.04 ns (codestep, fast_hot), and 5.4, 5.
 over the rail during the ramp at tt, fast_hot and slow_cold (tran). On the extracted core the
 same figures are 6.03 mV (codestep, fast_hot) and 5.50 mV (tran, tt).
 
-### 12. A code step lifts the rail over 1.98 V
+### 3.12 A code step lifts the rail over 1.98 V
 
 codestep at fast_hot still gives pair_max_v = 1.9859 V (1.9858 V on the extracted core), open. VDD sits at 1.979 V behind the
 package at fast_hot and its 2f ripple reaches 1.9799 V, so the row leaves about 0.1 mV for
@@ -193,7 +196,19 @@ kasel_decap with ideal parts gives 1.3 mV of overshoot over the rail's level bef
 0.2 mV with the damped MIM at 120 pF. Meeting the row needs the decap raised that far and every
 step on DN, DP and GN brought under the rail, and neither is done.
 
-### 13. The slow_cold transient did not settle
+### 3.12a Two more attempts at the code-step pair
+
+Both were codestep runs at fast_hot on the schematic core (`signoff sim` with a scratch
+configuration that lists kasel_core without its layout). A 12 um MIM on DN (four times the area)
+and the damped decoupling raised from 40 to 120 pF (MIM 245 um, channel W 300 um) gave
+pair_max_v = 1.9814 V with the rail at 1.9803 V. The DN MIM then returned to VSS instead of VDD,
+so DN's fall no longer kicks the rail, which gave 1.9808 V with the rail at 1.9802 V, and GN and
+GX of every driver 2 mV over the rail at 101.6 ns. The rail itself rings over the source's
+1.98 V after the 0-to-63 step, so the row can be met only by a supply that never overshoots the
+source. Both changes were taken out again: 80 pF more MIM for 5 mV gains no row. The row stays
+in signoff/pending.
+
+### 3.13 The slow_cold transient did not settle
 
 tran at slow_cold on the schematic core stopped in its post step: the envelope moved by 0.508 %
 across the window, over the 0.5 % limit. Read from the same waveform, the excess over the rail

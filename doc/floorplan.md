@@ -137,7 +137,7 @@ square of the frequency, so re-centring the fixed MIM also restores start-up mar
 
 ## 6. Review findings
 
-The floorplan review (doc/floorplan_review.md) was answered as listed in the following table.
+The floorplan review (doc/design_review.rst, section 6) was answered as listed in the following table.
 
 | id | finding | as drawn |
 |---|---|---|
