@@ -87,6 +87,7 @@ def figures(path, pairs=None):
     sel = (t >= window[0]) & (t <= window[1])
     rules, bad = swing_rules({k: v[sel] for k, v in d.items()})
     fig.update(rules)
+    fig["rail_ripple_mv"] = float(np.ptp(d["vdd"][sel])) * 1e3
     more, notes = stress(d, pairs, window, (0.0, RAMP_END))
     fig.update(more)
     plates, plate_notes = plate_figures(d, pairs, window)

@@ -115,6 +115,11 @@ def test_swing_rules(tmp_path, change, expect):
     assert kinds(bad) == expect
 
 
+def test_rail_ripple_over_the_window(good):
+    # the 30 mV bump at 1 ns lies before the window: the settled rail is flat
+    assert good[0]["rail_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_plate_figures_of_a_clean_record(good):
     fig, _, notes = good
     assert fig["plate_min_v"] == pytest.approx(0.3, abs=1e-3)

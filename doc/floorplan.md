@@ -25,6 +25,10 @@ The devices are drawn as listed in the following table (sizes as in spice/kasel_
 
 ## 2. Placement
 
+![kasel_core as drawn](kasel_core_layout.png)
+
+The plot above is written by `layout/kasel_core.py` with the drawing (`make layout`).
+
 The cell is mirror-symmetric about a vertical axis, with TP to its left and TN to its right;
 only the V_G source (XMPM, XMVD and XCG) stands on one side.
 From the bottom edge up it holds a band with the VTOP filter MIMs and XCG, the tail row with
@@ -93,47 +97,46 @@ over them.
 
 Extraction is capacitance only, so the routes' series resistance must be added at the top
 level with the kit's metal resistor models. The script prints it and writes it to
-build/layout/kasel_core_routes.txt; the run at commit 719f6e5 gave the following table (typical
-sheet resistance of res_generic_m4 and res_generic_m5).
+build/layout/kasel_core_routes.txt. The run at commit e709f9b gave the following table (typical
+sheet resistance of res_generic_m4 and res_generic_m5, from the coil port to the farthest
+device).
 
 | net | layer | length (um) | width (um) | squares | typical (mohm) |
 |---|---|---|---|---|---|
-| TP | met5 | 141.0 | 10.00 | 14.1 | 388 |
+| TP | met5 | 126.9 | 10.00 | 12.7 | 349 |
 | TP | met4 | 32.9 | 1.47 | 22.4 | 1032 |
-| TN | met5 | 137.5 | 10.00 | 13.8 | 378 |
+| TN | met5 | 123.3 | 10.00 | 12.3 | 339 |
 | TN | met4 | 32.9 | 1.47 | 22.4 | 1028 |
 
-The metal-4 length runs from the bus to the far end of the PMOS pair. The drains along it draw
-current over its whole length, so the resistance seen by the pair is about a third of the
-figure in the table.
+The two buses are mirror images. The lengths differ by 3.5 um because the farthest bank finger
+of each net lies at a different height. The metal-4 length runs from the bus to the far end of
+the PMOS pair, and the drains along it draw current over its whole length. spice/kasel_vco.spice
+weights each length by the mean square of the current it carries.
 
 ## 5. Extracted figures
 
-The figures below come from `signoff run signoff/kasel_core.toml` on commit 719f6e5, which
-ended in SIGNOFF PASS. The cell measures 175.8 x 213.3 um (37,483 um2). Magic extracts 605 MOS
+The figures below come from `signoff run signoff/kasel_core.toml` on commit e709f9b, which
+ended in SIGNOFF PASS. The cell measures 174.3 x 199.1 um (34,704 um2). Magic extracts 605 MOS
 fingers (215 pfet_01v8, 324 nfet_01v8_lvt, 66 nfet_01v8, the shorted dummies included) and
-185 MIMs from each cell, with about 1,300 wiring capacitors. A transient of the extracted
-kasel_core_open, closed in the deck, with the coil and the buffer at a 2 ps step took 2.0 s of
-one core for each simulated ns (ngspice at tt, a deck made from core_startup's tt run).
+143 MIMs from each cell, with 1,312 wiring capacitors. One 40 ns transient of the whole macro
+with the extracted kasel_core_open takes about one minute of one core (the trim bench's runs at
+tt took one to one and a half minutes each, four runs sharing the machine).
 
-The wiring adds capacitance to the tank. In kasel_core_open, TP and TN each see about 200 fF
-to VSS, 124 fF between them and 55 fF to VTOP. Most of it is the bank's spines and fingers
-and about 1 fF of extracted fringe on each fixed MIM unit. At code 63 the core_startup bench
-found the oscillation about 10 % lower than on the schematic, which the fixed MIM must be
-re-centred against. The bench's figures are given in the following table; the schematic
-columns come from `signoff sim signoff/kasel_core.toml core_startup --schematic` on the same
-commit.
+The wiring adds capacitance to the tank, mostly the bank's spines and fingers. At code 63 the
+core_startup bench finds the oscillation 11.6 % lower than on the schematic at tt, which the
+fixed MIM was re-centred against (doc/failures.md, 2.1). The bench's figures are given in the
+following table. The schematic columns come from `signoff sim signoff/kasel_core.toml
+core_startup --schematic --samples 0` on the same commit.
 
 | corner | gm_ratio_code63, extracted | f_ss_code63, extracted (GHz) | gm_ratio_code63, schematic | f_ss_code63, schematic (GHz) |
 |---|---|---|---|---|
-| tt | 3.21 | 1.623 | 3.71 | 1.807 |
-| slow_cold | 3.66 | 1.546 | 4.17 | 1.704 |
-| slow_hot | 2.04 | 1.508 | 2.39 | 1.661 |
-| fast_hot | 2.98 | 1.712 | 3.48 | 1.931 |
+| tt | 3.79 | 1.874 | 4.37 | 2.120 |
+| slow_cold | 4.37 | 1.801 | 4.96 | 2.016 |
+| slow_hot | 2.53 | 1.764 | 2.98 | 1.972 |
+| fast_hot | 3.46 | 1.960 | 4.01 | 2.244 |
 
-At slow_hot the row (at least 2) holds by 2 % on the extracted core. The loss of G_m is
-small; the lower frequency lowers the coil's parallel resistance, which scales about as the
-square of the frequency, so re-centring the fixed MIM also restores start-up margin.
+The loss of G_m is small. The lower frequency lowers the coil's parallel resistance, which
+scales about as the square of the frequency, and that costs most of the start-up ratio.
 
 ## 6. Review findings
 
@@ -147,5 +150,5 @@ The floorplan review (doc/design_review.rst, section 6) was answered as listed i
 | F4 | open cell loses the gate loads | not in the layout: a replica load needs devices in spice/kasel_core_open.spice, which gen_core.py writes |
 | F5 | taps | p-tap strips in every bank cell, above and below the NMOS pair and under the sink pair, n-taps on the VTOP and VDD wells, all tied on metal; Magic's full rules, latch-up included, are clean |
 | F6 | bank placement | the assignment of section 3, with bit 0 half a pitch off the centre |
-| F7 | CPU time of extracted runs | measured above at 2.0 s per simulated ns; the code search is the trim bench's |
+| F7 | CPU time of extracted runs | measured above, about one minute for each 40 ns transient; the code search is the trim bench's |
 | F8 | met5 resistor marker | not needed: the route resistance is added at the top level outside the core, so the core's schematic holds no resistor |
