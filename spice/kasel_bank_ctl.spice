@@ -47,12 +47,13 @@ XCGN GN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Gate output
 * The bleeder against the pull-up sets G's high level under VDD, and the hold MIM (about 0.45 pF
 * a cell against a switch gate's 12 fF) takes the plates' 2f ripple, so no switch pair reaches
-* VDD. Pull-up and bleeder scale with the cells: G settles 28 mV under VDD at fast_hot and
-* reaches 90 % in 7.6 ns at fast_hot and 15 ns at slow_cold (scratch deck of one driver). With
-* one 0.84 um pull-up for every bit, G5 took over 300 ns to rise at slow_cold (tran).
+* VDD. Pull-up and bleeder scale with the cells: G settles 29 mV under VDD at fast_hot and
+* reaches 90 % 25 ns after D at fast_hot and 49 ns at slow_cold (scratch deck of one driver).
+* With one 0.84 um pull-up for every bit, G5 took over 300 ns to rise at slow_cold (tran), and
+* with four times the present pull-up the 0-to-63 step dipped the rail by 35 mV (codestep).
 XMN2 G GN VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l={ldn} nf=1 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58}
 XMP2 G GN VDD VDD sky130_fd_pr__pfet_01v8 w={wup} l=0.15 nf=1 ad={wup*0.29} as={wup*0.29} pd={2*wup+0.58} ps={2*wup+0.58}
-XMBL G VDD VSS VSS sky130_fd_pr__nfet_01v8 w={wbl} l=8 nf=1 ad={wbl*0.29} as={wbl*0.29} pd={2*wbl+0.58} ps={2*wbl+0.58}
+XMBL G VDD VSS VSS sky130_fd_pr__nfet_01v8 w={wbl} l=16 nf=1 ad={wbl*0.29} as={wbl*0.29} pd={2*wbl+0.58} ps={2*wbl+0.58}
 XCHG G VSS sky130_fd_pr__cap_mim_m3_1 w={wg} l={wg}
 
 * Rail
@@ -93,16 +94,16 @@ XCC VDD VREF sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * ------------------------------------------------------------------------------------------------
 * Six drivers and V_MID
 * ------------------------------------------------------------------------------------------------
-* Per bit, scaled by its cells: G pull-down W/L about 0.09 a cell, G pull-up 0.84 um and bleeder
-* 0.42 um a cell, rail pass W/L 0.2 a cell, gate hold MIM 0.45 pF a cell, rail hold MIM 45 fF a
+* Per bit, scaled by its cells: G pull-down W/L about 0.09 a cell, G pull-up 0.21 um and bleeder
+* W/L 0.21/16 a cell, rail pass W/L 0.2 a cell, gate hold MIM 0.45 pF a cell, rail hold MIM 45 fF a
 * cell. Bit 0's gate output is bit 3's: its single cell has no mirrored partner in the array, and
 * its gate bus rippled +/-18 mV at fast_hot with 0.45 pF (tran, extracted core).
 .subckt kasel_bank_ctl D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS
 XVMID VDD VSS VMID kasel_bank_vmid
-XDRV0 D0 G0 R0 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=0.56 wup=6.72  wbl=3.36  wrl=0.42 lrl=2.1  wh=4.6   wg=42.28
-XDRV1 D1 G1 R1 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=2.24 wup=1.68  wbl=0.84  wrl=0.42 lrl=1.05 wh=6.56  wg=21.06
-XDRV2 D2 G2 R2 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=1.12 wup=3.36  wbl=1.68  wrl=0.42 lrl=0.52 wh=9.34  wg=29.85
-XDRV3 D3 G3 R3 VMID VDD VSS kasel_bank_drv wdn=0.42 ldn=0.56 wup=6.72  wbl=3.36  wrl=0.42 lrl=0.26 wh=13.27 wg=42.28
-XDRV4 D4 G4 R4 VMID VDD VSS kasel_bank_drv wdn=0.84 ldn=0.56 wup=13.44 wbl=6.72  wrl=0.48 lrl=0.15 wh=18.82 wg=59.85
-XDRV5 D5 G5 R5 VMID VDD VSS kasel_bank_drv wdn=1.68 ldn=0.56 wup=26.88 wbl=13.44 wrl=0.96 lrl=0.15 wh=26.68 wg=84.7
+XDRV0 D0 G0 R0 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=0.56  wup=1.68  wbl=1.68  wrl=0.42  lrl=2.1   wh=4.6    wg=42.28
+XDRV1 D1 G1 R1 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=2.24  wup=0.42  wbl=0.42  wrl=0.42  lrl=1.05  wh=6.56   wg=21.06
+XDRV2 D2 G2 R2 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=1.12  wup=0.84  wbl=0.84  wrl=0.42  lrl=0.52  wh=9.34   wg=29.85
+XDRV3 D3 G3 R3 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=0.56  wup=1.68  wbl=1.68  wrl=0.42  lrl=0.26  wh=13.27  wg=42.28
+XDRV4 D4 G4 R4 VMID VDD VSS kasel_bank_drv wdn=0.84  ldn=0.56  wup=3.36  wbl=3.36  wrl=0.48  lrl=0.15  wh=18.82  wg=59.85
+XDRV5 D5 G5 R5 VMID VDD VSS kasel_bank_drv wdn=1.68  ldn=0.56  wup=6.72  wbl=6.72  wrl=0.96  lrl=0.15  wh=26.68  wg=84.7
 .ends kasel_bank_ctl
