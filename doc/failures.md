@@ -214,3 +214,20 @@ tran at slow_cold on the schematic core stopped in its post step: the envelope m
 across the window, over the 0.5 % limit. Read from the same waveform, the excess over the rail
 during the ramp is 5.0 mV and the rail peaks at 1.634 V. The run was not repeated with the
 earlier drivers, so it is not known whether they settled. Open.
+
+### 3.14 The gate bus of bit 5 took 300 ns to rise
+
+tran at slow_cold on the extracted core stopped in its post step (envelope +0.688 % across the
+window): G5, the gate bus of the 32 cells that are on at code 32, rose from 0.43 V at 100 ns to
+1.09 V at 280 ns. Every bit had the same 0.84 um pull-up, but bit 5 holds 32 times bit 0's
+gate MIM. The pull-up and the bleeder now scale with the cells. At four times the present size
+(G at 90 % in 7.6 ns at fast_hot) the 0-to-63 step drew enough from the rail to dip it 35 mV,
+and the damped decoupling's inner node fell 21 mV under VSS (codestep, fast_hot), so they were
+cut to a quarter (90 % in 25 ns at fast_hot, 49 ns at slow_cold, scratch deck of one driver).
+
+### 3.15 Bit 0's gate bus rippled below VSS
+
+tran at fast_hot on the extracted core gave pair_max_v = 1.9925 V, VDD to G0: the off gate bus of
+bit 0 rippled +/-18 mV about 2 mV, against +/-2 mV on bits 1 to 4. Bit 0 is one cell with no
+mirrored partner, so the drawn cell's small asymmetry between its plates couples into its gate
+uncancelled. Bit 0's gate output now has bit 3's hold MIM (3.6 pF) and drive.
