@@ -287,7 +287,10 @@ listed in the following table.
      - high
      - Buses of 10 um on metal 5 with metal-4 straps over the pair drains. The drawn squares
        are added at the top with res_generic_m5 and res_generic_m4 (kasel_vco.spice).
-     - build/layout/kasel_core_routes.txt: @F1@
+     - build/layout/kasel_core_routes.txt (commit e709f9b): 12.7 and 12.3 squares of metal 5
+       and 22.4 squares of metal 4 a side, about 0.35 and 1.03 ohm typical. Weighted by the
+       current along them, the top adds 0.18 ohm a side, 0.35 ohm in the loop, 5.8 % of the
+       coil's RL (about 6.0 ohm), so the resistors are kept.
    * - F2
      - Gate poly resistance is in no view: about 40 ohm a device, 18 % of the tank's loss.
      - high
@@ -320,9 +323,11 @@ listed in the following table.
    * - F7
      - No CPU budget for extracted transients.
      - medium
-     - Measured: one 40 ns trim transient of the extracted macro takes about 1 minute of one
-       core.
-     - @F7@
+     - One 40 ns transient of the extracted macro per code, with the code search of the trim
+       bench, which runs six transients a corner.
+     - A trim run on the extracted core took about 5 minutes at each corner, each 40 ns
+       transient one to one and a half minutes (single runs of 2026-12-25, four at a time). The
+       CI time is under R12.
    * - F8
      - The metal-5 resistor would need a marker in the layout.
      - low

@@ -96,12 +96,13 @@ XCC VDD VREF sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 * ------------------------------------------------------------------------------------------------
 * Per bit, scaled by its cells: G pull-down W/L about 0.09 a cell, G pull-up 0.21 um and bleeder
 * W/L 0.21/16 a cell, rail pass W/L 0.2 a cell, gate hold MIM 0.45 pF a cell, rail hold MIM 45 fF a
-* cell. Bit 0's gate output is bit 3's: its single cell has no mirrored partner in the array, and
-* its gate bus rippled +/-18 mV at fast_hot with 0.45 pF (tran, extracted core).
+* cell. Bits 0 and 1 hold more: the single cell of bit 0 has no mirrored partner in the array,
+* and with 0.45 and 3.6 pF its off gate bus rippled +/-18 and +/-2.9 mV at fast_hot, under VSS
+* (tran, extracted core). Bit 0 now has bit 5's hold MIM with bit 4's drive, and bit 1 bit 3's.
 .subckt kasel_bank_ctl D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS
 XVMID VDD VSS VMID kasel_bank_vmid
-XDRV0 D0 G0 R0 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=0.56  wup=1.68  wbl=1.68  wrl=0.42  lrl=2.1   wh=4.6    wg=42.28
-XDRV1 D1 G1 R1 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=2.24  wup=0.42  wbl=0.42  wrl=0.42  lrl=1.05  wh=6.56   wg=21.06
+XDRV0 D0 G0 R0 VMID VDD VSS kasel_bank_drv wdn=0.84  ldn=0.56  wup=3.36  wbl=3.36  wrl=0.42  lrl=2.1   wh=4.6    wg=84.7
+XDRV1 D1 G1 R1 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=0.56  wup=1.68  wbl=1.68  wrl=0.42  lrl=1.05  wh=6.56   wg=42.28
 XDRV2 D2 G2 R2 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=1.12  wup=0.84  wbl=0.84  wrl=0.42  lrl=0.52  wh=9.34   wg=29.85
 XDRV3 D3 G3 R3 VMID VDD VSS kasel_bank_drv wdn=0.42  ldn=0.56  wup=1.68  wbl=1.68  wrl=0.42  lrl=0.26  wh=13.27  wg=42.28
 XDRV4 D4 G4 R4 VMID VDD VSS kasel_bank_drv wdn=0.84  ldn=0.56  wup=3.36  wbl=3.36  wrl=0.48  lrl=0.15  wh=18.82  wg=59.85
