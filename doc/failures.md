@@ -230,4 +230,6 @@ cut to a quarter (90 % in 25 ns at fast_hot, 49 ns at slow_cold, scratch deck of
 tran at fast_hot on the extracted core gave pair_max_v = 1.9925 V, VDD to G0: the off gate bus of
 bit 0 rippled +/-18 mV about 2 mV, against +/-2 mV on bits 1 to 4. Bit 0 is one cell with no
 mirrored partner, so the drawn cell's small asymmetry between its plates couples into its gate
-uncancelled. Bit 0's gate output now has bit 3's hold MIM (3.6 pF) and drive.
+uncancelled. With bit 3's hold MIM (3.6 pF) and drive on bit 0, G0 still rippled +/-2.9 mV
+about 1 mV and G1 +/-1.3 mV, and pair_max_v was 1.9806 V, GN0 to G0. Bit 0 now has bit 5's hold
+MIM (14.3 pF) with bit 4's drive, and bit 1 has bit 3's.
