@@ -195,7 +195,10 @@ The findings of the review of the first circuit are listed in the following tabl
    * - S8
      - Device stress over 1.98 V at fast_hot (G5 at 2.012 V, a code step at 2.008 V).
      - high
-     - Gate buses held by a bleeder and 0.45 pF of MIM a cell. Every terminal pair judged.
+     - Gate buses held by a bleeder and 0.45 pF of MIM a cell (more on bits 0 and 1), drive
+       scaled with the cells. The drivers' turn-off delay runs through the kit's poly resistor
+       (xhigh_po), outside the plan's list of devices, because every MOS channel tried in its
+       place pumped the delay node past the rails. Every terminal pair is judged.
      - Rows pair_highest, ramp_over_rail, rail_highest (tran, every corner), codestep rows
        (fast_hot). Full run: @S8@
    * - S9

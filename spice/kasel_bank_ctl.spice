@@ -59,8 +59,10 @@ XCHG G VSS sky130_fd_pr__cap_mim_m3_1 w={wg} l={wg}
 * Rail
 * lvt pass to V_MID, since VDD - V_MID is its whole gate drive at slow_cold
 XMPS RAIL DN VMID VSS sky130_fd_pr__nfet_01v8_lvt w={wrl} l={lrl} nf=1 ad={wrl*0.29} as={wrl*0.29} pd={2*wrl+0.58} ps={2*wrl+0.58}
-* On level: a weak pull-down against a long pfet pull-up keeps the rail just above VSS
-XMPD RAIL DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* On level: a weak pull-down against a long pfet pull-up holds the rail above VSS by more than
+* the plates' 2f ripple on it. With L = 0.6 um the rail sat 26 mV up and rippled +/-45 mV, to
+* 18 mV under VSS at ff, 1.98 V, -40 C (tran at that crossing).
+XMPD RAIL DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU RAIL DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCHR RAIL VSS sky130_fd_pr__cap_mim_m3_1 w={wh} l={wh}
 .ends kasel_bank_drv
