@@ -13,16 +13,18 @@
 
 * Input inverter
 * The code pin's 100 ps edge ends here. A switching device's channel charge steps its output past
-* the rail, so DN, DP and GN each carry a MIM: 6.0 mV over VDD at worst, on DN (codestep,
-* fast_hot). DN's MIM goes to VDD, so the rising DN draws nothing from the rail at turn-off.
+* the rail, so DN, DP and GN each carry a MIM. DN's MIM goes to VDD, so the rising DN draws
+* nothing from the rail at turn-off. At 6 um the DN and DP MIMs let the on rail's ripple, coupled
+* through XMPD's gate, lift DP 2.4 mV over VDD (pair 1.98033 V, tran, fast_hot); at 12 um the
+* pair stays at 1.9796 V there.
 XMN1 DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 DN D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCN  DN VDD sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCN  DN VDD sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Buffered input
 XMN3 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP3 DP DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCP  DP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCP  DP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * Turn-off delay
 * DL follows DP through a poly resistor, about 11 ns to the NOR's threshold at fast_hot. A long
