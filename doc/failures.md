@@ -213,7 +213,8 @@ in signoff/pending.
 tran at slow_cold on the schematic core stopped in its post step: the envelope moved by 0.508 %
 across the window, over the 0.5 % limit. Read from the same waveform, the excess over the rail
 during the ramp is 5.0 mV and the rail peaks at 1.634 V. The run was not repeated with the
-earlier drivers, so it is not known whether they settled. Open.
+earlier drivers, so it is not known whether they settled. With the drivers of 3.14 the run
+settles (tran, slow_cold, extracted core, at 7c277cb): lo_swing 0.621 V, start-up 114.6 ns.
 
 ### 3.14 The gate bus of bit 5 took 300 ns to rise
 
@@ -233,3 +234,16 @@ mirrored partner, so the drawn cell's small asymmetry between its plates couples
 uncancelled. With bit 3's hold MIM (3.6 pF) and drive on bit 0, G0 still rippled +/-2.9 mV
 about 1 mV and G1 +/-1.3 mV, and pair_max_v was 1.9806 V, GN0 to G0. Bit 0 now has bit 5's hold
 MIM (14.3 pF) with bit 4's drive, and bit 1 has bit 3's.
+
+### 3.16 The on rail rippled under VSS at ff, 1.98 V, -40 C
+
+tran at that crossing (signoff/crossings/kasel_crossings.toml, ff_cold_highvdd) gave
+pair_max_v = 1.9963 V: the on rail of each bit sat 26 mV over VSS and its plates' 2f ripple
+took it +/-45 mV, to 18 mV under VSS. The rail's pull-down (XMPD) went from L = 0.6 to 2.4 um,
+which lifts the on level above the ripple, and the pair fell to 1.9817 V. The longer gate then
+coupled the rail's ripple onto DP, 2.4 mV over VDD (pair 1.98033 V, tran, fast_hot); the DN and
+DP MIMs went from 6 to 12 um, which gives 1.9796 V at fast_hot and 1.9812 V at the crossing
+(tran, both on the working tree of fe34870). What is left at the crossing is VDD itself: behind
+the package it reaches 1.9802 V with 2.5 mV of ripple, and the pair (G2 to GN of bit 2's driver)
+rides it. The crossing's pair row stays in signoff/pending with that figure.
+
