@@ -206,7 +206,9 @@ so DN's fall no longer kicks the rail, which gave 1.9808 V with the rail at 1.98
 GX of every driver 2 mV over the rail at 101.6 ns. The rail itself rings over the source's
 1.98 V after the 0-to-63 step, so the row can be met only by a supply that never overshoots the
 source. Both changes were taken out again: 80 pF more MIM for 5 mV gains no row. The row stays
-in signoff/pending.
+in signoff/pending. With the drivers of notes 3.14 to 3.16 it reads 1.9819 V (codestep, fast_hot,
+.ci/run at f11aabd), and the largest pair is VDD to VSS itself: the rail's overshoot alone sets
+the row, and no driver node rises more than 4.6 mV over the rail.
 
 ### 3.13 The slow_cold transient did not settle
 
@@ -243,7 +245,7 @@ took it +/-45 mV, to 18 mV under VSS. The rail's pull-down (XMPD) went from L = 
 which lifts the on level above the ripple, and the pair fell to 1.9817 V. The longer gate then
 coupled the rail's ripple onto DP, 2.4 mV over VDD (pair 1.98033 V, tran, fast_hot); the DN and
 DP MIMs went from 6 to 12 um, which gives 1.9796 V at fast_hot and 1.9812 V at the crossing
-(tran, both on the working tree of fe34870). What is left at the crossing is VDD itself: behind
+(tran at fast_hot in .ci/run at f11aabd, and `make crossings` at the same commit). What is left at the crossing is VDD itself: behind
 the package it reaches 1.9802 V with 2.5 mV of ripple, and the pair (G2 to GN of bit 2's driver)
 rides it. The crossing's pair row stays in signoff/pending with that figure.
 
