@@ -187,14 +187,14 @@ same figures are 6.03 mV (codestep, fast_hot) and 5.50 mV (tran, tt).
 
 ### 3.12 A code step lifts the rail over 1.98 V
 
-codestep at fast_hot still gives pair_max_v = 1.9859 V (1.9858 V on the extracted core), open. VDD sits at 1.979 V behind the
-package at fast_hot and its 2f ripple reaches 1.9799 V, so the row leaves about 0.1 mV for
-anything that lifts a node over the supply. The DN step of note 11 (6.0 mV) is the largest pair
-now, and the rail itself reaches 1.9832 V after the 0-to-63 step, as the G pull-ups start all at
-once and ring the package's 1 nH against the decap. A linear model of the package and
-kasel_decap with ideal parts gives 1.3 mV of overshoot over the rail's level before a 1 mA load step, and about
-0.2 mV with the damped MIM at 120 pF. Meeting the row needs the decap raised that far and every
-step on DN, DP and GN brought under the rail, and neither is done.
+codestep at fast_hot still gives pair_max_v = 1.9859 V (1.9858 V on the extracted core), open. VDD
+sits at 1.979 V behind the package at fast_hot and its 2f ripple reaches 1.9799 V, so the row
+leaves about 0.1 mV for anything that lifts a node over the supply. The DN step of note 11 (6.0 mV)
+is the largest pair now, and the rail itself reaches 1.9832 V after the 0-to-63 step, as the G
+pull-ups start all at once and ring the package's 1 nH against the decap. A linear model of the
+package and kasel_decap with ideal parts gives 1.3 mV of overshoot over the rail's level before a
+1 mA load step, and about 0.2 mV with the damped MIM at 120 pF. Meeting the row needs the decap
+raised that far and every step on DN, DP and GN brought under the rail, and neither is done.
 
 ### 3.12a Two more attempts at the code-step pair
 
@@ -239,13 +239,13 @@ MIM (14.3 pF) with bit 4's drive, and bit 1 has bit 3's.
 
 ### 3.16 The on rail rippled under VSS at ff, 1.98 V, -40 C
 
-tran at that crossing (signoff/crossings/kasel_crossings.toml, ff_cold_highvdd) gave
-pair_max_v = 1.9963 V: the on rail of each bit sat 26 mV over VSS and its plates' 2f ripple
-took it +/-45 mV, to 18 mV under VSS. The rail's pull-down (XMPD) went from L = 0.6 to 2.4 um,
-which lifts the on level above the ripple, and the pair fell to 1.9817 V. The longer gate then
-coupled the rail's ripple onto DP, 2.4 mV over VDD (pair 1.98033 V, tran, fast_hot); the DN and
-DP MIMs went from 6 to 12 um, which gives 1.9796 V at fast_hot and 1.9812 V at the crossing
-(tran at fast_hot in .ci/run at f11aabd, and `make crossings` at the same commit). What is left at the crossing is VDD itself: behind
-the package it reaches 1.9802 V with 2.5 mV of ripple, and the pair (G2 to GN of bit 2's driver)
-rides it. The crossing's pair row stays in signoff/pending with that figure.
+tran at that crossing (signoff/crossings/kasel_crossings.toml, ff_cold_highvdd) gave pair_max_v =
+1.9963 V: the on rail of each bit sat 26 mV over VSS and its plates' 2f ripple took it +/-45 mV, to
+18 mV under VSS. The rail's pull-down (XMPD) went from L = 0.6 to 2.4 um, which lifts the on level
+above the ripple, and the pair fell to 1.9817 V. The longer gate then coupled the rail's ripple
+onto DP, 2.4 mV over VDD (pair 1.98033 V, tran, fast_hot); the DN and DP MIMs went from 6 to 12 um,
+which gives 1.9796 V at fast_hot and 1.9812 V at the crossing (tran at fast_hot in .ci/run at
+f11aabd, and `make crossings` at the same commit). What is left at the crossing is VDD itself:
+behind the package it reaches 1.9802 V with 2.5 mV of ripple, and the pair (G2 to GN of bit 2's
+driver) rides it. The crossing's pair row stays in signoff/pending with that figure.
 
