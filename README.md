@@ -47,7 +47,81 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-@RESULTS@
+The figures below come from `.ci/run` on a clean clone at commit f11aabd (2026-12-25), whose
+circuit is the present one. signoff marks every row of signoff/kasel.toml "on the schematic"
+because kasel_bank_ctl, kasel_buf and kasel_decap have no layout. kasel_core and kasel_core_open
+are simulated from their Magic extraction (parasitics "c") in every bench of that run.
+
+The drawn core passes its own checks in `signoff run signoff/kasel_core.toml`, as listed in the
+following table.
+
+| check | result |
+|---|---|
+| DRC, KLayout and Magic | no violation in kasel_core and kasel_core_open (density and antenna rules not run) |
+| LVS, Netgen | 470 devices match, 18 ports (kasel_core) and 22 ports (kasel_core_open) |
+| extraction | 4245 fF of wiring capacitance in kasel_core, 4255 fF in kasel_core_open |
+| core_startup | start-up ratio at code 63 with the coil and the buffer input attached: 2.53 at slow_hot (at least 2) |
+| planted layout fault | the lower TP bus drawn on metal 1 across the pairs' metal-1 straps, caught by LVS (TN, VTOP and VSS shorted) |
+
+The rows of signoff/kasel.toml are listed in the following table with the worst figure over the
+four corners. The mismatch rows take 12 fixed-seed samples at every corner (start-up) and 6 at tt
+(trim).
+
+| row | limit | worst | where | mismatch mean | status |
+|---|---|---|---|---|---|
+| start-up margin, code 0 | >= 2 | 3.44 | slow_hot | | met |
+| start-up margin, code 63 | >= 2 | 2.42 | slow_hot | | met |
+| start-up margin, code 0, mismatch | >= 2 | 3.41 | slow_hot, sample 6 | 4.45 | met |
+| start-up margin, code 63, mismatch | >= 2 | 2.40 | slow_hot, sample 6 | 3.41 | met |
+| trim error | <= 8 MHz | 2.24 MHz | slow_hot | | met |
+| trim error, mismatch | <= 8 MHz | 2.14 MHz | tt, sample 2 | 0.92 MHz | met |
+| tank amplitude at the trimmed code | >= 0.8 V peak | 1.19 V | slow_hot | | met |
+| phase noise at 1 MHz (Leeson estimate) | <= -110 dBc/Hz | -117.5 dBc/Hz | fast_hot | | met |
+| phase noise at 1 MHz, stretch | <= -121 dBc/Hz | -119.2 dBc/Hz | tt | | missed (stretch) |
+| supply pushing at code 32 | <= 80 MHz/V | 65.9 MHz/V | tt | | met |
+| supply power | <= 12 mW | 8.01 mW | tt | | met |
+| buffer output swing | >= 0.4 V peak | 0.485 V | slow_hot | | met |
+| bank plate lowest point | >= -0.3 V | 0.082 V | slow_cold | | met |
+| switch terminal pair on the plates | <= 1.98 V | 1.777 V | fast_hot | | met |
+| device terminal pair, settled | <= 1.98 V | 1.9796 V | fast_hot | | met |
+| excess over the rail on the supply ramp | <= 10 mV | 6.61 mV | tt | | met |
+| highest internal VDD - VSS | <= 2.01 V | 1.9957 V | fast_hot | | met |
+| device terminal pair across code steps | <= 1.98 V | 1.9819 V | fast_hot | | missed, in signoff/pending |
+| excess over the rail across code steps | <= 10 mV | 4.59 mV | fast_hot | | met |
+| model, trim logic and flow rows | | | | | not built, in signoff/pending |
+
+The code-step pair is the internal VDD - VSS itself, which rings over the source's 1.98 V after
+the 0-to-63 step (doc/failures.md, 3.12 and 3.12a). The planted circuit fault (the tail's output
+device at half its fingers, in both the schematic and the layout script) is caught by startup_code63 (1.68 at
+slow_hot). The run took 1986 s of wall time on 8 cores, with two runs of `make crossings`
+beside it.
+
+Each corner of the same run is listed in the following table.
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| start-up margin, code 0 / 63 | 4.68 / 3.66 | 5.59 / 4.21 | 3.44 / 2.42 | 4.13 / 3.35 |
+| f_ss at code 0 / 63 (GHz) | 2.272 / 1.868 | 2.233 / 1.796 | 2.189 / 1.757 | 2.320 / 1.953 |
+| tail margin (V) | 0.113 | 0.066 | 0.119 | 0.201 |
+| trim code | 26 | 18 | 20 | 40 |
+| trim error (MHz) | 1.71 | 0.92 | 2.24 | 1.68 |
+| tank amplitude (V peak) | 1.47 | 1.46 | 1.19 | 1.33 |
+| loaded Q | 4.70 | 5.32 | 4.04 | 4.40 |
+| phase noise at 1 MHz, mean point (dBc/Hz) | -119.2 | -120.0 | -118.0 | -117.5 |
+| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.0 | -119.7 | -117.3 | -118.3 |
+| noise factor F, mean point / cycle-weighted / DC | 7.66 / 6.40 / 9.25 | 7.63 / 8.17 / 11.0 | 4.59 / 5.29 / 7.24 | 7.27 / 6.07 / 8.31 |
+| tail's part of the cycle-weighted F (change when VTOP is held) | -0.024 | -0.022 | 0.001 | -0.011 |
+| frequency at code 32 (GHz, tran) | 1.967 | 1.915 | 1.924 | 2.039 |
+| buffer output swing (V peak) | 0.577 | 0.621 | 0.485 | 0.487 |
+| supply power (mW) | 8.01 | 6.99 | 7.29 | 9.06 |
+| start-up time (ns) | 85 | 115 | 92 | 60 |
+| device terminal pair, settled (V) | 1.800 | 1.620 | 1.619 | 1.9796 |
+| highest internal VDD - VSS (V) | 1.816 | 1.635 | 1.634 | 1.996 |
+| supply ripple (mV) | 1.33 | 2.30 | 0.48 | 0.98 |
+| buffer gate over VDD (V) | -0.421 | -0.026 | -0.238 | -0.827 |
+
+No run of the schematic core was made at this commit, so the table has no schematic column. The
+crossings outside the locked corners are in doc/crossings.md.
 
 ## 3. Commands
 
