@@ -90,11 +90,11 @@ four corners. The mismatch rows take 12 fixed-seed samples at every corner (star
 | excess over the rail across code steps | <= 10 mV | 4.59 mV | fast_hot | | met |
 | model, trim logic and flow rows | | | | | not built, in signoff/pending |
 
-The code-step pair is the internal VDD - VSS itself, which rings over the source's 1.98 V after
-the 0-to-63 step (doc/failures.md, 3.12 and 3.12a). The planted circuit fault (the tail's output
-device at half its fingers, in both the schematic and the layout script) is caught by startup_code63 (1.68 at
-slow_hot). The run took 1986 s of wall time on 8 cores, with two runs of `make crossings`
-beside it.
+The code-step pair is the internal VDD - VSS itself, which rings over the source's 1.98 V after the
+0-to-63 step (doc/failures.md, 3.12 and 3.12a). The planted circuit fault (the tail's output device
+at half its fingers, in both the schematic and the layout script) is caught by startup_code63 (1.68
+at slow_hot). The run took 1986 s of wall time on 8 cores, with two runs of `make crossings` beside
+it.
 
 Each corner of the same run is listed in the following table.
 
