@@ -16,10 +16,10 @@ reason for none, and the test or run that covers it with its result.
 
 Unless a row says otherwise, results come from the extracted core (kasel_core and
 kasel_core_open extracted by Magic with parasitics "c", the other blocks as schematics) in
-the sign-off run ``signoff run signoff/kasel.toml`` that `.ci/run` makes, at the commit that
-carries this table (the full run). Figures from earlier circuits are marked as such. Severity
-is high when a locked row or the function fails, medium when a figure or a method is biased,
-low when only the documents or the form are affected.
+the sign-off run ``signoff run signoff/kasel.toml`` that `.ci/run` made on a clean clone at commit
+f11aabd (the full run). Later commits changed documents only. Figures from earlier circuits are
+marked as such. Severity is high when a locked row or the function fails, medium when a figure or a
+method is biased, low when only the documents or the form are affected.
 
 2. Plan review (R1 to R13)
 ==========================
@@ -41,14 +41,17 @@ The findings of the plan's review are listed in the following table.
      - high
      - PMOS gates AC-coupled and biased at V_G. V_G comes from a pair-replica diode, so VTOP
        tracks the tail's saturation edge.
-     - startup prints tail_margin_v. Full run: @R1@
+     - startup prints tail_margin_v. Full run: tail_margin_v 0.066 V (slow_cold) to 0.201 V
+       (fast_hot), so the tail stays in saturation at every corner.
    * - R2
      - The bank's off plates, pulled to VDD through p+, forward-bias on each peak.
      - high
      - n+ devices only on the plates. Off plates are clamped from V_MID by devices gated by the
        rail, on plates pulled down by devices gated by G.
      - Rows plate_lowest and switch_pair_highest on the probed plates of each bit's first unit
-       (tran, code 32, settled window), pair_highest over every device. Full run: @R2@
+       (tran, code 32, settled window), pair_highest over every device. Full run: plate_lowest
+       0.082 V (slow_cold), switch_pair_highest 1.777 V (fast_hot), pair_highest 1.9796 V
+       (fast_hot), all met.
    * - R3
      - Nothing starts a symmetric, noiseless simulation, so a dead run can pass.
      - high
@@ -73,7 +76,8 @@ The findings of the plan's review are listed in the following table.
      - high
      - Counts of a 2^9-cycle window (0.625 MHz a count), seeded gate phase, saturation at 0 and
        63 with out_of_range.
-     - tests/test_tester.py. Full run: @R6@
+     - tests/test_tester.py, passed. Full run: trim codes 26, 18, 20 and 40 at
+       tt, slow_cold, slow_hot and fast_hot, trim error 2.24 MHz at worst (slow_hot).
    * - R7
      - The count crossing times as a synchronous path.
      - high
@@ -83,32 +87,38 @@ The findings of the plan's review are listed in the following table.
      - The start-up ratio is taken above the oscillation frequency.
      - medium
      - Ratio taken where Im(Y_core + Y_tank) = 0.
-     - startup prints f_ss. @R8@
+     - startup prints f_ss. Full run: f_ss 1.757 GHz (slow_hot, code 63) to 2.320 GHz (fast_hot,
+       code 0).
    * - R9
      - Start-up targets ignore the coil's corners.
      - high
      - Targets set at slow_hot, code 63.
-     - Rows startup_code63 and startup_code63_mismatch at every corner. Full run: @R9@
+     - Rows startup_code63 and startup_code63_mismatch at every corner. Full run: startup_code63
+       2.42 at slow_hot. Under mismatch 2.40 (slow_hot, sample 6), mean 3.41 over 48 samples.
    * - R10
      - The phase-noise target needs more swing, and the formula dropped the 1/f^3 term.
      - medium
      - Leeson with (1 + f_c/df), white-only figure printed beside.
-     - tests/test_leeson.py. Full run: @R10@
+     - tests/test_leeson.py, passed. Full run: phase noise -117.5 dBc/Hz at
+       worst (fast_hot), -119.5 dBc/Hz white only. Flicker corners 0.60 to 1.10 MHz.
    * - R11
      - The tail's bias cannot settle inside a 150 ns transient.
      - medium
      - tran lasts 300 ns and its envelope must settle.
-     - tran prints startup_ns. Full run: @R11@
+     - tran prints startup_ns. Full run: startup_ns 60 (fast_hot) to 115 (slow_cold). Every envelope
+       settled.
    * - R12
      - The CI time budget left out samples and fault reruns.
      - low
      - Trim transients of 40 ns from a kick, circuit faults aimed at startup.
-     - .ci/run prints its wall time. @R12@
+     - .ci/run prints its wall time. Full run: 1986 s of wall time on 8 cores (the aim is 30
+       minutes), with two runs of `make crossings` beside it.
    * - R13
      - The MIM spread was understated.
      - high
      - Frequency plan widened. The fixed MIM is re-centred on the extraction (S3).
-     - Trim codes and startup's f_ss at codes 0 and 63 at every corner. Full run: @R13@
+     - Trim codes and startup's f_ss at codes 0 and 63 at every corner. Full run: trim codes 18 to
+       40. f_ss at code 0 is 2.189 GHz or more and at code 63 1.953 GHz or less at every corner.
 
 3. Second reading (C1, C2)
 ==========================
@@ -130,7 +140,8 @@ The findings of the second reading are listed in the following table.
      - high
      - kasel_core is one drawn cell with its own schematic, DRC, LVS and extraction. Every
        start-up, trim, amplitude and phase-noise row is judged on its extraction.
-     - ``signoff run signoff/kasel_core.toml``: @C1@
+     - ``signoff run signoff/kasel_core.toml``: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
+       match (470 devices), core_startup 2.53 at slow_hot.
    * - C2
      - An NMOS pull-up gated by VDD rectifies the plate swing to about 2.1 V.
      - high
@@ -156,17 +167,21 @@ The findings of the review of the first circuit are listed in the following tabl
      - high
      - VTOP from a pair-replica diode (XMVD), so the tail sits at its saturation edge plus a
        margin at every corner.
-     - trim's amp_vpk and startup's tail_margin_v. Full run: @S1@
+     - trim's amp_vpk and startup's tail_margin_v. Full run: amplitude 1.47 V at tt and 1.19 V at
+       worst (slow_hot). tail_margin_v 0.066 V at slow_cold.
    * - S2
      - Start-up margin of 2.23 at slow_hot code 63 on the schematic, before layout.
      - high
      - Tail current 1:27 (about 4 mA), higher VTOP, re-centred fixed MIM.
-     - startup_code63 and its mismatch row at every corner. Full run: @S2@
+     - startup_code63 and its mismatch row at every corner. Full run: 2.42 at slow_hot, 2.40 under
+       mismatch. The schematic target of 2.5 is not held on the extracted core, but the row's limit
+       of 2 is.
    * - S3
      - The frequency plan has 4 % left for layout capacitance.
      - high
      - Fixed MIM re-centred on the extracted core: C_FIX_PF 0.52 to 0.10 pF (10 units).
-     - Trim codes at every corner. Full run: @S3@
+     - Trim codes at every corner. Full run: codes 26, 18, 20 and 40 at tt, slow_cold, slow_hot and
+       fast_hot.
    * - S4
      - The off bank is lossy: code-0 Q 17 at tt.
      - medium
@@ -181,7 +196,8 @@ The findings of the review of the first circuit are listed in the following tabl
      - medium
      - Mean-point .noise with chokes, QL from the whole resonator, A the fundamental.
      - tests/test_leeson.py and tests/test_trim_bench.py (QL of a synthetic RLC, a factor of 2
-       caught). Full run: @S5@
+       caught). Full run: mean-point estimate -119.2 dBc/Hz at tt and -117.5 dBc/Hz at worst
+       (fast_hot). Loaded Q 4.0 to 5.3, F 4.6 to 7.7.
    * - S6
      - The tail holds a metal-resistor strap between IREF and VBP.
      - low
@@ -191,7 +207,8 @@ The findings of the review of the first circuit are listed in the following tabl
      - The tail mirror's noise reaches the tank.
      - medium
      - 3.9 pF of MIM on VTOP.
-     - trim prints noise_factor_cycle_tail. Full run: @S7@
+     - trim prints noise_factor_cycle_tail. Full run: the tail's part is -0.024 to 0.001 of a
+       cycle-weighted F of 5.3 to 8.2.
    * - S8
      - Device stress over 1.98 V at fast_hot (G5 at 2.012 V, a code step at 2.008 V).
      - high
@@ -200,19 +217,23 @@ The findings of the review of the first circuit are listed in the following tabl
        (xhigh_po), outside the plan's list of devices, because every MOS channel tried in its
        place pumped the delay node past the rails. Every terminal pair is judged.
      - Rows pair_highest, ramp_over_rail, rail_highest (tran, every corner), codestep rows
-       (fast_hot). Full run: @S8@
+       (fast_hot). Full run: pair_highest 1.9796 V (fast_hot), ramp_over_rail 6.61 mV (tt),
+       rail_highest 1.9957 V, all met. codestep_pair_highest 1.9819 V misses and stands in
+       signoff/pending. The pair there is VDD - VSS itself. codestep_over_rail 4.59 mV, met.
    * - S9
      - The supply carries 3.5 mA peak-to-peak at 2f and 4f, unseen behind an ideal source.
      - medium
      - Package model (0.2 ohm, 1 nH) in every bench, damped decoupling in the macro
        (kasel_decap).
-     - tran at every corner. Full run: @S9@
+     - tran at every corner. Full run: supply ripple 0.48 mV (slow_hot) to 2.30 mV (slow_cold).
+       Every envelope settled.
    * - S10
      - Comments disagree with the waveforms (buffer gate, V_G ripple, the PMOS gate mean).
      - low
      - Buffer level-shift device widened, so the follower gates stay under VDD. Comments quote
        the run that showed each figure.
-     - tran's buf_gate_over_vdd_v. Full run: @S10@
+     - tran's buf_gate_over_vdd_v. Full run: -0.026 V (slow_cold) to -0.827 V (fast_hot), so every
+       follower gate stays under VDD.
    * - S11
      - The trim and pushing kick is larger than described.
      - low
@@ -250,19 +271,22 @@ The findings of the review of the revised plan are listed in the following table
      - The mean-point F cannot see the tail.
      - medium
      - Cycle-weighted F, its estimate and the tail's share printed beside.
-     - trim. Full run: @T2@
+     - trim. Full run: cycle-weighted F 5.3 to 8.2, estimate -117.3 to -120.0 dBc/Hz. The tail's
+       part is 0.001 of F or less.
    * - T3
      - A schematic-only fault inside the drawn core only breaks LVS.
      - medium
      - fault_circuit patches both spice/kasel_tail.spice and layout/kasel_core.py
        (build = "make gen layout").
-     - faults check of the full run: @T3@
+     - faults check of the full run: tail_half_width caught by startup_code63 (1.68 at slow_hot).
+       tank_bus_on_metal1 caught by LVS of kasel_core.
    * - T4
      - With a package model the supply rings over 1.98 V on the ramp.
      - medium
      - Damped decoupling. Ramp and code steps judged against the instantaneous internal rail,
        rail overshoot as its own row.
-     - Rows ramp_over_rail and rail_highest. Full run: @T4@
+     - Rows ramp_over_rail and rail_highest. Full run: ramp_over_rail 6.61 mV at worst (tt),
+       rail_highest 1.9957 V (fast_hot), both met.
    * - T5
      - The count bus cannot be bounded as planned in OpenSTA.
      - high
