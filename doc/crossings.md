@@ -48,8 +48,8 @@ same reason as in the README: the bit drivers, the buffer and the decoupling hav
 | bank plate lowest point (V) | 0.071 | 0.137 | 0.047 | 0.062 | 0.195 |
 | switch terminal pair on the plates (V) | 1.503 | 1.460 | 1.879 | 1.513 | 1.754 |
 
-Every row is met at every crossing with two exceptions. The stretch phase-noise row
-(-121 dBc/Hz) is missed at all five, as it is at tt. The settled device pair at ff_cold_highvdd is 1.9812 V
+Every row is met at every crossing with two exceptions. The stretch phase-noise row (-121 dBc/Hz)
+is missed at all five, as it is at tt. The settled device pair at ff_cold_highvdd is 1.9812 V
 against 1.98 V, and it stands in signoff/pending as kasel_crossings:spec:pair_highest.
 
 The trim search stays inside the code range at every crossing (codes 20 to 44, out_of_range 0).
@@ -61,5 +61,5 @@ The first run at this crossing gave a settled pair of 1.9963 V. Each bit's on ra
 VSS, and the plates' 2f ripple took it 18 mV under VSS. A longer rail pull-down and larger DN and
 DP hold MIMs in kasel_bank_ctl brought it to 1.9812 V (doc/failures.md, 3.16). What is left is the
 supply itself: over the settled window of that run, VDD inside the macro reaches 1.9802 V with
-2.5 mV of ripple behind the package model, and the pair (G2 to GN in bit 2's driver) rides it. The same pair at fast_hot (1.98 V,
-105 C) is 1.9796 V in the sign-off run, and 1.9792 V at ff_hot_highrc.
+2.5 mV of ripple behind the package model, and the pair (G2 to GN in bit 2's driver) rides it. The same
+pair at fast_hot (1.98 V, 105 C) is 1.9796 V in the sign-off run, and 1.9792 V at ff_hot_highrc.
