@@ -245,7 +245,13 @@ tran at that crossing (signoff/crossings/kasel_crossings.toml, ff_cold_highvdd) 
 above the ripple, and the pair fell to 1.9817 V. The longer gate then coupled the rail's ripple
 onto DP, 2.4 mV over VDD (pair 1.98033 V, tran, fast_hot); the DN and DP MIMs went from 6 to 12 um,
 which gives 1.9796 V at fast_hot and 1.9812 V at the crossing (tran at fast_hot in .ci/run at
-f11aabd, and `make crossings` at the same commit). What is left at the crossing is VDD itself:
-behind the package it reaches 1.9802 V with 2.5 mV of ripple, and the pair (G2 to GN of bit 2's
-driver) rides it. The crossing's pair row stays in signoff/pending with that figure.
+f11aabd, and `make crossings` at the same commit).
 
+The pair left at the crossing is GN to G of bits 2, 3 and 4 (1.98117, 1.98103 and 1.98081 V). GN
+sits at VDD, 1.9793 V at most behind the package, and the off gate buses ripple at 2f by -2.1 to
++2.7 mV about VSS. A third attempt raised the direct MIM of kasel_decap from 20 to 40 and 80 pF
+(tran at the crossing, scratch copies of f11aabd): the supply ripple fell from 2.47 to 1.47 and
+0.80 mV, the pair stayed at 1.98118 V, and ramp_over_rail rose to 11.4 and 16.5 mV with the
+damped branch left as it was. The change was taken out. Bit 1, with 1.8 pF of hold MIM a cell,
+ripples -0.7 to +0.8 mV, so bits 2 to 4 would need four times their 0.45 pF a cell, about 38 pF
+more MIM. The row stays in signoff/pending.
