@@ -112,7 +112,8 @@ The findings of the plan's review are listed in the following table.
      - low
      - Trim transients of 40 ns from a kick, circuit faults aimed at startup.
      - .ci/run prints its wall time. Full run: 1986 s of wall time on 8 cores (the aim is 30
-       minutes), with two runs of `make crossings` beside it.
+       minutes), with two runs of `make crossings` beside it. Alone on the machine, at 463dee8:
+       1287 s.
    * - R13
      - The MIM spread was understated.
      - high

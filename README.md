@@ -94,7 +94,7 @@ The code-step pair is the internal VDD - VSS itself, which rings over the source
 0-to-63 step (doc/failures.md, 3.12 and 3.12a). The planted circuit fault (the tail's output device
 at half its fingers, in both the schematic and the layout script) is caught by startup_code63 (1.68
 at slow_hot). The run took 1986 s of wall time on 8 cores, with two runs of `make crossings` beside
-it.
+it. `.ci/run` on a clean clone at 463dee8, alone on the machine, gave the same figures in 1287 s.
 
 Each corner of the same run is listed in the following table.
 
