@@ -1,4 +1,6 @@
-# Kasel: 2.0 GHz trimmed LC oscillator on SKY130.
+# ------------------------------------------------------------------------------------------------
+# Makefile          build, simulation, layout and test targets
+# ------------------------------------------------------------------------------------------------
 #   make sim    the whole oscillator at typical (tran bench): frequency, amplitude, power
 #   make test   pytest, the generated files against their generators, and signoff on every
 #               configuration in signoff/ (only SIGNOFF PASS is signed off)

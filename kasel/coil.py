@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# coil.py           tank coil pi model generator
+# ------------------------------------------------------------------------------------------------
 """Kasel tank coil: a pi model of a planar spiral on metal 5, written from its geometry.
 
     python3 -m kasel.coil kasel/coil_geometry.toml -o spice/kasel_coil.spice [--check]

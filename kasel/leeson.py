@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# leeson.py         Leeson phase-noise estimate and noise factor
+# ------------------------------------------------------------------------------------------------
 """Phase-noise estimate by Leeson's model, in the form of Lee and Hajimiri,
 "Oscillator phase noise: a tutorial", IEEE JSSC 35(3), 2000, section on Leeson's model:
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# pushing_figures.py    supply pushing from the pushing bench
+# ------------------------------------------------------------------------------------------------
 """Figures of the pushing bench (signoff's post step): frequency at VDD -/+ 0.1 V, code 32.
 
 Reads push_lo.dat and push_hi.dat that benches/pushing.sp writes in $SIGNOFF_DIR; each frequency

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# tester.py         tester's count and trim search
+# ------------------------------------------------------------------------------------------------
 """The tester's trim search on integer counts, the procedure the architecture sets for rtl/kasel_trim.sv.
 
 Gate: 2^9 cycles of the 20 MHz reference, 25.6 us. Counted: rising edges of div16, the

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# test_coil.py      coil generator
+# ------------------------------------------------------------------------------------------------
 """The coil generator: shunt split and RC relation, L by hand, the committed netlist, bad
 geometry, and ngspice on the generated subcircuit with the kit's metal-5 resistor."""
 import math

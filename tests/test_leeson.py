@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# test_leeson.py    Leeson estimate and noise factor
+# ------------------------------------------------------------------------------------------------
 """Leeson's formula (Lee and Hajimiri's form), the flicker-corner fit and the noise factor."""
 import math
 import pathlib

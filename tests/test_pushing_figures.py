@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# test_pushing_figures.py    supply pushing figures
+# ------------------------------------------------------------------------------------------------
 """Supply pushing (kasel.pushing_figures) from two synthetic wrdata records."""
 import pathlib
 import sys

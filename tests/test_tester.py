@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------------------------------------
+# test_tester.py    tester's count and trim search
+# ------------------------------------------------------------------------------------------------
 """The tester's count and its 6-bit trim search on synthetic monotonic f(code) tables."""
 import math
 import pathlib

@@ -1,4 +1,7 @@
 * Ideal LC ring: the frequency measurement against 1/(2 pi sqrt(L C)) (design review R4).
+* ------------------------------------------------------------------------------------------------
+* lc_ring.cir       ideal LC ring for the frequency measurement
+* ------------------------------------------------------------------------------------------------
 * L = 4.7 nH, C = 1.35 pF: f0 = 1.99804 GHz, T0 = 500.5 ps. Started by a 40 mV differential
 * .ic, no loss in the tank itself. Trapezoidal method; maximum step T0/100 = 5 ps, and a rerun
 * at half of it. Writes lc_ring_h.txt and lc_ring_h2.txt (wrdata) in the working directory.
