@@ -57,12 +57,7 @@ The narrowest end is code 63 at ss_cold_lowrc, where f_ss is 1.979 GHz, 1.1 % un
 
 ## 3. The device pair at ff, 1.98 V, -40 C
 
-The first run at this crossing gave a settled pair of 1.9963 V. Each bit's on rail sat 26 mV over
-VSS, and the plates' 2f ripple took it 18 mV under VSS. A longer rail pull-down and larger DN and
-DP hold MIMs in kasel_bank_ctl brought it to 1.9812 V (doc/failures.md, 3.16). The pair left is
-GN to G in the drivers of bits 2, 3 and 4 (1.98117, 1.98103 and 1.98081 V in the run above). GN
-sits at the macro's VDD, 1.9793 V at most behind the package model, and each off gate bus ripples
-at 2f by about 2 mV under VSS. A larger direct decoupling MIM (40 and 80 pF in place of 20 pF)
-cut the supply ripple to 0.80 mV but left the pair at 1.98118 V. The remedy left is about four
-times the gate hold MIM on bits 2 to 4. The same pair at fast_hot (1.98 V, 105 C) is 1.9796 V in
-the sign-off run, and 1.9792 V at ff_hot_highrc.
+The pair left is GN to G in the drivers of bits 2, 3 and 4 (1.98117, 1.98103 and 1.98081 V in
+the run above): GN sits at the macro's VDD, and each off gate bus ripples at 2f by about 2 mV
+under VSS. The three attempts at it, and the remedy left (about four times the gate hold MIM on
+bits 2 to 4), are in doc/failures.md, 3.16.
