@@ -12,9 +12,9 @@
 # - start-up time: the first time after t0 that |v| reaches 90 % of the settled amplitude,
 #   linearly interpolated between samples (it can lead the peak envelope by up to a quarter cycle).
 # - power: time average of v * i over the window (trapezoidal integration).
-# - mean and fundamental: the time average of v over the window, and the peak amplitude of its
-#   component at f (trapezoidal integration of v e^(-j 2 pi f t); the window must hold whole
-#   cycles of f).
+# - mean, phasor and fundamental: the time average of v over the window, the complex amplitude
+#   of its component at f (trapezoidal integration of v e^(-j 2 pi f t), time origin t = 0; the
+#   window must hold whole cycles of f), and that amplitude's magnitude.
 
 from dataclasses import dataclass
 
@@ -178,17 +178,22 @@ def window_mean(t, v, t_start, t_stop):
     return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)) / (t_stop - t_start))
 
 
-def fundamental(t, v, t_start, t_stop, f_hz):
-    """Peak amplitude of the component of v at f_hz over a window of whole cycles."""
+def phasor(t, v, t_start, t_stop, f_hz):
+    """Complex amplitude of the component of v at f_hz over a window of whole cycles, with the
+    time origin at t = 0: A cos(w t + p) gives A e^(jp), A sin(w t) gives -jA."""
     if not (np.isfinite(f_hz) and f_hz > 0):
         raise MeasureError(f"frequency {f_hz!r} is not a finite positive number")
     cycles = (t_stop - t_start) * f_hz
     if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-3:
         raise MeasureError(f"window holds {cycles:.4f} cycles, not a whole number")
     tw, vw = _window(t, v, t_start, t_stop)
-    z = vw * np.exp(-2j * np.pi * f_hz * (tw - t_start))
-    c = np.sum(0.5 * (z[1:] + z[:-1]) * np.diff(tw)) / (t_stop - t_start)
-    return float(2 * abs(c))
+    z = vw * np.exp(-2j * np.pi * f_hz * tw)
+    return complex(2 * np.sum(0.5 * (z[1:] + z[:-1]) * np.diff(tw)) / (t_stop - t_start))
+
+
+def fundamental(t, v, t_start, t_stop, f_hz):
+    """Peak amplitude of the component of v at f_hz over a window of whole cycles."""
+    return abs(phasor(t, v, t_start, t_stop, f_hz))
 
 
 def average_power(t, v, i, t_start, t_stop):

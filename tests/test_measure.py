@@ -13,7 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kasel.measure import (MeasureError, average_power, fundamental,  # noqa: E402
+from kasel.measure import (MeasureError, average_power, fundamental, phasor,  # noqa: E402
                            oscillation, read_wrdata, startup_time, window_mean)
 
 F0 = 1.987654e9   # not a round number: a period error cannot hide in a coincidence
@@ -261,6 +261,19 @@ def test_fundamental_of_sine_with_third_harmonic():
     assert a == pytest.approx(AMP, rel=2e-4)
     o = oscillation(t, w)
     assert abs(o.amp_v - AMP) > 0.05 * AMP
+
+
+def test_phasor_keeps_phase_and_harmonic_apart():
+    t, v = sine_record()
+    w = v + 0.25 * AMP * np.cos(3 * 2 * np.pi * F0 * t + 0.7)
+    p1 = phasor(t, w, 10 / F0, 30 / F0, F0)
+    p3 = phasor(t, w, 10 / F0, 30 / F0, 3 * F0)
+    # A sin(w t) is -jA; a cosine's phase is its angle, and the two harmonics don't mix
+    assert p1 == pytest.approx(-1j * AMP, abs=2e-4 * AMP)
+    assert abs(p3) == pytest.approx(0.25 * AMP, rel=2e-3)
+    assert np.angle(p3) == pytest.approx(0.7, abs=2e-3)
+    # the sign of the sine is kept
+    assert phasor(t, -v, 10 / F0, 30 / F0, F0) == pytest.approx(1j * AMP, abs=2e-4 * AMP)
 
 
 def test_fundamental_rejects_a_window_of_broken_cycles():

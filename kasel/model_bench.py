@@ -1,0 +1,285 @@
+# ------------------------------------------------------------------------------------------------
+# model_bench.py    model parameters from block runs, model against transistors
+# ------------------------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from kasel.measure import MeasureError, phasor, read_wrdata
+from kasel.trim_bench import ROOT, code_fields, fill, run_ngspice, transient
+
+F_REF = 2.0e9               # where the coil's and the bits' values are read
+TEMPS = (-40.0, 105.0)      # drift's ends
+DVDD = 0.05                 # supply step of the C_FIX_DV runs
+CODES = (0, 32, 63)         # compared with the transistors
+DRIVEN = (0, 63)            # large-signal runs
+AMPS = (1.25, 1.65)         # first two drive amplitudes, V peak differential
+DRIVE_STEP = "4p"
+DRIVE_STOP = 12e-9
+DRIVE_RISE = 5e-9
+DRIVE_WINDOW = 4e-9         # last whole cycles of the drive read
+WORKERS = 2
+BANK_CODES = (0, 1, 2, 4, 8, 16, 32)
+
+
+# ------------------------------------------------------------------------------------------------
+# Coil and bank, small signal
+# ------------------------------------------------------------------------------------------------
+@dataclass
+class Coil:
+    f: np.ndarray
+    z_series: np.ndarray    # RL + jwL
+    y_shunt: np.ndarray     # interwinding and oxide paths
+
+    def y(self, f):
+        zs = np.interp(f, self.f, self.z_series.real) + 1j * np.interp(f, self.f, self.z_series.imag)
+        ys = np.interp(f, self.f, self.y_shunt.real) + 1j * np.interp(f, self.f, self.y_shunt.imag)
+        if not self.f[0] <= f <= self.f[-1]:
+            raise MeasureError(f"{f:.4g} Hz lies outside the coil's sweep")
+        return 1 / zs + ys
+
+    def at_ref(self):
+        k = int(np.argmin(abs(self.f - F_REF)))
+        w = 2 * np.pi * self.f[k]
+        return {"L_H": self.z_series[k].imag / w, "RL_OHM": self.z_series[k].real,
+                "C_COIL_F": self.y_shunt[k].imag / w}
+
+
+def coil_run(env, run_dir, temp):
+    name = f"coil_{temp:+.0f}C"
+    fields = dict(HEADER=env["SIGNOFF_HEADER"], ROOT=ROOT, TEMP=f"{temp:g}", OUT=name,
+                  POINTS=571, FLO="1.5e9", FHI="7.2e9")
+    deck = os.path.join(run_dir, name + ".sp")
+    fill("benches/model_coil.sp", deck, fields)
+    run_ngspice(deck, run_dir)
+    d = read_wrdata(os.path.join(run_dir, name + ".dat"), scale="frequency")
+    return Coil(d["frequency"], d["zsr"] + 1j * d["zsi"], d["yshr"] + 1j * d["yshi"])
+
+
+def bank_run(env, run_dir, temp, vdd, coil):
+    """C of bit i (code 2^i less code 0) and the small-signal C of all else at code 0, at F_REF."""
+    name = f"bank_{temp:+.0f}C_{vdd:.3f}V"
+    fields = code_fields(0, env)
+    fields.update(TEMP=f"{temp:g}", VDD=f"{vdd:.4f}", OUT=name, POINTS=3,
+                  FLO=f"{F_REF * 0.99:.6g}", FHI=f"{F_REF * 1.01:.6g}")
+    deck = os.path.join(run_dir, name + ".sp")
+    fill("benches/model_ac.sp", deck, fields)
+    run_ngspice(deck, run_dir)
+    b = []
+    for k, code in enumerate(BANK_CODES):
+        d = read_wrdata(os.path.join(run_dir, f"{name}_{k}.dat"), scale="frequency")
+        if len(d["frequency"]) != 3 or abs(d["frequency"][1] / F_REF - 1) > 1e-9:
+            raise MeasureError(f"{name}_{k}.dat: sweep is not centred on {F_REF:.4g} Hz")
+        b.append(d["yi"][1] / (2 * np.pi * F_REF))
+    bits = [b[k] - b[0] for k in range(1, 7)]
+    if not all(c > 0 for c in bits):
+        raise MeasureError(f"{name}: a bit adds no capacitance ({bits})")
+    c_small = b[0] - coil.y(F_REF).imag / (2 * np.pi * F_REF)
+    return bits, c_small
+
+
+# ------------------------------------------------------------------------------------------------
+# Core, bank and buffer driven at the oscillation amplitude
+# ------------------------------------------------------------------------------------------------
+@dataclass
+class Drive:
+    amp: float
+    f: float
+    y: complex              # fundamental admittance of all but the coil
+    i3: complex             # third-harmonic current, phasor
+    v3: complex             # third-harmonic voltage applied
+
+
+def drive_run(env, run_dir, code, amp, f, v3=0j):
+    name = f"drive_code{code:02d}_{amp * 1e3:.0f}mV" + ("_h3" if v3 else "")
+    fields = code_fields(code, env)
+    fields.update(TEMP=env["SIGNOFF_TEMP"], VDD=env["SIGNOFF_VDD"], OUT=name,
+                  AMP=f"{amp:.6g}", FREQ=f"{f:.9g}", AMP3=f"{abs(v3):.6g}",
+                  PHASE3=f"{np.angle(v3):.6f}", RISE=f"{DRIVE_RISE:.3g}", STEP=DRIVE_STEP,
+                  STOP=f"{DRIVE_STOP:.3g}")
+    deck = os.path.join(run_dir, name + ".sp")
+    fill("benches/model_drive.sp", deck, fields)
+    run_ngspice(deck, run_dir)
+    d = read_wrdata(os.path.join(run_dir, name + ".dat"))
+    t = d["time"]
+    t1 = t[-1]
+    t0 = t1 - int(DRIVE_WINDOW * f) / f
+    v1 = phasor(t, d["vd"], t0, t1, f)
+    i1 = phasor(t, d["id"], t0, t1, f)
+    if abs(abs(v1) / amp - 1) > 0.01:
+        raise MeasureError(f"{name}: fundamental {abs(v1):.4g} V, drive {amp:.4g} V")
+    return Drive(amp, f, i1 / v1, phasor(t, d["id"], t0, t1, 3 * f), v3)
+
+
+def third_harmonic(drive, coil, f):
+    """Newton step on the tank voltage's third harmonic, toward no third-harmonic current from
+    the source (the coil takes what the core gives). The core's own admittance at 3f is taken as
+    j 3w C of its fundamental C, so V3' = V3 - I3 / (Y_coil(3f) + j 3w C)."""
+    c_rest = (drive.y - coil.y(drive.f)).imag / (2 * np.pi * drive.f)
+    return drive.v3 - drive.i3 / (coil.y(3 * f) + 1j * 3 * 2 * np.pi * f * c_rest)
+
+
+def frequency(c_total, l_h, rl):
+    w2 = 1 / (l_h * c_total) - (rl / l_h) ** 2
+    if not w2 > 0:
+        raise MeasureError("the tank has no resonance")
+    return np.sqrt(w2) / (2 * np.pi)
+
+
+def resonance(drive, coil):
+    """Frequency where the driven admittance's susceptance meets the coil's, from its C."""
+    p = coil.at_ref()
+    c = (drive.y - coil.y(drive.f)).imag / (2 * np.pi * drive.f)
+    return frequency(c + p["C_COIL_F"], p["L_H"], p["RL_OHM"])
+
+
+def large_signal(env, run_dir, code, f_small, coil, pool):
+    """C of all but the coil at code's amplitude, its third harmonic applied.
+
+    Each amplitude is run twice: with a pure sine, whose third-harmonic current gives a first V3,
+    then with that V3, whose residual third-harmonic current gives a second. The amplitude where
+    the loss balances (Re Y of the core, bank, buffer and coil is zero) is found by a secant
+    through the two, and run once more with the second V3."""
+    pure = list(pool.map(lambda a: drive_run(env, run_dir, code, a, f_small), AMPS))
+    f_est = [resonance(d, coil) for d in pure]
+    v3 = [third_harmonic(d, coil, fe) for d, fe in zip(pure, f_est)]
+    full = list(pool.map(lambda k: drive_run(env, run_dir, code, AMPS[k], f_est[k], v3[k]),
+                         range(2)))
+    v3 = [third_harmonic(d, coil, fe) for d, fe in zip(full, f_est)]
+    g = [d.y.real for d in full]
+    if g[0] == g[1]:
+        raise MeasureError(f"code {code}: loss does not change with amplitude")
+    amp = AMPS[0] + (AMPS[1] - AMPS[0]) * (-g[0]) / (g[1] - g[0])
+    if not 0.5 * AMPS[0] < amp < 1.5 * AMPS[1]:
+        raise MeasureError(f"code {code}: balanced amplitude {amp:.3g} V lies far outside the runs")
+    x = (amp - AMPS[0]) / (AMPS[1] - AMPS[0])
+    f_amp = f_est[0] + x * (f_est[1] - f_est[0])
+    v3_amp = v3[0] + x * (v3[1] - v3[0])
+    final = drive_run(env, run_dir, code, amp, f_amp, v3_amp)
+    c_pure = pure[0].y.imag / (2 * np.pi * f_small) * (1 - x) + pure[1].y.imag / (2 * np.pi * f_small) * x
+    c_pure -= coil.y(f_small).imag / (2 * np.pi * f_small)
+    c = (final.y - coil.y(final.f)).imag / (2 * np.pi * final.f)
+    g_final = final.y.real
+    return {"amp": amp, "c": c, "c_pure": c_pure, "g_left": g_final, "v3": abs(v3_amp),
+            "i3_left": abs(final.i3)}
+
+
+# ------------------------------------------------------------------------------------------------
+# The SystemVerilog model in Icarus
+# ------------------------------------------------------------------------------------------------
+def write_params(path, p):
+    with open(path, "w") as f:
+        f.write("// GENERATED by kasel/model_bench.py from this run's block runs, do not edit.\n")
+        for k, v in p.items():
+            f.write(f"localparam real P_{k:<10} = {v:.9g};\n")
+        f.write(f"localparam real P_TEMP_LOW   = {TEMPS[0]:.1f};\n")
+        f.write(f"localparam real P_TEMP_HIGH  = {TEMPS[1]:.1f};\n")
+
+
+def run_model(run_dir, params):
+    write_params(os.path.join(run_dir, "kasel_osc_params.svh"), params)
+    out = os.path.join(run_dir, "kasel_osc_tb.vvp")
+    cmd = ["iverilog", "-g2012", "-I", run_dir, "-o", out,
+           os.path.join(ROOT, "benches/kasel_osc_tb.sv"), os.path.join(ROOT, "model/kasel_osc.sv")]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        raise MeasureError(f"iverilog failed: {r.stderr.strip()}")
+    r = subprocess.run(["vvp", "-n", out], capture_output=True, text=True, cwd=run_dir)
+    with open(os.path.join(run_dir, "kasel_osc_tb.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise MeasureError(f"vvp failed: {r.stderr.strip()}")
+    f_code, f_temp = {}, {}
+    for line in r.stdout.splitlines():
+        line = line.strip()
+        if m := re.fullmatch(r"model: code (\d+) f_hz (\S+)", line):
+            f_code[int(m[1])] = float(m[2])
+        elif m := re.fullmatch(r"model: drift temp (\S+) f_hz (\S+)", line):
+            f_temp[float(m[1])] = float(m[2])
+        elif line.startswith("model:"):
+            raise MeasureError(f"the model printed a line that is not read: {line!r}")
+    if sorted(f_code) != list(range(64)) or sorted(f_temp) != sorted(TEMPS):
+        raise MeasureError("the model's run printed too few frequencies")
+    if not all(np.isfinite(v) and v > 0 for v in list(f_code.values()) + list(f_temp.values())):
+        raise MeasureError("the model printed a frequency that is not positive")
+    return f_code, f_temp
+
+
+# ------------------------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------------------------
+def parameters(env, run_dir, pool):
+    temp = float(env["SIGNOFF_TEMP"])
+    vdd = float(env["SIGNOFF_VDD"])
+    coils = dict(zip((temp,) + TEMPS, pool.map(lambda t: coil_run(env, run_dir, t),
+                                                   (temp,) + TEMPS)))
+    coil = coils[temp]
+    runs = [(temp, vdd), (temp, vdd - DVDD), (temp, vdd + DVDD)] + [(t, vdd) for t in TEMPS]
+    banks = dict(zip(runs, pool.map(lambda r: bank_run(env, run_dir, *r, coils[r[0]]), runs)))
+    bits, c_small = banks[(temp, vdd)]
+    p = {"T_REF_C": temp, "VDD_REF_V": vdd}
+    p.update(coil.at_ref())
+    rl = {t: c.at_ref()["RL_OHM"] for t, c in coils.items()}
+    p["RL_TC"] = (rl[TEMPS[1]] - rl[TEMPS[0]]) / (TEMPS[1] - TEMPS[0]) / rl[temp]
+
+    f_small = {c: frequency(c_small + sum(b for i, b in enumerate(bits) if c >> i & 1)
+                            + p["C_COIL_F"], p["L_H"], p["RL_OHM"]) for c in DRIVEN}
+    ls = {c: large_signal(env, run_dir, c, f_small[c], coil, pool) for c in DRIVEN}
+    p["C_FIX_F"] = ls[0]["c_pure"]
+    p["C_HARM_F"] = ls[0]["c"] - ls[0]["c_pure"]
+    p["K_BANK"] = (ls[63]["c"] - ls[0]["c"]) / sum(bits) - 1
+    p["C_FIX_DV"] = (banks[(temp, vdd + DVDD)][1] - banks[(temp, vdd - DVDD)][1]) / (2 * DVDD)
+    p["C_FIX_DT"] = (banks[(TEMPS[1], vdd)][1] - banks[(TEMPS[0], vdd)][1]) / (TEMPS[1] - TEMPS[0])
+    for i, b in enumerate(bits):
+        p[f"C{i}_F"] = b
+    sums = {t: sum(banks[(t, vdd)][0]) for t in TEMPS}
+    p["C_BIT_TC"] = (sums[TEMPS[1]] - sums[TEMPS[0]]) / (TEMPS[1] - TEMPS[0]) / sum(bits)
+    return p, ls
+
+
+def main():
+    env = os.environ
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        if not env.get(k):
+            print(f"model: ${k} is not set", file=sys.stderr)
+            return 2
+    run_dir = env["SIGNOFF_DIR"]
+    try:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            p, ls = parameters(env, run_dir, pool)
+            f_model, f_temp = run_model(run_dir, p)
+            tran = dict(zip(CODES, pool.map(lambda c: transient(c, env, run_dir).osc, CODES)))
+    except (MeasureError, RuntimeError, ValueError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    for k, v in p.items():
+        print(f"model: {k:<10} = {v:.6g}")
+    for c in DRIVEN:
+        print(f"model: driven code {c}: amplitude {ls[c]['amp']:.4f} V, V3 {ls[c]['v3'] * 1e3:.1f} mV,"
+              f" C {ls[c]['c'] * 1e15:.2f} fF (pure sine {ls[c]['c_pure'] * 1e15:.2f} fF),"
+              f" loss left {ls[c]['g_left'] * 1e6:.1f} uS, I3 left {ls[c]['i3_left'] * 1e3:.3f} mA")
+    err = {c: (f_model[c] - tran[c].f_hz) / tran[c].f_hz * 100 for c in CODES}
+    fig = {"err_pct": max(abs(e) for e in err.values())}
+    for c in CODES:
+        fig[f"err_pct_code{c}"] = err[c]
+        fig[f"f_tran_code{c}_ghz"] = tran[c].f_hz * 1e-9
+    fig["f_code0_ghz"] = f_model[0] * 1e-9
+    fig["f_code63_ghz"] = f_model[63] * 1e-9
+    fig["drift_pct"] = abs(f_temp[TEMPS[1]] - f_temp[TEMPS[0]]) / f_model[32] * 100
+    for i in range(1, 6):
+        fig[f"weight_bit{i}"] = p[f"C{i}_F"] / (2 ** i * p["C0_F"])
+    fig["step_max_mhz"] = max(f_model[c] - f_model[c + 1] for c in range(63)) * 1e-6
+    fig["step_min_mhz"] = min(f_model[c] - f_model[c + 1] for c in range(63)) * 1e-6
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
