@@ -7,6 +7,7 @@
 #   make gen    regenerate the coil model and the core netlists
 #   make layout draw kasel_core and kasel_core_open into build/layout
 #   make crossings -j4   start-up, trim and tran at the crossings outside the locked corners
+#   make flow   the trim logic through the stock flow: route violations and corner slacks
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
@@ -14,7 +15,7 @@ CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_hig
 CROSSING_BENCHES = startup trim tran
 CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
 
-.PHONY: sim test gen check-generated pytest signoff layout crossings
+.PHONY: sim test gen check-generated pytest signoff layout crossings flow
 
 sim:
 	signoff sim signoff/kasel.toml tran --corner tt
@@ -27,6 +28,9 @@ layout:
 	$(PYTHON_EXE) layout/kasel_core.py build/layout
 
 crossings: $(CROSSING_RUNS)
+
+flow:
+	$(PYTHON) -m kasel.flow
 
 build/crossings/%.log: layout
 	@mkdir -p build/crossings
