@@ -776,8 +776,10 @@ def assign_bits():
     """Bit of each (row, column) slot, None for the spare.
 
     Bit 5 takes the checkerboard. The other slots pair up through the array's centre and are
-    dealt from the outside in, so that every bit above 0 keeps its centroid on the centre; the
-    innermost pair holds bit 0 and the spare.
+    dealt from the outside in, so that every bit above 0 keeps its centroid on the centre. The
+    two centre columns lie under the metal-5 tank buses, which add about 2.5 % to a unit there
+    (model bench, bank ac at tt), so bit 0 and the spare take the innermost pair outside them
+    and bit 3 the innermost pair of all: no bit then has more than half its units there.
     """
     grid = [[5 if (r + c) % 2 == 0 else None for c in range(COLUMNS)] for r in range(ROWS)]
     centre = ((ROWS - 1) / 2, (COLUMNS - 1) / 2)
@@ -785,11 +787,15 @@ def assign_bits():
                     for r in range(ROWS) for c in range(COLUMNS) if grid[r][c] is None},
                    key=lambda pair: (-((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2), pair))
     deal = [4] * 8 + [3] * 4 + [2] * 2 + [1]
+    under_bus = lambda pair: any(c in (COLUMNS // 2 - 1, COLUMNS // 2) for _, c in pair)
+    lsb = max(k for k, pair in enumerate(pairs[:len(deal)]) if deal[k] == 3 and not under_bus(pair))
+    pairs[lsb], pairs[len(deal)] = pairs[len(deal)], pairs[lsb]
     for bit, pair in zip(deal, pairs):
         for r, c in pair:
             grid[r][c] = bit
     (r0, c0), (r1, c1) = pairs[len(deal)]
     grid[r0][c0] = 0
+    assert not under_bus(pairs[len(deal)])
     counts = {b: sum(row.count(b) for row in grid) for b in range(6)}
     assert counts == {b: 2 ** b for b in range(6)}, counts
     return grid
