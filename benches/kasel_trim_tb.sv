@@ -23,8 +23,8 @@ module kasel_trim_tb;
     int   set_cycles_max [SETS];
     logic set_finished   [SETS];
 
-    `define KASEL_SET(i, name, vdd, temp, l, rl, c_coil, c_fix, c0, c1, c2, c3, c4, c5, harm) \
-        kasel_trim_set #(i, name, vdd, temp, l, rl, c_coil, c_fix, c0, c1, c2, c3, c4, c5, harm) \
+    `define KASEL_SET(i, name, vdd, temp, l, rl, c_coil, c_fix, c_harm, k_bank, c0, c1, c2, c3, c4, c5) \
+        kasel_trim_set #(i, name, vdd, temp, l, rl, c_coil, c_fix, c_harm, k_bank, c0, c1, c2, c3, c4, c5) \
             set_``i (.failures(set_failures[i]), .searches(set_searches[i]), \
                      .cycles_max(set_cycles_max[i]), .finished(set_finished[i]));
 
@@ -93,13 +93,14 @@ module kasel_trim_set #(
     parameter real   RL_OHM   = 6.6,
     parameter real   C_COIL_F = 53.8e-15,
     parameter real   C_FIX_F  = 700e-15,
+    parameter real   C_HARM_F = 0.0,
+    parameter real   K_BANK   = 0.0,
     parameter real   C0_F     = 10e-15,
     parameter real   C1_F     = 20e-15,
     parameter real   C2_F     = 40e-15,
     parameter real   C3_F     = 80e-15,
     parameter real   C4_F     = 160e-15,
-    parameter real   C5_F     = 320e-15,
-    parameter real   HARM     = 0.0
+    parameter real   C5_F     = 320e-15
 ) (
     output int   failures,
     output int   searches,
@@ -152,13 +153,14 @@ module kasel_trim_set #(
             .RL_OHM   (RL_OHM),
             .C_COIL_F (C_COIL_F),
             .C_FIX_F  (C_FIX_F),
+            .C_HARM_F (C_HARM_F),
+            .K_BANK   (K_BANK),
             .C0_F     (C0_F),
             .C1_F     (C1_F),
             .C2_F     (C2_F),
             .C3_F     (C3_F),
             .C4_F     (C4_F),
-            .C5_F     (C5_F),
-            .HARM     (HARM)
+            .C5_F     (C5_F)
         ) bench (
             .failures   (lane_failures[p]),
             .searches   (lane_searches[p]),
@@ -197,13 +199,14 @@ module kasel_trim_lane #(
     parameter real   RL_OHM   = 6.6,
     parameter real   C_COIL_F = 53.8e-15,
     parameter real   C_FIX_F  = 700e-15,
+    parameter real   C_HARM_F = 0.0,
+    parameter real   K_BANK   = 0.0,
     parameter real   C0_F     = 10e-15,
     parameter real   C1_F     = 20e-15,
     parameter real   C2_F     = 40e-15,
     parameter real   C3_F     = 80e-15,
     parameter real   C4_F     = 160e-15,
-    parameter real   C5_F     = 320e-15,
-    parameter real   HARM     = 0.0
+    parameter real   C5_F     = 320e-15
 ) (
     output int   failures,
     output int   searches,
@@ -249,8 +252,9 @@ module kasel_trim_lane #(
     kasel_osc #(
         .T_REF_C (TEMP_C), .VDD_REF_V (VDD_V),
         .L_H (L_H), .RL_OHM (RL_OHM), .C_COIL_F (C_COIL_F), .C_FIX_F (C_FIX_F),
+        .C_HARM_F (C_HARM_F), .K_BANK (K_BANK),
         .C0_F (C0_F), .C1_F (C1_F), .C2_F (C2_F), .C3_F (C3_F), .C4_F (C4_F), .C5_F (C5_F),
-        .HARM (HARM), .PHASE0 (PHASE0)
+        .PHASE0 (PHASE0)
     ) oscillator (
         .code (code), .vdd (VDD_V), .temp (TEMP_C), .f_hz (f_hz), .div16 (div16)
     );
@@ -263,8 +267,8 @@ module kasel_trim_lane #(
     kasel_osc #(
         .T_REF_C (TEMP_C), .VDD_REF_V (VDD_V),
         .L_H (L_H), .RL_OHM (RL_OHM), .C_COIL_F (C_COIL_F), .C_FIX_F (C_FIX_F),
-        .C0_F (C0_F), .C1_F (C1_F), .C2_F (C2_F), .C3_F (C3_F), .C4_F (C4_F), .C5_F (C5_F),
-        .HARM (HARM)
+        .C_HARM_F (C_HARM_F), .K_BANK (K_BANK),
+        .C0_F (C0_F), .C1_F (C1_F), .C2_F (C2_F), .C3_F (C3_F), .C4_F (C4_F), .C5_F (C5_F)
     ) probe (
         .code (probe_code), .vdd (VDD_V), .temp (TEMP_C), .f_hz (probe_f_hz), .div16 (probe_div16)
     );
