@@ -15,7 +15,7 @@ CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_hig
 CROSSING_BENCHES = startup trim tran
 CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
 
-.PHONY: sim test gen check-generated pytest signoff layout crossings flow
+.PHONY: sim test gen check-generated pytest signoff layout crossings flow plots
 
 sim:
 	signoff sim signoff/kasel.toml tran --corner tt
@@ -52,3 +52,6 @@ signoff: layout
 	done
 
 test: check-generated pytest signoff
+
+plots:
+	$(PYTHON) -m kasel.datasheet_plots build/signoff/kasel/spec doc

@@ -258,6 +258,9 @@ def main():
     except (MeasureError, RuntimeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
+    with open(os.path.join(run_dir, "model_codes.csv"), "w") as f:
+        f.write("code,f_hz\n")
+        f.writelines(f"{c},{f_model[c]:.9e}\n" for c in range(64))
     for k, v in p.items():
         print(f"model: {k:<10} = {v:.6g}")
     for c in DRIVEN:

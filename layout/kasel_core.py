@@ -772,32 +772,38 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
         pen.box("via2", cx - 100, cyy - 100, cx + 100, cyy + 100)
 
 
+# Bit of each slot, row 0 at the bottom, column 0 at the left; S is the spare
+PLACEMENT = [
+    "54545454",
+    "45354535",
+    "53255254",
+    "45053515",
+    "51535S54",
+    "45255235",
+    "53545354",
+    "45454545",
+]
+BUS_COLUMNS = (3, 4)
+
+
 def assign_bits():
     """Bit of each (row, column) slot, None for the spare.
 
-    Bit 5 takes the checkerboard. The other slots pair up through the array's centre and are
-    dealt from the outside in, so that every bit above 0 keeps its centroid on the centre. The
-    two centre columns lie under the metal-5 tank buses, which add about 2.5 % to a unit there
-    (model bench, bank ac at tt), so bit 0 and the spare take the innermost pair outside them
-    and bit 3 the innermost pair of all: no bit then has more than half its units there.
+    Every bit above 0 is point-symmetric about the array's centre, and bit 0's mirror slot is the
+    spare. Columns 3 and 4 lie under the metal-5 tank buses, which add about 2.5 % to a unit
+    there (model bench, bank ac at tt), so those slots go to bits 5, 4 and 3 in about their share
+    of the array (10, 4 and 2 units) and bits 0 to 2 have none.
     """
-    grid = [[5 if (r + c) % 2 == 0 else None for c in range(COLUMNS)] for r in range(ROWS)]
-    centre = ((ROWS - 1) / 2, (COLUMNS - 1) / 2)
-    pairs = sorted({tuple(sorted(((r, c), (ROWS - 1 - r, COLUMNS - 1 - c))))
-                    for r in range(ROWS) for c in range(COLUMNS) if grid[r][c] is None},
-                   key=lambda pair: (-((pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2), pair))
-    deal = [4] * 8 + [3] * 4 + [2] * 2 + [1]
-    under_bus = lambda pair: any(c in (COLUMNS // 2 - 1, COLUMNS // 2) for _, c in pair)
-    lsb = max(k for k, pair in enumerate(pairs[:len(deal)]) if deal[k] == 3 and not under_bus(pair))
-    pairs[lsb], pairs[len(deal)] = pairs[len(deal)], pairs[lsb]
-    for bit, pair in zip(deal, pairs):
-        for r, c in pair:
-            grid[r][c] = bit
-    (r0, c0), (r1, c1) = pairs[len(deal)]
-    grid[r0][c0] = 0
-    assert not under_bus(pairs[len(deal)])
+    grid = [[None if ch == "S" else int(ch) for ch in row] for row in PLACEMENT]
+    assert len(grid) == ROWS and all(len(row) == COLUMNS for row in grid)
     counts = {b: sum(row.count(b) for row in grid) for b in range(6)}
     assert counts == {b: 2 ** b for b in range(6)}, counts
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            mirror = grid[ROWS - 1 - r][COLUMNS - 1 - c]
+            assert grid[r][c] == mirror or {grid[r][c], mirror} == {0, None}, (r, c)
+    under = {b: sum(grid[r][c] == b for r in range(ROWS) for c in BUS_COLUMNS) for b in range(6)}
+    assert all(under[b] <= 2 ** b // 3 for b in range(6)), under
     return grid
 
 

@@ -10,8 +10,12 @@ The core (the two pairs, the tail mirror with the V_G source, and the bank's 63 
 cells with the fixed MIM) is drawn as one cell, kasel_core, by `layout/kasel_core.py`. Every
 start-up, trim, amplitude and phase-noise figure below is simulated on its extraction
 (capacitance only, with the tank routes' resistance added at the top). The bit drivers, the
-buffer, the decoupling and the coil model stay schematic leaves. The real-number model, the trim
-logic and its flow are not built yet and stand in `signoff/pending`.
+buffer, the decoupling and the coil model stay schematic leaves. A real-number SystemVerilog
+model (`model/kasel_osc.sv`) gives the frequency against code, supply and temperature from the
+tank's equations, with its parameters taken at each corner from block runs on the extracted
+core. The trim logic (`rtl/kasel_trim.sv`) searches the code on counts of the divided output and
+goes through the kit's stock OpenROAD flow. `doc/datasheet.md` is the datasheet and
+`doc/tester.md` the tester procedure.
 
 ## 1. Block diagram
 
@@ -130,6 +134,8 @@ crossings outside the locked corners are in doc/crossings.md.
     make layout     # draws kasel_core and kasel_core_open into build/layout (klayout.db)
     make gen        # regenerates the coil model and the core netlists
     make sim        # the whole oscillator at typical (tran bench)
+    make flow       # the trim logic through the stock OpenROAD flow (build/flow)
+    make plots      # the datasheet's plots from the last signoff run of signoff/kasel.toml
     make crossings -j4   # start-up, trim and tran at the crossings of doc/crossings.md
 
 `.ci/run` installs what CI uses (pytest, NumPy and klayout from PyPI), calls `make test`, prints
@@ -137,23 +143,14 @@ crossings outside the locked corners are in doc/crossings.md.
 
 ## 4. Tools it needs
 
-ngspice 45, Magic, Netgen and KLayout, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11 with
-NumPy, pytest and the klayout module, GNU make, and `signoff`, the sign-off command. signoff
-draws nothing. It runs DRC, LVS and extraction on the drawn core, the benches at every corner and
-mismatch sample on the extraction, and holds each figure to the locked specification
-(`signoff/kasel.limits.toml`, `signoff/kasel_core.limits.toml`). Its last line is the verdict,
-and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is
-SIGNOFF OPEN.
-
-## 5. Not built yet
-
-Each of these is a key in `signoff/pending`:
-- model: `model/kasel_osc.sv`, a real-number f(code, vdd, temp) from the tank's equations, with
-  its parameters from block runs on the extracted core (model_agreement, drift_stretch), and the
-  planted fault that must move a figure of it.
-- logic: `rtl/kasel_trim.sv`, the tester's search on counts, its self-checking bench around the
-  model, its reset test and its planted fault; flow: the stock OpenROAD flow at slow and fast
-  corners.
+ngspice 45, Magic, Netgen and KLayout, Icarus Verilog 13, Yosys with its built-in slang reader,
+OpenROAD and its flow scripts in `$FLOW_HOME`, the SKY130 kit in `$PDK_ROOT/sky130A`, Python 3.11
+with NumPy, pytest and the klayout module (matplotlib for `make plots` only), GNU make, and
+`signoff`, the sign-off command. signoff draws nothing. It runs DRC, LVS and extraction on the
+drawn core, the benches at every corner and mismatch sample on the extraction, and holds each
+figure to the locked specification (`signoff/kasel.limits.toml`,
+`signoff/kasel_core.limits.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed
+off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## 6. Repository
 
@@ -161,8 +158,11 @@ Each of these is a key in `signoff/pending`:
 |---|---|
 | spice/ | blocks, the core generator |
 | layout/ | kasel_core.py, the core's drawing |
-| benches/ | ngspice decks: startup, tran, pushing, codestep, trim_tran and trim_noise (trim), core_startup, and the block benches bank_ac, bank_swing, core_swing, decap, tail_bias run by hand |
-| kasel/ | coil generator, measurement, Leeson estimate, tester search, bench figures, device stress |
+| model/ | kasel_osc.sv, the real-number oscillator |
+| rtl/ | kasel_trim.sv, the trim logic |
+| flow/ | the trim logic's stock-flow settings, SDC and timing script |
+| benches/ | ngspice decks (startup, tran, pushing, codestep, trim, model and block benches) and the SystemVerilog benches of the model and the trim logic |
+| kasel/ | coil generator, measurement, Leeson estimate, tester search, bench commands, device stress, datasheet plots |
 | tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configurations, locked limits, pending list, crossings configuration |
-| doc/ | design review, failures, floorplan, crossings, layout plot |
+| doc/ | datasheet, tester procedure, design review, failures, floorplan, crossings, plots |

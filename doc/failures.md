@@ -255,3 +255,35 @@ sits at VDD, 1.9793 V at most behind the package, and the off gate buses ripple 
 damped branch left as it was. The change was taken out. Bit 1, with 1.8 pF of hold MIM a cell,
 ripples -0.7 to +0.8 mV, so bits 2 to 4 would need four times their 0.45 pF a cell, about 38 pF
 more MIM. The row stays in signoff/pending.
+
+## 4. Model and trim logic
+
+### 4.1 The small-signal capacitance put the model 4 % high
+With C_FIX from the ac run at the DC equilibrium, the model gave 2.244 GHz at code 0 against
+2.161 GHz in the 40 ns transient (tt, scratch copy of the model bench on the extraction of
+463dee8). The core's capacitance grows with the swing: a core, bank and buffer driven by a
+1.30 V sine across the tank gave 1057 fF at code 0 against 1024 fF small-signal, and 1100 fF at
+1.60 V. C_FIX now comes from the driven runs, at the amplitude where their conductance balances
+the coil's.
+
+### 4.2 A pure sine still left the model 1.6 % high
+Driven at the transient's own frequency and amplitude (2.161 GHz, 1.55 V), the core and bank
+needed 1130 fF to resonate with the coil and gave 1094 fF. The core's third-harmonic current
+(5.2 mA against 2.8 mA of loss current) sets about 8 % of third harmonic on the tank, which the
+pure sine held at zero. Groszkowski's formula accounts for only half of the shift, because the
+core's nonlinear capacitance carries most of that current. The same run with the tank's third
+harmonic added (V3 from the current and the coil's impedance at 3f) gave 1131 fF. One Newton
+step from the pure sine overestimated V3 by 18 % (141 against 120 mV at code 0), and the model
+read 0.59 % low at code 0; a second step from the residual current brought the error to
+0.01 % at code 0 and 0.16 % at code 32 (model bench at tt).
+
+### 4.3 Bit 0's unit was 2.5 % heavy
+The bank's ac gave bit 1 a weight C_1 / (2 C_0) of 0.975 at tt and 0.970 at fast_hot, under the
+2 % own rows. Bit 0's one unit sat in a centre column under the metal-5 TN bus, which adds 1.5 fF
+from its B plate to TN (extraction: 2.9 fF against 1.4 fF on bit 1's unit), and bit 1 had no unit
+under a bus. The placement is now typed in the layout script: the 16 slots under the buses go to
+bits 5, 4 and 3 (10, 4 and 2 units) and none to bits 0 to 2, and bit 0 sits on the innermost
+pair outside the bus columns (doc/floorplan.md, section 3). A first move, bit 0 off the bus with
+bit 3 on the centre pair, gave weights of 1.000 to 1.013 at tt and 1.015 at fast_hot (model
+bench at all four corners), too near the rows' 1.02, and a review found bit 0 farther from the
+centre than it needed to be.

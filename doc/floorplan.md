@@ -68,19 +68,23 @@ S is the spare).
 | row | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
 |---|---|---|---|---|---|---|---|---|
 | 7 | 4 | 5 | 4 | 5 | 4 | 5 | 4 | 5 |
-| 6 | 5 | 4 | 5 | 3 | 5 | 3 | 5 | 4 |
-| 5 | 4 | 5 | 2 | 5 | 2 | 5 | 3 | 5 |
-| 4 | 5 | 3 | 5 | S | 5 | 1 | 5 | 4 |
-| 3 | 4 | 5 | 1 | 5 | 0 | 5 | 3 | 5 |
-| 2 | 5 | 3 | 5 | 2 | 5 | 2 | 5 | 4 |
-| 1 | 4 | 5 | 3 | 5 | 3 | 5 | 4 | 5 |
+| 6 | 5 | 3 | 5 | 4 | 5 | 3 | 5 | 4 |
+| 5 | 4 | 5 | 2 | 5 | 5 | 2 | 3 | 5 |
+| 4 | 5 | 1 | 5 | 3 | 5 | S | 5 | 4 |
+| 3 | 4 | 5 | 0 | 5 | 3 | 5 | 1 | 5 |
+| 2 | 5 | 3 | 2 | 5 | 5 | 2 | 5 | 4 |
+| 1 | 4 | 5 | 3 | 5 | 4 | 5 | 3 | 5 |
 | 0 | 5 | 4 | 5 | 4 | 5 | 4 | 5 | 4 |
 
-Bit 5 takes the checkerboard. The other slots pair up through the array's centre and are
-dealt from the outside in, so bits 1 to 5 have their centroid on the centre. Bit 0 is one
-cell, half a pitch off the centre in both directions, and the spare is its mirror slot. The
-spare cell keeps its switch, pull-downs and clamps with every terminal on VSS and has no MIM,
-so LVS drops it.
+Every bit above 0 is point-symmetric about the array's centre, so its centroid lies on the
+centre, and bit 0's mirror slot is the spare. Columns 3 and 4 lie under the metal-5 tank buses,
+whose coupling to a unit's plates adds about 2.5 % to its capacitance (model bench, bank ac at
+tt). Those 16 slots go to bits 5, 4 and 3 in about their share of the array (10, 4 and 2
+units), and bits 0 to 2 have none, so no bit's weight should move by more than 0.8 % from
+them. Bit 0 sits at row 3, column 2, on the innermost pair outside the bus columns. With bit 0
+at the centre, under a bus, its unit was 2.5 % heavier than bit 1's and bit 1's weight fell to
+0.975 (doc/failures.md, 4.3). The spare cell keeps its switch, pull-downs and clamps with every
+terminal on VSS and has no MIM, so LVS drops it.
 
 The fixed MIM units stand in rows above and below the unit cells, one unit per column and
 row. In each row the units of one half have their bottom plate on TP and those of the other
@@ -149,6 +153,6 @@ The floorplan review (doc/design_review.rst, section 6) was answered as listed i
 | F3 | TP-TN loop inductance | the buses run side by side 12 um apart down the middle, not down opposite sides of the array |
 | F4 | open cell loses the gate loads | not in the layout: a replica load needs devices in spice/kasel_core_open.spice, which gen_core.py writes |
 | F5 | taps | p-tap strips in every bank cell, above and below the NMOS pair and under the sink pair, n-taps on the VTOP and VDD wells, all tied on metal; Magic's full rules, latch-up included, are clean |
-| F6 | bank placement | the assignment of section 3, with bit 0 half a pitch off the centre |
+| F6 | bank placement | the assignment of section 3, bit 0 and the spare on the innermost pair outside the columns under the tank buses |
 | F7 | CPU time of extracted runs | measured above, about one minute for each 40 ns transient; the code search is the trim bench's |
 | F8 | met5 resistor marker | not needed: the route resistance is added at the top level outside the core, so the core's schematic holds no resistor |
