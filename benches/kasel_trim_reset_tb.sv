@@ -30,9 +30,10 @@ module kasel_trim_reset_tb;
 
     // The logic bench's tt row
     kasel_osc #(
-        .L_H (4.536e-9), .RL_OHM (6.6), .C_COIL_F (53.8e-15), .C_FIX_F (1000e-15),
-        .C0_F (9.09e-15), .C1_F (18.09e-15), .C2_F (36.00e-15), .C3_F (71.86e-15),
-        .C4_F (143.28e-15), .C5_F (285.70e-15), .HARM (0.05)
+        .L_H (4.53633e-9), .RL_OHM (6.03), .C_COIL_F (53.83e-15), .C_FIX_F (1098.74e-15),
+        .C_HARM_F (32.02e-15), .K_BANK (-0.0837),
+        .C0_F (8.120e-15), .C1_F (16.236e-15), .C2_F (32.472e-15), .C3_F (65.355e-15),
+        .C4_F (130.853e-15), .C5_F (262.047e-15)
     ) oscillator (
         .code (code), .vdd (1.80), .temp (27.0), .f_hz (f_hz), .div16 (div16)
     );

@@ -8,14 +8,13 @@ module kasel_trim_tb;
     // ============================================================================================
     // Parameter sets of the model
     // ============================================================================================
-    // Each row holds the model's values at the row's own vdd and temp. Corner rows hold the
-    // model's default tank scaled to a plausible band at each corner. By the model's equations
-    // they put code 0 at 2.26-2.31 GHz and code 63 at 1.80-1.86 GHz, with 6.3-7.3 MHz a code
-    // near 2.000 GHz. The model bench's run
-    // (`signoff sim signoff/kasel.toml model` at each corner) gives the values that replace them.
-    // band_above and band_below shift the tt row past both ends of the band. code0_edge and
-    // code63_edge put code 0 at 1999.80 MHz and code 63 at 2000.30 MHz, a fraction of a count
-    // from the target, so the gate phase decides between saturation and the bracket.
+    // Each row holds the model's values at the row's own vdd and temp. The corner rows are typed
+    // from kasel_osc_params.svh of `signoff sim signoff/kasel.toml model` at commit f9ab80c, one
+    // row a corner: code 0 at 2.133-2.207 GHz and code 63 at 1.758-1.908 GHz, 3.8-8.0 MHz a code.
+    // band_above and band_below move the tt row's C_FIX_F so that code 63 runs at 2.043 GHz and
+    // code 0 at 1.919 GHz. code0_edge and code63_edge put code 0 at 1999.80 MHz and code 63 at
+    // 2000.30 MHz, a fraction of a count from the target, so the gate phase decides between
+    // saturation and the bracket.
     localparam int SETS = 8;
 
     int   set_failures   [SETS];
@@ -28,15 +27,15 @@ module kasel_trim_tb;
             set_``i (.failures(set_failures[i]), .searches(set_searches[i]), \
                      .cycles_max(set_cycles_max[i]), .finished(set_finished[i]));
 
-    //         set name           vdd   temp  L_H       RL_OHM C_COIL_F   C_FIX_F      C0_F       C1_F       C2_F       C3_F       C4_F        C5_F        HARM
-    `KASEL_SET(0,  "tt",          1.80,   27, 4.536e-9, 6.6,   53.80e-15, 1000.00e-15, 9.04e-15,  18.04e-15, 36.00e-15, 71.93e-15, 143.71e-15, 287.14e-15, 0.05)
-    `KASEL_SET(1,  "slow_cold",   1.62,  -40, 4.536e-9, 5.6,   53.80e-15, 1030.00e-15, 9.44e-15,  18.84e-15, 37.60e-15, 75.12e-15, 150.10e-15, 299.90e-15, 0.04)
-    `KASEL_SET(2,  "slow_hot",    1.62,  105, 4.536e-9, 9.6,   53.80e-15, 1015.00e-15, 9.47e-15,  18.90e-15, 37.72e-15, 75.36e-15, 150.58e-15, 300.85e-15, 0.06)
-    `KASEL_SET(3,  "fast_hot",    1.98,  105, 4.536e-9, 7.9,   53.80e-15, 975.00e-15,  8.63e-15,  17.23e-15, 34.40e-15, 68.73e-15, 137.32e-15, 274.37e-15, 0.06)
-    `KASEL_SET(4,  "band_above",  1.80,   27, 4.536e-9, 6.6,   53.80e-15, 700.00e-15,  9.04e-15,  18.04e-15, 36.00e-15, 71.93e-15, 143.71e-15, 287.14e-15, 0.05)
-    `KASEL_SET(5,  "band_below",  1.80,   27, 4.536e-9, 6.6,   53.80e-15, 1440.00e-15, 9.04e-15,  18.04e-15, 36.00e-15, 71.93e-15, 143.71e-15, 287.14e-15, 0.05)
-    `KASEL_SET(6,  "code0_edge",  1.80,   27, 4.536e-9, 6.6,   53.80e-15, 1323.16e-15, 9.04e-15,  18.04e-15, 36.00e-15, 71.93e-15, 143.71e-15, 287.14e-15, 0.05)
-    `KASEL_SET(7,  "code63_edge", 1.80,   27, 4.536e-9, 6.6,   53.80e-15, 756.62e-15,  9.04e-15,  18.04e-15, 36.00e-15, 71.93e-15, 143.71e-15, 287.14e-15, 0.05)
+    //        set name           vdd   temp  L_H          RL_OHM  C_COIL_F   C_FIX_F      C_HARM_F   K_BANK   C0_F        C1_F        C2_F        C3_F        C4_F         C5_F
+    `KASEL_SET(0, "tt",          1.80,   27, 4.53633e-09, 6.0300, 53.83e-15, 1098.74e-15, 32.02e-15, -0.0837, 8.120e-15, 16.236e-15, 32.472e-15, 65.355e-15, 130.853e-15, 262.047e-15)
+    `KASEL_SET(1, "slow_cold",   1.62,  -40, 4.53633e-09, 5.3978, 53.83e-15, 1109.97e-15, 54.28e-15, -0.0864, 9.796e-15, 19.589e-15, 39.177e-15, 78.765e-15, 157.682e-15, 315.696e-15)
+    `KASEL_SET(2, "slow_hot",    1.62,  105, 4.53633e-09, 8.9837, 53.83e-15, 1115.31e-15, 22.45e-15, -0.0987, 9.736e-15, 19.469e-15, 38.937e-15, 78.280e-15, 156.705e-15, 313.721e-15)
+    `KASEL_SET(3, "fast_hot",    1.98,  105, 4.53633e-09, 6.0627, 53.83e-15, 1062.56e-15, 19.31e-15, -0.0929, 6.593e-15, 13.183e-15, 26.365e-15, 53.142e-15, 106.413e-15, 213.175e-15)
+    `KASEL_SET(4, "band_above",  1.80,   27, 4.53633e-09, 6.0300, 53.83e-15, 765.84e-15, 32.02e-15, -0.0837, 8.120e-15, 16.236e-15, 32.472e-15, 65.355e-15, 130.853e-15, 262.047e-15)
+    `KASEL_SET(5, "band_below",  1.80,   27, 4.53633e-09, 6.0300, 53.83e-15, 1412.25e-15, 32.02e-15, -0.0837, 8.120e-15, 16.236e-15, 32.472e-15, 65.355e-15, 130.853e-15, 262.047e-15)
+    `KASEL_SET(6, "code0_edge",  1.80,   27, 4.53633e-09, 6.0300, 53.83e-15, 1294.95e-15, 32.02e-15, -0.0837, 8.120e-15, 16.236e-15, 32.472e-15, 65.355e-15, 130.853e-15, 262.047e-15)
+    `KASEL_SET(7, "code63_edge", 1.80,   27, 4.53633e-09, 6.0300, 53.83e-15, 822.32e-15, 32.02e-15, -0.0837, 8.120e-15, 16.236e-15, 32.472e-15, 65.355e-15, 130.853e-15, 262.047e-15)
 
     // ============================================================================================
     // Totals
