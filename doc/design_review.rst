@@ -9,15 +9,16 @@ Kasel design review
 1. Scope
 ========
 
-The plan was reviewed four times: the plan itself (R1 to R13), a second reading of it (C1, C2),
-the first circuit (S1 to S12), the revised plan (T1 to T5), and the floorplan of the drawn core
-(F1 to F8). Each finding is listed below with the case that fails, its severity, the fix or the
-reason for none, and the test or run that covers it with its result.
+The plan was reviewed five times: the plan itself (R1 to R13), a second reading of it (C1, C2),
+the first circuit (S1 to S12), the revised plan (T1 to T5), the floorplan of the drawn core (F1
+to F8), and the bank's placement after the model bench (P1 to P4). Each finding is listed below
+with the case that fails, its severity, the fix or the reason for none, and the test or run that
+covers it with its result.
 
 Unless a row says otherwise, results come from the extracted core (kasel_core and
 kasel_core_open extracted by Magic with parasitics "c", the other blocks as schematics) in
 the sign-off run ``signoff run signoff/kasel.toml`` that `.ci/run` made on a clean clone at commit
-f11aabd (the full run). Later commits changed documents only. Figures from earlier circuits are
+c4fafd5 (the full run). Later commits changed documents only. Figures from earlier circuits are
 marked as such. Severity is high when a locked row or the function fails, medium when a figure or a
 method is biased, low when only the documents or the form are affected.
 
@@ -70,31 +71,34 @@ The findings of the plan's review are listed in the following table.
      - 1/(2 pi sqrt(LC)) cannot come within 0.5 %.
      - medium
      - Series loss, large-signal C and all fixed C in the model.
-     - Comes with the model (signoff/pending: model, kasel:spec:model_agreement). Not built.
+     - model bench (kasel/model_bench.py), full run: 0.183 % at worst (slow_cold, code 63), met.
+       The third harmonic on the tank adds 19 to 54 fF, which a pure-sine C_fix misses
+       (doc/failures.md, 4.2).
    * - R6
      - The trim bench decides on exact frequency, the tester on quantised counts.
      - high
      - Counts of a 2^9-cycle window (0.625 MHz a count), seeded gate phase, saturation at 0 and
        63 with out_of_range.
      - tests/test_tester.py, passed. Full run: trim codes 26, 18, 20 and 40 at
-       tt, slow_cold, slow_hot and fast_hot, trim error 2.24 MHz at worst (slow_hot).
+       tt, slow_cold, slow_hot and fast_hot, trim error 2.33 MHz at worst (slow_hot).
    * - R7
      - The count crossing times as a synchronous path.
      - high
      - Asynchronous crossing with a bounded count bus (T5).
-     - Comes with the trim logic and its flow (signoff/pending). Not built.
+     - flow, full run: setup / hold slack 0.427 / 0.368 ns (ss 1.60 V 100 C) and 3.765 / 0.150 ns
+       (ff 1.95 V -40 C) with a 5 % derate, no route violation. reset: no unknown output.
    * - R8
      - The start-up ratio is taken above the oscillation frequency.
      - medium
      - Ratio taken where Im(Y_core + Y_tank) = 0.
-     - startup prints f_ss. Full run: f_ss 1.757 GHz (slow_hot, code 63) to 2.320 GHz (fast_hot,
+     - startup prints f_ss. Full run: f_ss 1.756 GHz (slow_hot, code 63) to 2.319 GHz (fast_hot,
        code 0).
    * - R9
      - Start-up targets ignore the coil's corners.
      - high
      - Targets set at slow_hot, code 63.
      - Rows startup_code63 and startup_code63_mismatch at every corner. Full run: startup_code63
-       2.42 at slow_hot. Under mismatch 2.40 (slow_hot, sample 6), mean 3.41 over 48 samples.
+       2.42 at slow_hot. Under mismatch 2.40 (slow_hot, sample 4), mean 3.41 over 48 samples.
    * - R10
      - The phase-noise target needs more swing, and the formula dropped the 1/f^3 term.
      - medium
@@ -111,9 +115,8 @@ The findings of the plan's review are listed in the following table.
      - The CI time budget left out samples and fault reruns.
      - low
      - Trim transients of 40 ns from a kick, circuit faults aimed at startup.
-     - .ci/run prints its wall time. Full run: 1986 s of wall time on 8 cores (the aim is 30
-       minutes), with two runs of `make crossings` beside it. Alone on the machine, at 463dee8:
-       1287 s.
+     - .ci/run prints its wall time. Full run: 2897 s of wall time on 8 cores (the aim is 30
+       minutes), with `make crossings -j2` beside it.
    * - R13
      - The MIM spread was understated.
      - high
@@ -226,7 +229,7 @@ The findings of the review of the first circuit are listed in the following tabl
      - medium
      - Package model (0.2 ohm, 1 nH) in every bench, damped decoupling in the macro
        (kasel_decap).
-     - tran at every corner. Full run: supply ripple 0.48 mV (slow_hot) to 2.30 mV (slow_cold).
+     - tran at every corner. Full run: supply ripple 0.48 mV (slow_hot) to 2.29 mV (slow_cold).
        Every envelope settled.
    * - S10
      - Comments disagree with the waveforms (buffer gate, V_G ripple, the PMOS gate mean).
@@ -279,8 +282,10 @@ The findings of the review of the revised plan are listed in the following table
      - medium
      - fault_circuit patches both spice/kasel_tail.spice and layout/kasel_core.py
        (build = "make gen layout").
-     - faults check of the full run: tail_half_width caught by startup_code63 (1.68 at slow_hot).
-       tank_bus_on_metal1 caught by LVS of kasel_core.
+     - faults check of the full run: tail_half_width caught by startup_code63 (1.68 at
+       slow_hot), bit5_unit_short (bit 5 one unit short, schematic generator and layout script)
+       caught by model_weight_bit5 (0.976 to 0.979 at every corner), tank_bus_on_metal1 caught
+       by LVS of kasel_core.
    * - T4
      - With a package model the supply rings over 1.98 V on the ramp.
      - medium
@@ -292,7 +297,9 @@ The findings of the review of the revised plan are listed in the following table
      - The count bus cannot be bounded as planned in OpenSTA.
      - high
      - set_max_delay -ignore_clock_latency with set_false_path -hold.
-     - Comes with the trim logic's flow (signoff/pending). Not built.
+     - flow/kasel_trim.sdc: the gate, acknowledge and count-bus crossings (and rst_n into the
+       div16 reset synchroniser) bounded, no clock group. The flow script fails on any timer
+       warning in the stages' logs; the full run read none.
 
 6. Floorplan (F1 to F8)
 =======================
@@ -361,3 +368,50 @@ listed in the following table.
      - low
      - None needed: the route resistors stand at the top level, outside the core's schematic.
      - LVS of kasel_core: match.
+
+7. Bank placement (P1 to P4)
+============================
+
+The bank's placement was changed after the model bench found bit 1's weight at 0.975 (doc/failures.md,
+4.3). The new placement was reviewed on the specification and doc/floorplan.md alone. Its findings
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - P1
+     - Bit 0 was placed 2.55 pitches from the centre on a pair of bit 3, not on the innermost pair
+       outside the bus columns as the text said. A column gradient of -0.3 % a pitch then puts
+       bits 2 and 3 at 1.020 against bit 0.
+     - medium
+     - Bit 0 and the spare take bit 1's former pair (row 3 column 2, row 4 column 5), 1.58
+       pitches from the centre; bit 1 takes bit 3's pair.
+     - The placement table in layout/kasel_core.py and doc/floorplan.md, section 3. Full run:
+       bit weights 0.9998 to 1.0105 over the four corners.
+   * - P2
+     - With bits 2 and 3 at half their units under the buses, the bus excess alone uses 1.25 % of
+       the 2 % weight rows, measured at tt only.
+     - low
+     - The 16 bus slots go to bits 5, 4 and 3 (10, 4 and 2 units), none to bits 0 to 2: 0.8 % at
+       most. The weight rows run at every corner.
+     - Full run: bit weights 0.9998 to 1.0105 over the four corners (bits 1 and 2 0.9998,
+       bit 5 1.0105 at fast_hot).
+   * - P3
+     - The spare's slot has no MIM, so its neighbours see other surroundings than their mirror
+       units.
+     - low
+     - None. The neighbours' offset is within the weights printed at every corner.
+     - Full run: bit weights 0.9998 to 1.0105 over the four corners (bits 1 and 2 0.9998,
+       bit 5 1.0105 at fast_hot).
+   * - P4
+     - Columns 0 and 7 have no dummy neighbours, and bit 4 has half its units there.
+     - low
+     - None. An edge offset shows in bit 4's printed weight.
+     - Full run: bit weights 0.9998 to 1.0105 over the four corners (bits 1 and 2 0.9998,
+       bit 5 1.0105 at fast_hot).

@@ -51,10 +51,12 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone at commit f11aabd (2026-12-25), whose
-circuit is the present one. signoff marks every row of signoff/kasel.toml "on the schematic"
-because kasel_bank_ctl, kasel_buf and kasel_decap have no layout. kasel_core and kasel_core_open
-are simulated from their Magic extraction (parasitics "c") in every bench of that run.
+The figures below come from `.ci/run` on a clean clone at commit c4fafd5 (2026-12-25), whose
+circuit is the present one. signoff marks every transistor row of signoff/kasel.toml "on the
+schematic" because kasel_bank_ctl, kasel_buf and kasel_decap have no layout. kasel_core and
+kasel_core_open are simulated from their Magic extraction (parasitics "c") in every bench of that
+run, the model bench's block runs included. doc/datasheet.md gives the same run's figures at
+each corner.
 
 The drawn core passes its own checks in `signoff run signoff/kasel_core.toml`, as listed in the
 following table.
@@ -63,7 +65,6 @@ following table.
 |---|---|
 | DRC, KLayout and Magic | no violation in kasel_core and kasel_core_open (density and antenna rules not run) |
 | LVS, Netgen | 470 devices match, 18 ports (kasel_core) and 22 ports (kasel_core_open) |
-| extraction | 4245 fF of wiring capacitance in kasel_core, 4255 fF in kasel_core_open |
 | core_startup | start-up ratio at code 63 with the coil and the buffer input attached: 2.53 at slow_hot (at least 2) |
 | planted layout fault | the lower TP bus drawn on metal 1 across the pairs' metal-1 straps, caught by LVS (TN, VTOP and VSS shorted) |
 
@@ -75,54 +76,69 @@ four corners. The mismatch rows take 12 fixed-seed samples at every corner (star
 |---|---|---|---|---|---|
 | start-up margin, code 0 | >= 2 | 3.44 | slow_hot | | met |
 | start-up margin, code 63 | >= 2 | 2.42 | slow_hot | | met |
-| start-up margin, code 0, mismatch | >= 2 | 3.41 | slow_hot, sample 6 | 4.45 | met |
-| start-up margin, code 63, mismatch | >= 2 | 2.40 | slow_hot, sample 6 | 3.41 | met |
-| trim error | <= 8 MHz | 2.24 MHz | slow_hot | | met |
-| trim error, mismatch | <= 8 MHz | 2.14 MHz | tt, sample 2 | 0.92 MHz | met |
+| start-up margin, code 0, mismatch | >= 2 | 3.41 | slow_hot, sample 4 | 4.45 | met |
+| start-up margin, code 63, mismatch | >= 2 | 2.40 | slow_hot, sample 4 | 3.41 | met |
+| trim error | <= 8 MHz | 2.33 MHz | slow_hot | | met |
+| trim error, mismatch | <= 8 MHz | 1.83 MHz | tt, sample 5 | 0.96 MHz | met |
 | tank amplitude at the trimmed code | >= 0.8 V peak | 1.19 V | slow_hot | | met |
 | phase noise at 1 MHz (Leeson estimate) | <= -110 dBc/Hz | -117.5 dBc/Hz | fast_hot | | met |
 | phase noise at 1 MHz, stretch | <= -121 dBc/Hz | -119.2 dBc/Hz | tt | | missed (stretch) |
 | supply pushing at code 32 | <= 80 MHz/V | 65.9 MHz/V | tt | | met |
 | supply power | <= 12 mW | 8.01 mW | tt | | met |
 | buffer output swing | >= 0.4 V peak | 0.485 V | slow_hot | | met |
+| model against transistors, codes 0, 32, 63 | <= 0.5 % | 0.183 % | slow_cold | | met |
+| model drift at code 32, -40 to 105 C, stretch | <= 1.5 % | 2.15 % | slow_hot | | missed (stretch) |
+| model band: code 0 / code 63 (own rows) | >= 2.04 / <= 1.96 GHz | 2.133 / 1.908 GHz | slow_cold / fast_hot | | met |
+| bit weights C_i / (2^i C_0) (own rows) | 0.98 to 1.02 | 0.9998 to 1.0105 | fast_hot | | met |
+| logic bench failures | 0 | 0 (192 searches) | | | met |
+| reset test, unknown outputs | 0 | 0 | | | met |
+| flow: route violations | 0 | 0 | | | met |
+| flow: setup / hold slack, slow (ss 1.60 V 100 C) | >= 0 ns | 0.427 / 0.368 ns | | | met |
+| flow: setup / hold slack, fast (ff 1.95 V -40 C) | >= 0 ns | 3.765 / 0.150 ns | | | met |
 | bank plate lowest point | >= -0.3 V | 0.082 V | slow_cold | | met |
 | switch terminal pair on the plates | <= 1.98 V | 1.777 V | fast_hot | | met |
 | device terminal pair, settled | <= 1.98 V | 1.9796 V | fast_hot | | met |
 | excess over the rail on the supply ramp | <= 10 mV | 6.61 mV | tt | | met |
 | highest internal VDD - VSS | <= 2.01 V | 1.9957 V | fast_hot | | met |
-| device terminal pair across code steps | <= 1.98 V | 1.9819 V | fast_hot | | missed, in signoff/pending |
-| excess over the rail across code steps | <= 10 mV | 4.59 mV | fast_hot | | met |
-| model, trim logic and flow rows | | | | | not built, in signoff/pending |
+| device terminal pair across code steps | <= 1.98 V | 1.9818 V | fast_hot | | missed, in signoff/pending |
+| excess over the rail across code steps | <= 10 mV | 4.54 mV | fast_hot | | met |
 
 The code-step pair is the internal VDD - VSS itself, which rings over the source's 1.98 V after the
-0-to-63 step (doc/failures.md, 3.12 and 3.12a). The planted circuit fault (the tail's output device
-at half its fingers, in both the schematic and the layout script) is caught by startup_code63 (1.68
-at slow_hot). The run took 1986 s of wall time on 8 cores, with two runs of `make crossings` beside
-it. `.ci/run` on a clean clone at 463dee8, alone on the machine, gave the same figures in 1287 s.
+0-to-63 step (doc/failures.md, 3.12 and 3.12a). Each planted fault is caught by the row listed in
+the following table.
+
+| fault | slip | caught by |
+|---|---|---|
+| tail_half_width | the tail's output device at half its fingers, schematic and layout script | startup_code63, 1.68 at slow_hot |
+| bit5_unit_short | bit 5 one unit short, schematic generator and layout script | model_weight_bit5, 0.976 to 0.979 at every corner |
+| trim_bracket_off_by_one | the upper bracket formed as code OR 1 in place of code + 1 | logic_bench, 34 failed checks |
+| tank_bus_on_metal1 | the lower TP bus on metal 1 across the pairs' straps | LVS of kasel_core |
+
+The run took 2897 s of wall time on 8 cores, with `make crossings -j2` beside it.
 
 Each corner of the same run is listed in the following table.
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | start-up margin, code 0 / 63 | 4.68 / 3.66 | 5.59 / 4.21 | 3.44 / 2.42 | 4.13 / 3.35 |
-| f_ss at code 0 / 63 (GHz) | 2.272 / 1.868 | 2.233 / 1.796 | 2.189 / 1.757 | 2.320 / 1.953 |
+| f_ss at code 0 / 63 (GHz) | 2.272 / 1.868 | 2.233 / 1.796 | 2.189 / 1.756 | 2.319 / 1.953 |
+| frequency at code 0 / 63 (GHz, 40 ns transient) | 2.161 / 1.822 | 2.133 / 1.755 | 2.145 / 1.759 | 2.207 / 1.908 |
+| model error at code 0 / 32 / 63 (%) | -0.01 / +0.16 / +0.09 | -0.04 / +0.16 / +0.18 | -0.15 / -0.07 / +0.02 | +0.02 / +0.06 / -0.00 |
 | tail margin (V) | 0.113 | 0.066 | 0.119 | 0.201 |
 | trim code | 26 | 18 | 20 | 40 |
-| trim error (MHz) | 1.71 | 0.92 | 2.24 | 1.68 |
+| trim error (MHz) | 2.07 | 0.56 | 2.33 | 1.33 |
 | tank amplitude (V peak) | 1.47 | 1.46 | 1.19 | 1.33 |
 | loaded Q | 4.70 | 5.32 | 4.04 | 4.40 |
 | phase noise at 1 MHz, mean point (dBc/Hz) | -119.2 | -120.0 | -118.0 | -117.5 |
 | phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.0 | -119.7 | -117.3 | -118.3 |
-| noise factor F, mean point / cycle-weighted / DC | 7.66 / 6.40 / 9.25 | 7.63 / 8.17 / 11.0 | 4.59 / 5.29 / 7.24 | 7.27 / 6.07 / 8.31 |
-| tail's part of the cycle-weighted F (change when VTOP is held) | -0.024 | -0.022 | 0.001 | -0.011 |
+| noise factor F, mean point / cycle-weighted / DC | 7.65 / 6.40 / 9.24 | 7.63 / 8.17 / 11.0 | 4.59 / 5.29 / 7.24 | 7.26 / 6.07 / 8.31 |
 | frequency at code 32 (GHz, tran) | 1.967 | 1.915 | 1.924 | 2.039 |
 | buffer output swing (V peak) | 0.577 | 0.621 | 0.485 | 0.487 |
 | supply power (mW) | 8.01 | 6.99 | 7.29 | 9.06 |
 | start-up time (ns) | 85 | 115 | 92 | 60 |
-| device terminal pair, settled (V) | 1.800 | 1.620 | 1.619 | 1.9796 |
+| device terminal pair, settled (V) | 1.800 | 1.621 | 1.619 | 1.9796 |
 | highest internal VDD - VSS (V) | 1.816 | 1.635 | 1.634 | 1.996 |
-| supply ripple (mV) | 1.33 | 2.30 | 0.48 | 0.98 |
-| buffer gate over VDD (V) | -0.421 | -0.026 | -0.238 | -0.827 |
+| supply ripple (mV) | 1.33 | 2.29 | 0.48 | 0.98 |
 
 No run of the schematic core was made at this commit, so the table has no schematic column. The
 crossings outside the locked corners are in doc/crossings.md.
@@ -151,6 +167,14 @@ drawn core, the benches at every corner and mismatch sample on the extraction, a
 figure to the locked specification (`signoff/kasel.limits.toml`,
 `signoff/kasel_core.limits.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+## 5. Open items
+
+Two rows stand in `signoff/pending`, each with its best figure and three recorded attempts in
+doc/failures.md: the device terminal pair across a 0-to-63 code step at fast_hot (1.9818 V, the
+rail itself ringing over 1.98 V), and a settled pair at the crossing ff, 1.98 V, -40 C
+(doc/crossings.md). The stretch rows for phase noise (-119.2 against -121 dBc/Hz at tt) and the
+model's drift (2.15 against 1.5 % at slow_hot) are missed and gate nothing.
 
 ## 6. Repository
 

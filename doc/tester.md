@@ -48,15 +48,16 @@ The stored results are interpreted as listed in the following table.
 | 1 | 0 | 0 to 63 | trimmed: the nearer of the two codes that bracket 2.000 GHz on counts |
 | 1 | 1 | 63 | the whole band lies above 2.000 GHz: even code 63 counts more than 3200 |
 | 1 | 1 | 0 | the whole band lies below 2.000 GHz: even code 0 counts fewer than 3200 |
-| 0 | x | x | no result after 250 us: the search did not finish (no div16, or no clk_ref) |
+| 0 | x | x | no result after 250 us: the search did not finish (no clk_ref, or no reset release) |
 
 A part that reports out_of_range has a tank outside the band that the bank can correct: a coil,
 fixed MIM or bank capacitance off by more than the design's 2 % margin at either end (the
 model's own rows `model_code0_lowest` and `model_code63_highest`), or an oscillator that does
-not run at all (a missing div16 counts 0 and reads as below the band). Such a part is rejected.
-A part with done low is rejected as well.
+not run at all (a missing div16 counts 0 and reads as below the band, code 0). Such a part is
+rejected, and so is a part whose done stays low.
 
-The trimmed frequency's error is the bank's half step (up to 4.1 MHz, the largest step near
-2.000 GHz in the model bench) plus the gate's quantisation of one count (0.625 MHz) either side.
-The transistor trim bench, which runs the same search on counts, meets the specification's
-8 MHz at every corner.
+The trimmed frequency's error is half the bank's step at the chosen code plus the gate's
+quantisation of one count (0.625 MHz) either side. The steps are 3.8 to 8.0 MHz across the band
+and the four corners (model bench, `step_min_mhz` and `step_max_mhz`). The transistor trim bench,
+which runs the same search on counts, meets the specification's 8 MHz at every corner
+(doc/datasheet.md, section 4).

@@ -1,0 +1,242 @@
+# Kasel 2.0 GHz trimmed LC oscillator
+
+## 1. Description
+
+Kasel is a 2.0 GHz LC oscillator hard macro for SKY130 (sky130A), trimmed once at test. A
+complementary cross-coupled core (an lvt NMOS pair and a PMOS pair with AC-coupled gates) drives
+a 4.7 nH metal-5 spiral coil with a Q of 8 at 2 GHz. A 6-bit binary-weighted bank of switched MIM
+capacitors tunes the tank from 2.13-2.21 GHz at code 0 to 1.76-1.91 GHz at code 63. A PMOS tail
+mirror runs the core at 27 times a 150 uA reference, and a differential source-follower buffer
+drives the radio's divider. A counter-based search (`rtl/kasel_trim.sv`, in the radio's digital
+section) counts the oscillator divided by 16 against a 20 MHz tester clock and latches the code
+nearest 2.000 GHz.
+
+The macro consists of the blocks shown in the following diagram.
+
+```
+            VDD
+             |
+  IREF --> kasel_tail -- VBP ---------------------------------------+
+           (1:27 PMOS mirror, V_G source)                           |
+             | VTOP                                                 v
+           kasel_gm ------------ TP/TN (tank) ---------------> kasel_buf --> OUTP/OUTN
+           (PMOS pair, AC-coupled      |             |           (lvt source followers)
+            gates; lvt NMOS pair)  kasel_coil   switched bank <-- kasel_bank_ctl <-- D0..D5
+                                   4.7 nH, Q 8  63 units + fixed MIM  (drivers, V_MID)
+  +--------------- kasel_core (drawn) ---------------+     kasel_decap across VDD - VSS
+```
+
+The drawn core (pairs, tail mirror and the bank's 63 unit cells with the fixed MIM) measures
+174.3 x 199.1 um. Its layout is shown below.
+
+![kasel_core layout](kasel_core_layout.png)
+
+## 2. Pins
+
+The macro's pins are listed in the following table.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | input | 150 uA sink to VSS from the radio's bias block |
+| D0..D5 | input | bank code, D5 the MSB; frequency falls as the code rises; CMOS levels on VDD |
+| OUTP, OUTN | output | differential buffered tank voltage, for a divider of 20 fF a side |
+
+The trim logic's pins are listed in the following table.
+
+| pin | direction | description |
+|---|---|---|
+| clk_ref | input | tester reference, 20 MHz |
+| rst_n | input | reset, active low, asserted asynchronously and released on clk_ref |
+| start | input | a rising edge starts a search when idle |
+| div16 | input | the oscillator divided by 16 by the radio's divider |
+| code[5:0] | output | bank code, to D0..D5 |
+| done | output | high once the code is latched, until the next start or reset |
+| out_of_range | output | high when the band misses 2.000 GHz at code 0 or code 63 |
+
+## 3. Operating conditions
+
+The macro is specified over the conditions listed in the following table.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD - VSS | 1.62 | 1.80 | 1.98 | V |
+| temperature | -40 | 27 | 105 | C |
+| IREF | | 150 | | uA |
+| load on OUTP, OUTN | | 20 | | fF a side |
+| package (simulated) | | 1 nH, 0.2 ohm | | |
+
+Each figure below holds at the four corners of the specification: tt (1.80 V, 27 C), slow_cold
+(ss, 1.62 V, -40 C, resistors and MIM high), slow_hot (ss, 1.62 V, 105 C, high) and fast_hot
+(ff, 1.98 V, 105 C, low). Five crossings outside these corners are in doc/crossings.md.
+
+## 4. Electrical characteristics
+
+The figures below come from `.ci/run` on a clean clone at commit c4fafd5, `signoff run
+signoff/kasel.toml`. "Extracted" figures simulate kasel_core from its Magic extraction (parasitic
+capacitance, with the tank routes' resistance at the top level) with the bit drivers, the buffer,
+the decoupling and the coil model as schematics. "Model" figures come from the real-number model
+with its parameters from block runs on the same extracted netlists. Min and max are over the four
+corners, typ is tt.
+
+The oscillator's characteristics are listed in the following table.
+
+| parameter | view | min | typ | max | unit |
+|---|---|---|---|---|---|
+| frequency at code 0 | extracted, 40 ns transient | 2.133 | 2.161 | 2.207 | GHz |
+| frequency at code 63 | extracted, 40 ns transient | 1.755 | 1.822 | 1.908 | GHz |
+| step between adjacent codes | model | 3.82 | | 8.01 | MHz |
+| trimmed frequency error, \|f - 2.000 GHz\| | extracted, trim search on counts | 0.56 | 2.07 | 2.33 | MHz |
+| trimmed frequency error, 6 mismatch samples at tt | extracted | 0.11 | | 1.83 | MHz |
+| trim code | extracted | 18 | 26 | 40 | |
+| differential tank amplitude at the trimmed code | extracted | 1.19 | 1.47 | 1.47 | V peak |
+| phase noise at 1 MHz offset, trimmed | estimate, extracted | | -119.2 | -117.5 | dBc/Hz |
+| start-up margin, code 0 (core gm over tank loss) | extracted | 3.44 | 4.68 | 5.59 | |
+| start-up margin, code 63 | extracted | 2.42 | 3.66 | 4.21 | |
+| start-up margin, code 63, 12 mismatch samples a corner | extracted | 2.40 | | | |
+| start-up time from the supply ramp, code 32 | extracted | 60 | 85 | 115 | ns |
+| supply pushing at code 32 | extracted | | 65.9 | | MHz/V |
+| supply power, buffer included | extracted | 6.99 | 8.01 | 9.06 | mW |
+| buffer output swing into 20 fF a side | extracted | 0.485 | 0.577 | 0.621 | V peak |
+
+The start-up margin is the core's negative conductance over the tank's loss at the frequency
+where the closed circuit's susceptance is zero. The start-up time is to 90 % of the settled
+amplitude after a 20 ns supply ramp.
+
+The model's characteristics are listed in the following table.
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| model against transistors at codes 0, 32 and 63, largest \|error\| | 0.061 | 0.162 | 0.183 | % |
+| frequency drift at code 32, -40 to 105 C (stretch 1.5 %) | 1.25 | 1.74 | 2.15 | % |
+| bit weights C_i / (2^i C_0), bits 1 to 5 | 0.9998 | | 1.0105 | |
+| code 0 frequency | 2.133 | 2.161 | 2.207 | GHz |
+| code 63 frequency | 1.758 | 1.824 | 1.908 | GHz |
+
+## 5. Frequency model
+
+`model/kasel_osc.sv` gives the frequency where the tank's susceptance is zero with the coil's
+series loss,
+
+    w^2 = 1 / (L C) - (RL / L)^2
+    C   = C_coil + C_fix + C_harm + C_fix_dv (VDD - VDD_ref) + C_fix_dt (T - T_ref)
+          + (1 + K_bank) (1 + tc_bit (T - T_ref)) sum b_i C_i
+    RL  = RL_ref (1 + tc_RL (T - T_ref))
+
+and drives div16 from it. The model bench (`python3 -m kasel.model_bench`) takes every
+parameter from block runs on the extracted core at the same corner, never from the
+whole-circuit frequency that it is compared with:
+- L, RL and C_coil from an ac run of the coil alone, at 2.0 GHz;
+- C_i, bit i's on less off capacitance, from ac runs of the oscillator at codes 0 and 2^i;
+- C_fix from the core, bank and buffer driven by a floating differential sine across the coil
+  at code 0, at the amplitude where their conductance balances the coil's (found by a secant
+  through 1.25 and 1.65 V);
+- C_harm from the same runs with the tank's third harmonic added, its voltage set by two Newton
+  steps toward no third-harmonic current from the source;
+- K_bank from the same large-signal runs at code 63 (the core's capacitance falls with the
+  amplitude as the bank's loss grows);
+- the supply and temperature terms from ac runs at VDD +/- 50 mV and at -40 and 105 C (small
+  signal, so the drift figure is an estimate of the large-signal drift).
+
+The third harmonic matters. At tt it sets 126 mV on the tank at code 0 and adds 32 fF (2.7 % of
+the tank's capacitance, 1.4 % of the frequency), which a pure-sine describing function misses.
+The model's parameters at each corner are listed in the following table (the same run).
+
+| parameter | tt | slow_cold | slow_hot | fast_hot | unit |
+|---|---|---|---|---|---|
+| L | 4.536 | 4.536 | 4.536 | 4.536 | nH |
+| RL | 6.03 | 5.40 | 8.98 | 6.06 | ohm |
+| C_coil | 53.8 | 53.8 | 53.8 | 53.8 | fF |
+| C_fix | 1098.7 | 1110.0 | 1115.3 | 1062.6 | fF |
+| C_harm | 32.0 | 54.3 | 22.5 | 19.3 | fF |
+| K_bank | -0.084 | -0.086 | -0.099 | -0.093 | |
+| C_0 | 8.12 | 9.80 | 9.74 | 6.59 | fF |
+| C_5 | 262.0 | 315.7 | 313.7 | 213.2 | fF |
+| balanced amplitude, code 0 / 63 | 1.60 / 1.37 | 1.54 / 1.38 | 1.28 / 1.04 | 1.56 / 1.28 | V peak |
+
+The model's error at each code is listed in the following table (model less transistors over
+transistors).
+
+| code | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| 0 | -0.011 % | -0.036 % | -0.152 % | +0.019 % |
+| 32 | +0.162 % | +0.155 % | -0.072 % | +0.061 % |
+| 63 | +0.090 % | +0.183 % | +0.015 % | -0.001 % |
+
+The frequency against code at the four corners, model and transistors, is shown below.
+
+![frequency against code](datasheet_frequency.png)
+
+## 6. Phase noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the phase
+noise is an estimate by Leeson's formula. After the trim search, the core is analysed with its
+cross-coupling opened and every node held at its mean over the settled cycle of the transient at
+the trimmed code. The noise factor F is the port's Norton noise current from `.noise` over the
+tank's own 4kT Re(Y). The loaded Q comes from the closed resonator's susceptance slope, the
+signal power from the fundamental of the tank voltage and Rp, and the flicker corner from a fit
+of the port's noise from 10 kHz to 10 MHz.
+
+The estimate at each corner is listed in the following table.
+
+| figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| phase noise at 1 MHz, mean point (dBc/Hz) | -119.2 | -120.0 | -118.0 | -117.5 |
+| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.0 | -119.7 | -117.3 | -118.3 |
+| noise factor F, mean point | 7.65 | 7.63 | 4.59 | 7.26 |
+| loaded Q | 4.70 | 5.32 | 4.04 | 4.40 |
+| flicker corner (kHz) | 715 | 1102 | 605 | 596 |
+
+The estimate against offset at tt is shown below. The specification's stretch figure of -121
+dBc/Hz at tt is missed by 1.8 dB.
+
+![phase noise at tt, estimate](datasheet_phase_noise.png)
+
+The figure of merit, FoM = -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), is 176.2 dB at tt
+(-119.2 dBc/Hz, 1.998 GHz, 8.01 mW, buffer included), an estimate.
+
+## 7. Start-up
+
+The whole circuit started from a 20 ns supply ramp at code 32, at tt, is shown below (tran
+bench, same run).
+
+![start-up at tt](datasheet_startup.png)
+
+## 8. Trim logic
+
+`rtl/kasel_trim.sv` waits 64 clk_ref cycles after each code change, counts div16's rising edges
+over a gate of 512 cycles (0.625 MHz of oscillator a count, 3200 counts at 2.000 GHz), sets the
+bits MSB first, and keeps the nearer of the two codes that bracket the target on counts. The
+counter runs on div16. The gate crosses into div16 through two flops, and the count is read
+after a gate-closed acknowledge has returned through two flops. A search takes 3477 clk_ref
+cycles, or 4057 when code 0 is measured as well (174 or 203 us).
+
+The logic's figures are listed in the following table (same run).
+
+| figure | value |
+|---|---|
+| logic bench: searches / failed checks | 192 / 0 |
+| reset test: outputs unknown after reset | 0 |
+| stock OpenROAD flow (sky130hd): route violations | 0 |
+| setup / hold slack, ss 1.60 V 100 C, 5 % derate | 0.427 / 0.368 ns |
+| setup / hold slack, ff 1.95 V -40 C, 5 % derate | 3.765 / 0.150 ns |
+| cells, cell area | 440 (and 140 taps), 4756 um2 |
+
+The flow times clk_ref at 50 ns and div16 at 6.5 ns (2.46 GHz over 16). The crossings are
+bounded by `set_max_delay -ignore_clock_latency` with `set_false_path -hold`, outside any clock
+group.
+
+## 9. Test
+
+doc/tester.md gives the tester procedure. The tester applies VDD, IREF and a 20 MHz clk_ref,
+resets the trim logic, raises start and waits at most 250 us for done. It then stores code and
+out_of_range. A part that reports out_of_range, or whose done stays low, is rejected.
+
+## 10. Open items
+
+The following items are unmet and stand in `signoff/pending`.
+- The largest device terminal pair across a 0-to-63 code step is 1.9818 V at fast_hot against
+  1.98 V: the macro's own VDD - VSS rings over the source's 1.98 V (doc/failures.md, 3.9, 3.12).
+- At the crossing ff, 1.98 V, -40 C a settled pair reaches just over 1.98 V (doc/crossings.md).
+- Stretch rows missed: phase noise -119.2 against -121 dBc/Hz at tt, model drift 2.15 against
+  1.5 % at slow_hot.
