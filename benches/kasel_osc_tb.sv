@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------------
-// kasel_osc_tb.sv   model frequencies at every code and both temperature ends
+// kasel_osc_tb.sv   model frequencies by code and temperature
 // ------------------------------------------------------------------------------------------------
 `timescale 1ps / 1fs
 

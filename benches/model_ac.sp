@@ -1,6 +1,6 @@
 * model_ac: differential admittance of the Kasel oscillator at the single-bit codes
 * ------------------------------------------------------------------------------------------------
-* model_ac.sp    tank admittance at codes 0, 1, 2, 4, 8, 16, 32
+* model_ac.sp    tank admittance at the single-bit codes
 * ------------------------------------------------------------------------------------------------
 * kasel/model_bench.py fills the marked fields. Small-signal ac about the DC equilibrium of the
 * closed oscillator, one code after another on one kasel_vco. A bit's capacitance is its code's
