@@ -7,7 +7,9 @@
 #   make gen    regenerate the coil model and the core netlists
 #   make layout draw kasel_core and kasel_core_open into build/layout
 #   make crossings -j4   start-up, trim and tran at the crossings outside the locked corners
+#                        (-k runs them all past a missed row)
 #   make flow   the trim logic through the stock flow: route violations and corner slacks
+#   make plots  the datasheet's plots from the last signoff run of signoff/kasel.toml
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 

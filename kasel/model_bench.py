@@ -38,11 +38,12 @@ class Coil:
     y_shunt: np.ndarray     # interwinding and oxide paths
 
     def y(self, f):
-        zs = np.interp(f, self.f, self.z_series.real) + 1j * np.interp(f, self.f, self.z_series.imag)
-        ys = np.interp(f, self.f, self.y_shunt.real) + 1j * np.interp(f, self.f, self.y_shunt.imag)
         if not self.f[0] <= f <= self.f[-1]:
             raise MeasureError(f"{f:.4g} Hz lies outside the coil's sweep")
-        return 1 / zs + ys
+        return 1 / self._at(f, self.z_series) + self._at(f, self.y_shunt)
+
+    def _at(self, f, z):
+        return np.interp(f, self.f, z.real) + 1j * np.interp(f, self.f, z.imag)
 
     def at_ref(self):
         k = int(np.argmin(abs(self.f - F_REF)))
@@ -95,6 +96,10 @@ class Drive:
     i3: complex             # third-harmonic current, phasor
     v3: complex             # third-harmonic voltage applied
 
+    def c_rest(self, coil):
+        """C of all but the coil at the drive's frequency."""
+        return (self.y - coil.y(self.f)).imag / (2 * np.pi * self.f)
+
 
 def drive_run(env, run_dir, code, amp, f, v3=0j):
     name = f"drive_code{code:02d}_{amp * 1e3:.0f}mV" + ("_h3" if v3 else "")
@@ -121,7 +126,7 @@ def third_harmonic(drive, coil, f):
     """Newton step on the tank voltage's third harmonic, toward no third-harmonic current from
     the source (the coil takes what the core gives). The core's own admittance at 3f is taken as
     j 3w C of its fundamental C, so V3' = V3 - I3 / (Y_coil(3f) + j 3w C)."""
-    c_rest = (drive.y - coil.y(drive.f)).imag / (2 * np.pi * drive.f)
+    c_rest = drive.c_rest(coil)
     return drive.v3 - drive.i3 / (coil.y(3 * f) + 1j * 3 * 2 * np.pi * f * c_rest)
 
 
@@ -135,8 +140,7 @@ def frequency(c_total, l_h, rl):
 def resonance(drive, coil):
     """Frequency where the driven admittance's susceptance meets the coil's, from its C."""
     p = coil.at_ref()
-    c = (drive.y - coil.y(drive.f)).imag / (2 * np.pi * drive.f)
-    return frequency(c + p["C_COIL_F"], p["L_H"], p["RL_OHM"])
+    return frequency(drive.c_rest(coil) + p["C_COIL_F"], p["L_H"], p["RL_OHM"])
 
 
 def large_signal(env, run_dir, code, f_small, coil, pool):
@@ -162,9 +166,8 @@ def large_signal(env, run_dir, code, f_small, coil, pool):
     f_amp = f_est[0] + x * (f_est[1] - f_est[0])
     v3_amp = v3[0] + x * (v3[1] - v3[0])
     final = drive_run(env, run_dir, code, amp, f_amp, v3_amp)
-    c_pure = pure[0].y.imag / (2 * np.pi * f_small) * (1 - x) + pure[1].y.imag / (2 * np.pi * f_small) * x
-    c_pure -= coil.y(f_small).imag / (2 * np.pi * f_small)
-    c = (final.y - coil.y(final.f)).imag / (2 * np.pi * final.f)
+    c_pure = pure[0].c_rest(coil) * (1 - x) + pure[1].c_rest(coil) * x
+    c = final.c_rest(coil)
     g_final = final.y.real
     return {"amp": amp, "c": c, "c_pure": c_pure, "g_left": g_final, "v3": abs(v3_amp),
             "i3_left": abs(final.i3)}
@@ -264,8 +267,9 @@ def main():
     for k, v in p.items():
         print(f"model: {k:<10} = {v:.6g}")
     for c in DRIVEN:
-        print(f"model: driven code {c}: amplitude {ls[c]['amp']:.4f} V, V3 {ls[c]['v3'] * 1e3:.1f} mV,"
-              f" C {ls[c]['c'] * 1e15:.2f} fF (pure sine {ls[c]['c_pure'] * 1e15:.2f} fF),"
+        print(f"model: driven code {c}: amplitude {ls[c]['amp']:.4f} V,"
+              f" V3 {ls[c]['v3'] * 1e3:.1f} mV, C {ls[c]['c'] * 1e15:.2f} fF"
+              f" (pure sine {ls[c]['c_pure'] * 1e15:.2f} fF),"
               f" loss left {ls[c]['g_left'] * 1e6:.1f} uS, I3 left {ls[c]['i3_left'] * 1e3:.3f} mA")
     err = {c: (f_model[c] - tran[c].f_hz) / tran[c].f_hz * 100 for c in CODES}
     fig = {"err_pct": max(abs(e) for e in err.values())}

@@ -155,6 +155,7 @@ crossings outside the locked corners are in doc/crossings.md.
     make flow       # the trim logic through the stock OpenROAD flow (build/flow)
     make plots      # the datasheet's plots from the last signoff run of signoff/kasel.toml
     make crossings -j4   # start-up, trim and tran at the crossings of doc/crossings.md
+                         # (-k goes on past a missed row)
 
 `.ci/run` installs what CI uses (pytest, NumPy and klayout from PyPI), calls `make test`, prints
 `signoff/pending` and its wall time.
