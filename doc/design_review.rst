@@ -18,9 +18,10 @@ covers it with its result.
 Unless a row says otherwise, results come from the extracted core (kasel_core and
 kasel_core_open extracted by Magic with parasitics "c", the other blocks as schematics) in
 the sign-off run ``signoff run signoff/kasel.toml`` that `.ci/run` made on a clean clone at commit
-c4fafd5 (the full run). Later commits changed documents only. Figures from earlier circuits are
-marked as such. Severity is high when a locked row or the function fails, medium when a figure or a
-method is biased, low when only the documents or the form are affected.
+c4fafd5 (the full run). Later commits did not change the circuit, and `.ci/run` at a294b6a gave
+the same figures. Figures from earlier circuits are marked as such. Severity is high when a locked
+row or the function fails, medium when a figure or a method is biased, low when only the documents
+or the form are affected.
 
 2. Plan review (R1 to R13)
 ==========================
@@ -372,9 +373,9 @@ listed in the following table.
 7. Bank placement (P1 to P4)
 ============================
 
-The bank's placement was changed after the model bench found bit 1's weight at 0.975 (doc/failures.md,
-4.3). The new placement was reviewed on the specification and doc/floorplan.md alone. Its findings
-are listed in the following table.
+The bank's placement was changed after the model bench found bit 1's weight at 0.975
+(doc/failures.md, 4.3). The new placement was reviewed on the specification and doc/floorplan.md
+alone. Its findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -229,6 +229,9 @@ def render(g):
         "A frequency model takes the series L and RL with C_coil; L at f already holds C_coil.",
     ]
     head = [
+        "* " + "-" * 96,
+        "* kasel_coil.spice    tank coil, pi model of the metal-5 spiral",
+        "* " + "-" * 96,
         "* GENERATED FILE - do not edit by hand. Made from kasel/coil_geometry.toml by",
         f"*   {COMMAND}",
         "* kasel_coil: the tank coil, a pi model of a planar spiral on metal 5 (equations and",

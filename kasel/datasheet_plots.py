@@ -13,7 +13,7 @@ import matplotlib
 import numpy as np
 
 from kasel.leeson import leeson_dbc, psig
-from kasel.measure import MeasureError, read_wrdata
+from kasel.measure import MeasureError, read_wrdata, require
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -36,12 +36,6 @@ def figures(path):
     return out
 
 
-def need(fig, names, path):
-    missing = [n for n in names if n not in fig]
-    if missing:
-        raise MeasureError(f"{path}: no {', '.join(missing)}")
-
-
 def frequency_plot(spec, out):
     fig, ax = plt.subplots(**FIGURE)
     for corner in CORNERS:
@@ -53,7 +47,7 @@ def frequency_plot(spec, out):
         log = os.path.join(folder, "command.log")
         f = figures(log)
         names = [f"f_tran_code{c}_ghz" for c in (0, 32, 63)]
-        need(f, names, log)
+        require(f, names, log)
         ax.plot((0, 32, 63), [f[n] for n in names], "o", color=line.get_color(),
                 label=f"{corner}, transistors")
     ax.axhline(2.0, color="0.5", lw=0.8, ls="--")
@@ -70,7 +64,8 @@ def frequency_plot(spec, out):
 def phase_noise_plot(spec, out):
     log = os.path.join(spec, "trim", "tt", "command.log")
     f = figures(log)
-    need(f, ("f_ghz", "noise_factor", "q_loaded", "rp_ohm", "amp_fund_v", "f_corner_hz"), log)
+    require(f, ("f_ghz", "noise_factor", "q_loaded", "rp_ohm", "amp_fund_v", "f_corner_hz",
+               "pn_1m_dbc"), log)
     offsets = np.logspace(4, 7, 61)
     temp_k = 27 + 273.15
     pn = [leeson_dbc(df, f["f_ghz"] * 1e9, f["noise_factor"], temp_k,

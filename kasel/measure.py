@@ -25,6 +25,12 @@ class MeasureError(Exception):
     """A record that cannot give the figure asked for."""
 
 
+def require(d, names, path):
+    for k in names:
+        if k not in d:
+            raise MeasureError(f"{k} missing from {path}")
+
+
 def read_wrdata(path, scale="time"):
     """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
 

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from kasel.measure import MeasureError, average_power, oscillation, read_wrdata, startup_time
+from kasel.measure import (MeasureError, average_power, oscillation, read_wrdata, require,
+                           startup_time)
 from kasel.stress import PROBED_CORE_NETS, macro_pairs, worst_pair
 
 # ---- limits and windows
@@ -19,12 +20,6 @@ V_FWD = 0.3             # a junction forward by more than this is taken as condu
 TP, TN, VTOP = "xvco.tp", "xvco.tn", "xvco.vtop"
 GB1, GB2 = "xvco.xbuf.gb1", "xvco.xbuf.gb2"
 PLATES = tuple(f"xvco.xcore.{n}" for n in PROBED_CORE_NETS)
-
-
-def require(d, names, path):
-    for k in names:
-        if k not in d:
-            raise MeasureError(f"vector {k} missing from {path}")
 
 
 def swing_rules(w):

@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------------------------
+* kasel_coil.spice    tank coil, pi model of the metal-5 spiral
+* ------------------------------------------------------------------------------------------------
 * GENERATED FILE - do not edit by hand. Made from kasel/coil_geometry.toml by
 *   python3 -m kasel.coil kasel/coil_geometry.toml -o spice/kasel_coil.spice
 * kasel_coil: the tank coil, a pi model of a planar spiral on metal 5 (equations and

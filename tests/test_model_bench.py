@@ -58,7 +58,7 @@ def test_coil_outside_its_sweep_fails():
 
 # ---- third harmonic ----------------------------------------------------------------------------
 
-def linear_core(i_nl, c_core, k, f):
+def linear_core(i_nl, c_core, f):
     """A core whose third-harmonic current is i_nl plus j 3w C V3, driven at f."""
     co = coil()
     w = 2 * np.pi * f
@@ -72,7 +72,7 @@ def linear_core(i_nl, c_core, k, f):
 
 def test_newton_step_cancels_a_linear_cores_third_harmonic():
     f = 2.1e9
-    co, run = linear_core(2e-3 - 4e-3j, 1.1e-12, 0, f)
+    co, run = linear_core(2e-3 - 4e-3j, 1.1e-12, f)
     v3 = mb.third_harmonic(run(0j), co, f)
     # the source then gives no current at 3f: the coil takes all that the core gives
     assert abs(run(v3).i3) < 1e-12
@@ -83,8 +83,8 @@ def test_newton_step_cancels_a_linear_cores_third_harmonic():
 
 def test_newton_step_scales_with_the_current():
     f = 2.1e9
-    co, run1 = linear_core(2e-3, 1.1e-12, 0, f)
-    co, run2 = linear_core(4e-3, 1.1e-12, 0, f)
+    co, run1 = linear_core(2e-3, 1.1e-12, f)
+    co, run2 = linear_core(4e-3, 1.1e-12, f)
     v1 = mb.third_harmonic(run1(0j), co, f)
     v2 = mb.third_harmonic(run2(0j), co, f)
     assert v2 == pytest.approx(2 * v1, rel=1e-9)

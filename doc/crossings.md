@@ -24,8 +24,9 @@ limits, but no row of a crossing is part of `.ci/run`.
 
 The figures below come from `make crossings` on the circuit of commit c4fafd5 on 2026-12-25, all
 15 runs completed. They took three invocations of make, since make stops starting runs at the
-first row missed, and later commits changed documents only. signoff marks each row "on the schematic" for the same reason
-as in the README: the bit drivers, the buffer and the decoupling have no layout.
+first row missed; later commits did not change the circuit. signoff marks each row "on the
+schematic" for the same reason as in the README: the bit drivers, the buffer and the decoupling
+have no layout.
 
 | figure | ss_cold_typrc | ff_hot_lowvdd | ff_cold_highvdd | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|

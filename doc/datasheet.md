@@ -238,6 +238,7 @@ The following items are unmet and stand in `signoff/pending`.
 - The largest device terminal pair across a 0-to-63 code step is 1.9818 V at fast_hot against
   1.98 V: the macro's own VDD - VSS rings over the source's 1.98 V (doc/failures.md, 3.9, 3.12).
 - At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.9811 V against 1.98 V: a gate
-  driver's GN at VDD against its off gate bus, which ripples about 2 mV under VSS (doc/crossings.md).
+  driver's GN at VDD against its off gate bus, which ripples about 2 mV under VSS
+  (doc/crossings.md).
 - Stretch rows missed: phase noise -119.2 against -121 dBc/Hz at tt, model drift 2.15 against
   1.5 % at slow_hot.
