@@ -2,6 +2,7 @@
 # Makefile          build, simulation, layout and test targets
 # ------------------------------------------------------------------------------------------------
 #   make sim    the whole oscillator at typical (tran bench): frequency, amplitude, power
+#   make esr    the drawn core's tank series resistance and supply drops, into doc/tank_esr.md
 #   make test   pytest, the generated files against their generators, and signoff on every
 #               configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make gen    regenerate the coil model and the core netlists
@@ -17,9 +18,9 @@ CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_hig
 CROSSING_BENCHES = startup trim tran
 CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
 
-.PHONY: sim test gen check-generated pytest signoff layout crossings flow plots
+.PHONY: sim test gen check-generated pytest signoff layout esr crossings flow plots
 
-sim:
+sim: layout
 	signoff sim signoff/kasel.toml tran --corner tt
 
 gen:
@@ -28,6 +29,9 @@ gen:
 
 layout:
 	$(PYTHON_EXE) layout/kasel_core.py build/layout
+
+esr: layout
+	$(PYTHON) -m kasel.esr
 
 crossings: $(CROSSING_RUNS)
 

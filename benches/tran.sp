@@ -61,7 +61,7 @@ save vsup#branch d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xv
 + xvco.xctl.xdrv3.gx xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp xvco.xctl.xdrv4.gn
 + xvco.xctl.xdrv4.gx xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp xvco.xctl.xdrv5.gn
 + xvco.xctl.xdrv5.gx xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
-+ xvco.tpc xvco.tpm xvco.tnc xvco.tnm xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
++ xvco.tpc xvco.tpe xvco.tnc xvco.tne xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
 + xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
 + xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
 + xvco.xcore.u5_00b
@@ -79,7 +79,7 @@ wrdata tran_wave.dat vd vo idd d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco
 + xvco.xctl.xdrv3.gn xvco.xctl.xdrv3.gx xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp
 + xvco.xctl.xdrv4.gn xvco.xctl.xdrv4.gx xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp
 + xvco.xctl.xdrv5.gn xvco.xctl.xdrv5.gx xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
-+ xvco.tpc xvco.tpm xvco.tnc xvco.tnm xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
++ xvco.tpc xvco.tpe xvco.tnc xvco.tne xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
 + xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
 + xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
 + xvco.xcore.u5_00b

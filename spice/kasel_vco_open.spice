@@ -11,26 +11,29 @@ XBUF TPL TNL IREF OUTP OUTN VDD VSS kasel_buf
 XDECAP VDD VSS kasel_decap
 
 * ------------------------------------------------------------------------------------------------
-* Tank routes inside the core
+* Tank loop resistance
 * ------------------------------------------------------------------------------------------------
-* The core's extraction holds capacitance only, so the series resistance of its tank routes is
-* added here with the kit's metal resistor models (layout/kasel_core.py reports the squares). The
-* circulating current leaves the metal-5 bus along the bank and reaches the pairs at its far end
-* (about a quarter of the tank's capacitance), so each length is weighted by the mean square of
-* the current it carries: 0.44 of the metal-5 bus (126.9 and 123.3 um from the coil port to the
-* farthest device, build/layout/kasel_core_routes.txt), and 1/16 of a third of the metal-4 strap.
-RTP5 TPL TPM sky130_fd_pr__res_generic_m5 w=10   l=55.8
-RTP4 TPM TP   sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
-RTN5 TNL TNM sky130_fd_pr__res_generic_m5 w=10   l=54.3
-RTN4 TNM TN   sky130_fd_pr__res_generic_m4 w=1.47 l=0.7
+* The core's extraction holds capacitance only, so the tank loop's series resistance is added here
+* with the kit's metal resistor models, which follow its sheet-resistance corners and temperature.
+* Inside the core: each side's resistance at code 63 from the coil port to the distributed tank
+* capacitance, from an rc extraction solved at f0 (make esr, doc/tank_esr.md), typed as metal 4
+* of the same squares at 27 C. Code 63 draws the most current through the bank's fingers.
+RTPC TPE TP   sky130_fd_pr__res_generic_m4 w=10 l=65.08
+RTNC TNE TN   sky130_fd_pr__res_generic_m4 w=10 l=66.38
+* Route from the core's edge to the coil's ports: 40 um of metal 4 and 5 stacked, 10 um wide.
+RTP5 TPL  TPE  sky130_fd_pr__res_generic_m5 w=10 l=40
+RTP4 TPL  TPE  sky130_fd_pr__res_generic_m4 w=10 l=40
+RTN5 TNL  TNE  sky130_fd_pr__res_generic_m5 w=10 l=40
+RTN4 TNL  TNE  sky130_fd_pr__res_generic_m4 w=10 l=40
 
 * ------------------------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------------------------
 * C to VSS at about 0.1 fF/um of metal 3-5 over substrate, from the floorplan's route lengths.
-* Tank, core to coil and buffer: 150 um of wide metal 5 a side
-CWTP TPL VSS 15f
-CWTN TNL VSS 15f
+* Tank, core's edge to coil and buffer: 40 um of metal 4 and 5 stacked, 10 um wide, about
+* 0.2 fF/um a side
+CWTP TPL VSS 8f
+CWTN TNL VSS 8f
 * IREF and VBP, pin to tail and buffer bias: 250 um
 CWIR IREF VSS 25f
 * Outputs, buffer to the macro's edge: 80 um a side
