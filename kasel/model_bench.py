@@ -246,13 +246,33 @@ def parameters(env, run_dir, pool):
     return p, ls
 
 
-def main():
+def weights(env, run_dir):
+    """Bit weights alone, from the coil's and the bank's ac at the corner."""
+    temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    try:
+        bits, _ = bank_run(env, run_dir, temp, vdd, coil_run(env, run_dir, temp))
+    except (MeasureError, RuntimeError, ValueError) as e:
+        print(f"model: {e}", file=sys.stderr)
+        return 1
+    for i, b in enumerate(bits):
+        print(f"c{i}_ff = {b * 1e15:.6g}")
+    for i in range(1, 6):
+        print(f"weight_bit{i} = {bits[i] / (2 ** i * bits[0]):.6g}")
+    return 0
+
+
+def main(argv):
     env = os.environ
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
         if not env.get(k):
             print(f"model: ${k} is not set", file=sys.stderr)
             return 2
     run_dir = env["SIGNOFF_DIR"]
+    if argv == ["weights"]:
+        return weights(env, run_dir)
+    if argv:
+        print(f"model: unknown arguments {' '.join(argv)}", file=sys.stderr)
+        return 2
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             p, ls = parameters(env, run_dir, pool)
@@ -289,4 +309,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
