@@ -59,7 +59,7 @@ save d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xvco.g3 xvco.g
 + xvco.tpc xvco.tpe xvco.tnc xvco.tne xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
 + xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
 + xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
-+ xvco.xcore.u5_00b
++ xvco.xcore.u5_00b xvco.xcore.vg xvco.xcore.xtail_vnr xvco.xcore.xgm_gp1 xvco.xcore.xgm_gp2
 tran 4p 150n 0 4p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata codestep_wave.dat vd d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xvco.g3
@@ -75,6 +75,6 @@ wrdata codestep_wave.dat vd d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1
 + xvco.tpc xvco.tpe xvco.tnc xvco.tne xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
 + xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
 + xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
-+ xvco.xcore.u5_00b
++ xvco.xcore.u5_00b xvco.xcore.vg xvco.xcore.xtail_vnr xvco.xcore.xgm_gp1 xvco.xcore.xgm_gp2
 .endc
 .end

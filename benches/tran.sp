@@ -64,7 +64,7 @@ save vsup#branch d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xv
 + xvco.tpc xvco.tpe xvco.tnc xvco.tne xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
 + xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
 + xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
-+ xvco.xcore.u5_00b
++ xvco.xcore.u5_00b xvco.xcore.vg xvco.xcore.xtail_vnr xvco.xcore.xgm_gp1 xvco.xcore.xgm_gp2
 tran 4p 300n 0 4p
 let vd = v(xvco.tp) - v(xvco.tn)
 let vo = v(outp) - v(outn)
@@ -82,6 +82,6 @@ wrdata tran_wave.dat vd vo idd d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco
 + xvco.tpc xvco.tpe xvco.tnc xvco.tne xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
 + xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
 + xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
-+ xvco.xcore.u5_00b
++ xvco.xcore.u5_00b xvco.xcore.vg xvco.xcore.xtail_vnr xvco.xcore.xgm_gp1 xvco.xcore.xgm_gp2
 .endc
 .end

@@ -14,14 +14,16 @@ SPICE = os.path.join(ROOT, "spice")
 
 # ---- netlists judged
 # The leaves outside the drawn core are judged on every net. Inside the core a pair of its
-# schematic's devices counts when both nets are ports or probed nets: the plates of the first
-# unit cell of each bit, which the layout labels with their schematic names.
+# schematic's devices counts when both nets are ports or nets that the extraction labels: the
+# plates of the first unit cell of each bit, V_G, the reference node of the V_G source and the
+# PMOS gates. The extraction names a net x1/n as x1_n.
 TOP = "kasel_vco"
 TOP_FILE = "kasel_vco.spice"
 LEAF_FILES = ("kasel_bank_ctl.spice", "kasel_buf.spice", "kasel_decap.spice", "kasel_coil.spice")
 CORE = "kasel_core"
 CORE_FILE = "kasel_core.spice"
 PROBED_CORE_NETS = tuple(f"u{bit}_00{plate}" for bit in range(6) for plate in ("a", "b"))
+PROBED_INNER_NETS = ("vg", "xtail.vnr", "xgm.gp1", "xgm.gp2")
 
 # ---- bench nets
 # The bench instantiates kasel_vco as XVCO with these nets on its pins; VSS is ground.
@@ -121,10 +123,11 @@ def macro_pairs(spice_dir=SPICE):
         if master == CORE:
             core_ports = core[CORE][0]
             path = f"{INSTANCE}.{inst.lower()}"
-            probed = {f"{path}.{n}" for n in PROBED_CORE_NETS}
+            probed = {f"{path}.{n}": f"{path}.{n.replace('.', '_')}"
+                      for n in PROBED_CORE_NETS + PROBED_INNER_NETS}
             inside = flatten(core, CORE, {p: f"@{n}" for p, n in zip(core_ports, outer)}, path)
             kept = _pairs(inside, lambda n: n.startswith("@") or n in probed)
-            pairs |= {(a.lstrip("@"), b.lstrip("@")) for a, b in kept}
+            pairs |= {tuple(sorted(probed.get(n, n.lstrip("@")) for n in pair)) for pair in kept}
         elif master in leaves:
             sub_ports = leaves[master][0]
             pairs |= _pairs(flatten(leaves, master, dict(zip(sub_ports, outer)),

@@ -30,15 +30,25 @@ def test_known_pairs_of_the_macro(pairs):
         assert p in pairs, p
 
 
-def test_only_probed_plates_inside_the_core(pairs):
+def test_only_labelled_nets_inside_the_core(pairs):
     inside = {n for n in nets_of(pairs) if "xcore" in n}
-    assert inside == {f"xvco.xcore.u{b}_00{p}" for b in range(6) for p in "ab"}
+    assert inside == ({f"xvco.xcore.u{b}_00{p}" for b in range(6) for p in "ab"}
+                      | {"xvco.xcore.vg", "xvco.xcore.xtail_vnr", "xvco.xcore.xgm_gp1",
+                         "xvco.xcore.xgm_gp2"})
     # switch across the plates, its gate bus, the clamp's rail, the plate's bottom on the tank
     for p in [("xvco.xcore.u5_00a", "xvco.xcore.u5_00b"), ("xvco.g5", "xvco.xcore.u5_00a"),
               ("xvco.r0", "xvco.xcore.u0_00b"), ("xvco.tpc", "xvco.xcore.u3_00a")]:
         assert p in pairs, p
     # a bit's on-state plate pull-down joins its G and R buses
     assert ("xvco.g0", "xvco.r0") in pairs
+
+
+def test_inner_nets_under_their_extracted_names(pairs):
+    # PMOS gate to its body and drain, gate bias device from gate to V_G, the V_G sink's gate
+    for p in [("xvco.vtop", "xvco.xcore.xgm_gp1"), ("xvco.tnc", "xvco.xcore.xgm_gp2"),
+              ("xvco.xcore.vg", "xvco.xcore.xgm_gp1"), ("0", "xvco.xcore.xtail_vnr")]:
+        assert p in pairs, p
+    assert not any("xgm.gp" in n or "xtail.vnr" in n for n in nets_of(pairs))
 
 
 def test_nested_instances_are_flattened(tmp_path):
