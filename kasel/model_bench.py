@@ -19,6 +19,7 @@ TEMPS = (-40.0, 105.0)      # drift's ends
 DVDD = 0.05                 # supply step of the C_FIX_DV runs
 CODES = (0, 32, 63)         # compared with the transistors
 DRIVEN = (0, 63)            # large-signal runs
+DRIFT_CODE = 32             # large-signal runs and transients at both temperature ends
 AMPS = (1.25, 1.65)         # first two drive amplitudes, V peak differential
 DRIVE_STEP = "4p"
 DRIVE_STOP = 12e-9
@@ -101,10 +102,12 @@ class Drive:
         return (self.y - coil.y(self.f)).imag / (2 * np.pi * self.f)
 
 
-def drive_run(env, run_dir, code, amp, f, v3=0j):
-    name = f"drive_code{code:02d}_{amp * 1e3:.0f}mV" + ("_h3" if v3 else "")
+def drive_run(env, run_dir, code, amp, f, v3=0j, temp=None):
+    name = (f"drive_code{code:02d}_{amp * 1e3:.0f}mV" + ("_h3" if v3 else "")
+            + ("" if temp is None else f"_{temp:+.0f}C"))
     fields = code_fields(code, env)
-    fields.update(TEMP=env["SIGNOFF_TEMP"], VDD=env["SIGNOFF_VDD"], OUT=name,
+    fields.update(TEMP=env["SIGNOFF_TEMP"] if temp is None else f"{temp:g}",
+                  VDD=env["SIGNOFF_VDD"], OUT=name,
                   AMP=f"{amp:.6g}", FREQ=f"{f:.9g}", AMP3=f"{abs(v3):.6g}",
                   PHASE3=f"{np.angle(v3):.6f}", RISE=f"{DRIVE_RISE:.3g}", STEP=DRIVE_STEP,
                   STOP=f"{DRIVE_STOP:.3g}")
@@ -143,18 +146,18 @@ def resonance(drive, coil):
     return frequency(drive.c_rest(coil) + p["C_COIL_F"], p["L_H"], p["RL_OHM"])
 
 
-def large_signal(env, run_dir, code, f_small, coil, pool):
+def large_signal(env, run_dir, code, f_small, coil, pool, temp=None):
     """C of all but the coil at code's amplitude, its third harmonic applied.
 
     Each amplitude is run twice: with a pure sine, whose third-harmonic current gives a first V3,
     then with that V3, whose residual third-harmonic current gives a second. The amplitude where
     the loss balances (Re Y of the core, bank, buffer and coil is zero) is found by a secant
     through the two, and run once more with the second V3."""
-    pure = list(pool.map(lambda a: drive_run(env, run_dir, code, a, f_small), AMPS))
+    pure = list(pool.map(lambda a: drive_run(env, run_dir, code, a, f_small, temp=temp), AMPS))
     f_est = [resonance(d, coil) for d in pure]
     v3 = [third_harmonic(d, coil, fe) for d, fe in zip(pure, f_est)]
-    full = list(pool.map(lambda k: drive_run(env, run_dir, code, AMPS[k], f_est[k], v3[k]),
-                         range(2)))
+    full = list(pool.map(lambda k: drive_run(env, run_dir, code, AMPS[k], f_est[k], v3[k],
+                                             temp=temp), range(2)))
     v3 = [third_harmonic(d, coil, fe) for d, fe in zip(full, f_est)]
     g = [d.y.real for d in full]
     if g[0] == g[1]:
@@ -165,7 +168,7 @@ def large_signal(env, run_dir, code, f_small, coil, pool):
     x = (amp - AMPS[0]) / (AMPS[1] - AMPS[0])
     f_amp = f_est[0] + x * (f_est[1] - f_est[0])
     v3_amp = v3[0] + x * (v3[1] - v3[0])
-    final = drive_run(env, run_dir, code, amp, f_amp, v3_amp)
+    final = drive_run(env, run_dir, code, amp, f_amp, v3_amp, temp=temp)
     c_pure = pure[0].c_rest(coil) * (1 - x) + pure[1].c_rest(coil) * x
     c = final.c_rest(coil)
     g_final = final.y.real
@@ -238,12 +241,47 @@ def parameters(env, run_dir, pool):
     p["C_HARM_F"] = ls[0]["c"] - ls[0]["c_pure"]
     p["K_BANK"] = (ls[63]["c"] - ls[0]["c"]) / sum(bits) - 1
     p["C_FIX_DV"] = (banks[(temp, vdd + DVDD)][1] - banks[(temp, vdd - DVDD)][1]) / (2 * DVDD)
-    p["C_FIX_DT"] = (banks[(TEMPS[1], vdd)][1] - banks[(TEMPS[0], vdd)][1]) / (TEMPS[1] - TEMPS[0])
     for i, b in enumerate(bits):
         p[f"C{i}_F"] = b
     sums = {t: sum(banks[(t, vdd)][0]) for t in TEMPS}
     p["C_BIT_TC"] = (sums[TEMPS[1]] - sums[TEMPS[0]]) / (TEMPS[1] - TEMPS[0]) / sum(bits)
+
+    # The fixed part's temperature slope comes from the large-signal C at DRIFT_CODE at both
+    # ends, less the bank's own small-signal slope: the amplitude, and with it the pairs' mean
+    # capacitance, moves with temperature.
+    f_end = {t: frequency(banks[(t, vdd)][1] + sum(b for i, b in enumerate(banks[(t, vdd)][0])
+                                                   if DRIFT_CODE >> i & 1)
+                          + coils[t].at_ref()["C_COIL_F"], p["L_H"], coils[t].at_ref()["RL_OHM"])
+             for t in TEMPS}
+    ls_end = {t: large_signal(env, run_dir, DRIFT_CODE, f_end[t], coils[t], pool, temp=t)
+              for t in TEMPS}
+    bank_drift = sum(b for i, b in enumerate(bits) if DRIFT_CODE >> i & 1)
+    p["C_FIX_DT"] = ((ls_end[TEMPS[1]]["c"] - ls_end[TEMPS[0]]["c"]) / (TEMPS[1] - TEMPS[0])
+                     - (1 + p["K_BANK"]) * bank_drift * p["C_BIT_TC"])
+    ls.update({(DRIFT_CODE, t): v for t, v in ls_end.items()})
     return p, ls
+
+
+def header_at(env, run_dir, temp):
+    """A copy of the corner's header at another temperature."""
+    text = open(env["SIGNOFF_HEADER"]).read()
+    lines = text.splitlines()
+    k = [i for i, line in enumerate(lines) if line.lower().startswith(".temp ")]
+    if len(k) != 1:
+        raise MeasureError(f"{env['SIGNOFF_HEADER']}: {len(k)} .temp lines, one expected")
+    lines[k[0]] = f".temp {temp:g}"
+    path = os.path.join(run_dir, f"header_{temp:+.0f}C.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path
+
+
+def end_transient(env, run_dir, temp):
+    """DRIFT_CODE's transient at a temperature end other than the corner's."""
+    sub = os.path.join(run_dir, f"temp_{temp:+.0f}C")
+    os.makedirs(sub, exist_ok=True)
+    env_t = dict(env, SIGNOFF_HEADER=header_at(env, run_dir, temp))
+    return transient(DRIFT_CODE, env_t, sub).osc
 
 
 def weights(env, run_dir):
@@ -278,6 +316,12 @@ def main(argv):
             p, ls = parameters(env, run_dir, pool)
             f_model, f_temp = run_model(run_dir, p)
             tran = dict(zip(CODES, pool.map(lambda c: transient(c, env, run_dir).osc, CODES)))
+            temp = float(env["SIGNOFF_TEMP"])
+            others = [t for t in TEMPS if t != temp]
+            tran_end = dict(zip(others, pool.map(lambda t: end_transient(env, run_dir, t),
+                                                 others)))
+            if temp in TEMPS:
+                tran_end[temp] = tran[DRIFT_CODE]
     except (MeasureError, RuntimeError, ValueError) as e:
         print(f"model: {e}", file=sys.stderr)
         return 1
@@ -286,7 +330,7 @@ def main(argv):
         f.writelines(f"{c},{f_model[c]:.9e}\n" for c in range(64))
     for k, v in p.items():
         print(f"model: {k:<10} = {v:.6g}")
-    for c in DRIVEN:
+    for c in ls:
         print(f"model: driven code {c}: amplitude {ls[c]['amp']:.4f} V,"
               f" V3 {ls[c]['v3'] * 1e3:.1f} mV, C {ls[c]['c'] * 1e15:.2f} fF"
               f" (pure sine {ls[c]['c_pure'] * 1e15:.2f} fF),"
@@ -298,7 +342,12 @@ def main(argv):
         fig[f"f_tran_code{c}_ghz"] = tran[c].f_hz * 1e-9
     fig["f_code0_ghz"] = f_model[0] * 1e-9
     fig["f_code63_ghz"] = f_model[63] * 1e-9
-    fig["drift_pct"] = abs(f_temp[TEMPS[1]] - f_temp[TEMPS[0]]) / f_model[32] * 100
+    fig["drift_pct"] = abs(f_temp[TEMPS[1]] - f_temp[TEMPS[0]]) / f_model[DRIFT_CODE] * 100
+    fig["drift_tran_pct"] = (abs(tran_end[TEMPS[1]].f_hz - tran_end[TEMPS[0]].f_hz)
+                             / tran[DRIFT_CODE].f_hz * 100)
+    for t, name in zip(TEMPS, ("cold", "hot")):
+        fig[f"err_pct_{name}"] = (f_temp[t] - tran_end[t].f_hz) / tran_end[t].f_hz * 100
+        fig[f"f_tran_{name}_ghz"] = tran_end[t].f_hz * 1e-9
     for i in range(1, 6):
         fig[f"weight_bit{i}"] = p[f"C{i}_F"] / (2 ** i * p["C0_F"])
     fig["step_max_mhz"] = max(f_model[c] - f_model[c + 1] for c in range(63)) * 1e-6
