@@ -11,6 +11,7 @@
 #                        (-k runs them all past a missed row)
 #   make flow   the trim logic through the stock flow: route violations and corner slacks
 #   make plots  the datasheet's plots from the last signoff run of signoff/kasel.toml
+#   make ctable the tank's capacitance by contributor from the same run
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
@@ -18,7 +19,7 @@ CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_hig
 CROSSING_BENCHES = startup trim tran
 CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
 
-.PHONY: sim test gen check-generated pytest signoff layout esr crossings flow plots
+.PHONY: sim test gen check-generated pytest signoff layout esr crossings flow plots ctable
 
 sim: layout
 	signoff sim signoff/kasel.toml tran --corner tt
@@ -61,3 +62,6 @@ test: check-generated pytest signoff
 
 plots:
 	$(PYTHON) -m kasel.datasheet_plots build/signoff/kasel/spec doc
+
+ctable:
+	$(PYTHON) -m kasel.ctable build/signoff/kasel/spec
