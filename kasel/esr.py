@@ -105,8 +105,9 @@ def esr(dir_c, fig_c, dir_rc):
         tn = z["rc"]["re_ztn"] - z["c"]["re_ztn"]
         if tp <= 0 or tn <= 0:
             raise MeasureError(f"code {c}: a series resistance is not positive ({tp:.4g}, {tn:.4g})")
-        c_diff = -1 / (2 * np.pi * f0 * z["c"]["im_zd"])
-        out[c] = {"f0": f0, "f0_rc": fig_rc_f0(dir_rc, c), "tp": tp, "tn": tn, "c_diff": c_diff}
+        c_diff = {k: -1 / (2 * np.pi * f0 * z[k]["im_zd"]) for k in z}
+        out[c] = {"f0": f0, "f0_rc": fig_rc_f0(dir_rc, c), "tp": tp, "tn": tn,
+                  "c_diff": c_diff["c"], "c_diff_rc": c_diff["rc"]}
     return out
 
 
@@ -234,19 +235,27 @@ def report(series, drop, supply):
         "capacitance-only one. Magic extracts at nominal sheet resistance.",
         "",
         "The series resistance of each side at f0 is listed in the following table, with the "
-        "core's differential capacitance on the capacitance-only extraction and the f0 that the "
+        "open core's differential capacitance at f0 on both extractions and the f0 that the "
         "resistance extraction gives on its own. spice/kasel_vco.spice and "
         "spice/kasel_vco_open.spice take each side's code-63 figure.",
         "",
-        "| code | f0 (GHz) | TP (ohm) | TN (ohm) | differential (ohm) | core C (pF) "
-        "| f0, rc (GHz) |",
-        "|---|---|---|---|---|---|---|",
+        "| code | f0 (GHz) | TP (ohm) | TN (ohm) | differential (ohm) | core C, c (pF) "
+        "| core C, rc (pF) | f0, rc (GHz) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for c, s in series.items():
         lines.append(f"| {c} | {s['f0'] / 1e9:.4f} | {s['tp']:.4f} | {s['tn']:.4f} | "
                      f"{s['tp'] + s['tn']:.4f} | {s['c_diff'] * 1e12:.4f} | "
-                     f"{s['f0_rc'] / 1e9:.4f} |")
+                     f"{s['c_diff_rc'] * 1e12:.4f} | {s['f0_rc'] / 1e9:.4f} |")
     lines += [
+        "",
+        "The resistance extraction also holds the pairs' gate poly and contact resistance, which "
+        "the capacitance-only view leaves out. The open core's capacitance differs little "
+        "between the two, so most of the lower closed-loop f0 comes through the cross-coupled "
+        "pairs, whose small-signal gm the gate's RC delays. In oscillation the core's "
+        "conductance is about the start-up ratio smaller than at the DC point, so the "
+        "large-signal shift should be that much smaller. No transient was run on the resistance "
+        "extraction to measure it.",
         "",
         "## 2. Supply drops",
         "",

@@ -50,6 +50,7 @@ def test_difference_at_the_capacitance_runs_f0(tmp_path):
     assert out[63]["tp"] == pytest.approx(0.3, abs=1e-9)
     assert out[63]["tn"] == pytest.approx(0.4, abs=1e-9)
     assert out[63]["c_diff"] == pytest.approx(C_DIFF, rel=1e-3)
+    assert out[63]["c_diff_rc"] == pytest.approx(C_DIFF, rel=1e-3)
     assert out[63]["f0_rc"] == pytest.approx(F0[63] - 40e6)
 
 
