@@ -401,6 +401,8 @@ CAP_Y = snap((CELL_H - UNIT_CW) // 2)
 assert STRIP_W >= 2900 and CELL_H >= UNIT_CW + 2600 and UNIT_CW >= 2100
 STRIP_CLEAR = 1200
 SPINE = 1000                   # met3 spine of a strip between its plates
+FINGER_H = 1000                # half height of a met4 tank finger
+NECK = 400                     # a spine under the other net's finger
 BUNDLE_W = len(CONTROL) * TRACK_P - (TRACK_P - TRACK_W)
 PAIR_W = 2 * CELL_W + 2 * STRIP_CLEAR + BUNDLE_W
 PAIR_GAP = 1400
@@ -847,6 +849,15 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
     y_low = min(level_y + [ya - 1300]) - 140 - 200
     y_high = max(level_y + [ya + ROWS * CELL_H - fw]) + fw + 140 + 200
     x_end = x0 + 4 * PAIR_W + 3 * PAIR_GAP
+    # Row 0's finger keeps 0.95 um below the row, clear of the fixed units' met4 plates under the
+    # array, and its pads keep 1.34 um from their capm, so it grows upwards and row 7 downwards.
+    fingers = []
+    for r, net in FINGERS:
+        y = ya + r * CELL_H
+        grow = 1100 if r in (0, ROWS - 1) else 0
+        f1 = y - 950 if r == 0 else y - FINGER_H - (grow if r == ROWS - 1 else 0)
+        f2 = y + FINGER_H + (grow if r == 0 else 0)
+        fingers.append((net, f1, f2))
     columns = []
     for p in range(COLUMNS // 2):
         px = x0 + p * (PAIR_W + PAIR_GAP)
@@ -854,34 +865,27 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             tp = (left, left + STRIP_W)
             tn = (left + CELL_W - STRIP_W, left + CELL_W)
             columns.append((tp, tn))
-            for strip in (tp, tn):
+            for strip, net in ((tp, "TP"), (tn, "TN")):
                 mid = (strip[0] + strip[1]) // 2
-                pen.box("met3", mid - SPINE // 2, y_low, mid + SPINE // 2, y_high)
-    # Tank fingers on met4, TP and TN in turn, each tied to its own spines. A finger narrows where
-    # it crosses the other net's spines and bus, to keep the TP-TN coupling low.
-    fingers = []
-    for r, net in FINGERS:
+                y = y_low
+                for other, f1, f2 in fingers:
+                    if other == net:
+                        continue
+                    n1, n2 = f1 - 300, f2 + 300
+                    pen.box("met3", mid - SPINE // 2, y, mid + SPINE // 2, n1)
+                    pen.box("met3", mid - NECK // 2, n1, mid + NECK // 2, n2)
+                    y = n2
+                pen.box("met3", mid - SPINE // 2, y, mid + SPINE // 2, y_high)
+    # Tank fingers on met4 at full width, TP and TN in turn, each tied to its own spines through a
+    # met3 pad as wide as the strip; the other net's spines neck under them.
+    for r, (net, f1, f2) in enumerate(fingers):
         y = ya + r * CELL_H
-        fingers.append((net, y - 1000, y + 1000))
-        crossings = sorted([(BUS_X[0], BUS_X[1]) if net == "TP" else (-BUS_X[1], -BUS_X[0])] +
-                           [((s[0] + s[1]) // 2 - SPINE // 2 - 300, (s[0] + s[1]) // 2 + SPINE // 2 + 300)
-                            for tp, tn in columns for s in ((tn,) if net == "TP" else (tp,))])
-        merged = []
-        for c1, c2 in crossings:
-            if merged and c1 <= merged[-1][1] + 300:
-                merged[-1] = (merged[-1][0], max(c2, merged[-1][1]))
-            else:
-                merged.append((c1, c2))
-        x = x0
-        for c1, c2 in merged:
-            pen.box("met4", x, y - 1000, c1, y + 1000)
-            pen.box("met4", c1, y - 300, c2, y + 300)
-            x = c2
-        pen.box("met4", x, y - 1000, x_end, y + 1000)
+        pen.box("met4", x0, f1, x_end, f2)
         for tp, tn in columns:
             s = tp if net == "TP" else tn
-            mid = (s[0] + s[1]) // 2
-            cuts(pen, "via3", mid - SPINE // 2 + 90, y - 910, mid + SPINE // 2 - 90, y + 910, 200, 200)
+            pad = (y + 100 if r == 0 else f1, f2)
+            pen.box("met3", s[0], pad[0], s[1], pad[1])
+            cuts(pen, "via3", s[0] + 90, pad[0] + 90, s[1] - 90, pad[1] - 90, 200, 200)
     # fixed units: mirror pairs (c, 7 - c) from the middle out, bottom plates alternating
     placed = {"TP": 0, "TN": 0}
     plates = {}
