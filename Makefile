@@ -6,6 +6,7 @@
 #               configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make gen    regenerate the coil model and the core netlists
 #   make layout draw kasel_core and kasel_core_open into build/layout
+#   make antenna  Magic's antenna check on both drawn cells (fails on any violation)
 #   make crossings -j4   start-up, trim and tran at the crossings outside the locked corners
 #                        (-k runs them all past a missed row)
 #   make flow   the trim logic through the stock flow: route violations and corner slacks
@@ -17,7 +18,7 @@ CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_hig
 CROSSING_BENCHES = startup trim tran
 CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
 
-.PHONY: sim test gen check-generated pytest signoff layout crossings flow plots
+.PHONY: sim test gen check-generated pytest signoff layout antenna crossings flow plots
 
 sim:
 	signoff sim signoff/kasel.toml tran --corner tt
@@ -28,6 +29,9 @@ gen:
 
 layout:
 	$(PYTHON_EXE) layout/kasel_core.py build/layout
+
+antenna: layout
+	$(PYTHON) layout/antenna.py build/layout build/antenna
 
 crossings: $(CROSSING_RUNS)
 
@@ -53,7 +57,7 @@ signoff: layout
 	  signoff run $$c || exit 1; \
 	done
 
-test: check-generated pytest signoff
+test: check-generated pytest antenna signoff
 
 plots:
 	$(PYTHON) -m kasel.datasheet_plots build/signoff/kasel/spec doc

@@ -62,6 +62,12 @@ METALS = ["met1", "met2", "met3", "met4", "met5"]
 CUT_ABOVE = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 SHEET_MOHM = {"met1": 124, "met2": 124, "met3": 46, "met4": 46, "met5": 27.5}   # res_generic_mN, typical
 
+# Electromigration: the kit's average DC limits at 90 C taken at half for 105 C, and the core's
+# DC current at fast_hot (about 4 mA) rounded up
+CORE_MA = 5.0
+EM_CUT_MA = {"via1": 0.145, "via2": 0.24, "via3": 0.24, "via4": 1.2}
+EM_WIDTH_MA = {"met1": 1.4, "met2": 1.4, "met3": 3.4, "met4": 3.4, "met5": 5.1}
+
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 LAYER_PROPS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -131,9 +137,11 @@ def fit(a, b, size, space):
 
 def cuts(pen, layer, x1, y1, x2, y2, size, space):
     assert x2 - x1 >= size and y2 - y1 >= size, (layer, x1, y1, x2, y2)
-    for x in fit(x1, x2, size, space):
-        for y in fit(y1, y2, size, space):
+    xs, ys = fit(x1, x2, size, space), fit(y1, y2, size, space)
+    for x in xs:
+        for y in ys:
             pen.box(layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
 
 
 def via(pen, cut, x1, y1, x2, y2, metals=True):
@@ -143,7 +151,7 @@ def via(pen, cut, x1, y1, x2, y2, metals=True):
     if metals:
         pen.box(lower, x1, y1, x2, y2)
         pen.box(upper, x1, y1, x2, y2)
-    cuts(pen, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+    return cuts(pen, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
 
 
 def stack(pen, x1, y1, x2, y2, low, high):
@@ -384,8 +392,12 @@ CHANNEL = CONTROL + ["VDD", "VBP", "VG"]
 TRACK_W, TRACK_P = 330, 630
 CHANNEL_X0 = -snap((len(CHANNEL) * TRACK_P - (TRACK_P - TRACK_W)) // 2)
 VTOP_X = (5300, 6100)          # met3 risers either side of the channel
-BUS_X = (6000, 16000)          # met5 tank buses, TN at +x, TP mirrored
+BUS_X = (6000, 20000)          # met5 tank buses, TN at +x, TP mirrored
 BUS_STACK = (6800, 15500)
+SUPPLY_X = 4000                # half width of the VDD (met4) and VSS (met5) straps up the axis
+SUPPLY_PAD = (6700, 16000)     # met3 pads where the supply straps drop to a row's met2
+TAIL_PAD = 12000
+VTOP_PAD = 15000               # outer end of the VTOP riser's pad on the PMOS source strap
 STITCH_CLEAR = 6800            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
 # Bank unit cell, from the unit MIM, switch and plate clamp sizes. Across a column:
@@ -425,13 +437,14 @@ def channel_via(pen, net, y1, y2):
 
 
 def vtop_via(pen, y1, y2, sides=(1, -1)):
-    """met2 at y1..y2 up to both VTOP risers."""
+    """met2 at y1..y2 up to both VTOP risers; returns the cut count of one side."""
     if y2 - y1 < 400:
         y1, y2 = snap((y1 + y2) // 2) - 200, snap((y1 + y2) // 2) + 200
     for s in sides:
         p = pen if s == 1 else pen.mirrored(0)
         p.box("met2", VTOP_X[0], y1, VTOP_X[1], y2)
-        via(p, "via2", VTOP_X[0], y1, VTOP_X[1], y2, metals=False)
+        count = via(p, "via2", VTOP_X[0], y1, VTOP_X[1], y2, metals=False)
+    return count
 
 
 # ------------------------------------------------------------------------------------------------
@@ -495,7 +508,7 @@ def tail(pen, yb):
     strap_vias(pen, mirror_row, "VNR", y0 + 6300, y0 + 13000)
     channel_via(pen, "VDD", vdd[1], vdd[3])
     channel_via(pen, "VBP", vbp[1], vbp[3])
-    vtop_via(pen, vtop[1], vtop[3])
+    vtop_cuts = vtop_via(pen, vtop[1], vtop[3])
     # VNR leaves upwards on a met3 riser over the island
     riser = (xm + snap(island // 2) - 400, xm + snap(island // 2) + 400)
     pen.box("met3", riser[0], vnr[1], riser[1], vnr[3])
@@ -521,7 +534,8 @@ def tail(pen, yb):
         cuts(p, "via3", ix + 90, y0 + 16000, cx - 1340 - 90, y0 + 16900, 200, 200)
         p.box("met2", xr, y0 + 14000, cx - 1340, y0 + 16000)
         cuts(p, "via2", ix + 85, y0 + 15100, cx - 1340 - 85, y0 + 15900, 200, 200)
-    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3], "vnr": riser, "vnr_y": vnr[1]}
+    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3], "vnr": riser, "vnr_y": vnr[1],
+            "vdd": vdd, "vtop_cuts": vtop_cuts}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -810,18 +824,26 @@ def assign_bits():
 
 
 def bank(pen, ya):
-    """The unit cells, column pairs from left to right; returns the pairs' control tracks."""
+    """The unit cells, column pairs from left to right; returns the pairs' control tracks and, for each
+    pair, the highest row that uses each control net."""
     assert SIZES["bits"]["count"] == 6 and ROWS * COLUMNS == 64
     x_start = -snap((4 * PAIR_W + 3 * PAIR_GAP) // 2)
     grid = assign_bits()
     probed = set()
-    tracks_all = []
+    tracks_all, reach_all = [], []
     for p in range(COLUMNS // 2):
         px = x_start + p * (PAIR_W + PAIR_GAP)
         axis = px + PAIR_W // 2
         bx = px + CELL_W + STRIP_CLEAR
         tracks = {net: (bx + i * TRACK_P, bx + i * TRACK_P + TRACK_W) for i, net in enumerate(CONTROL)}
         tracks_all.append(tracks)
+        reach = {"VSS": ROWS - 1}
+        for c in (2 * p, 2 * p + 1):
+            for r in range(ROWS):
+                if grid[r][c] is not None:
+                    for net in (f"G{grid[r][c]}", f"R{grid[r][c]}"):
+                        reach[net] = max(reach.get(net, 0), r)
+        reach_all.append(reach)
         for half, c in ((0, 2 * p), (1, 2 * p + 1)):
             pn = pen if half == 0 else pen.mirrored(axis)
             to_local = (lambda t: t) if half == 0 else (lambda t, a=axis: (2 * a - t[1], 2 * a - t[0]))
@@ -830,10 +852,10 @@ def bank(pen, ya):
                 probe = f"U{bit}_00" if bit is not None and bit not in probed else None
                 probed.add(bit)
                 unit_cell(pn, px, ya + r * CELL_H, bit, tracks, to_local, half == 1, probe)
-    return {"x0": x_start, "tracks": tracks_all}
+    return {"x0": x_start, "tracks": tracks_all, "reach": reach_all}
 
 
-def bank_frame(pen, ya, x0, tracks_all, collector_y):
+def bank_frame(pen, ya, x0, tracks_all, reach_all, collector_y):
     """Strips, tank fingers, fixed units and the control collectors around the unit cells."""
     fixed = SIZES["fixed_mim"]
     fw = nm(fixed["w"])
@@ -927,11 +949,16 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             pen.box("met3", mid - fw // 2 - 140, start, mid + fw // 2 + 140, end)
             if y1 is not None:
                 start, end = y1, y2
-    # control tracks down to their collectors
-    for tracks in tracks_all:
+    # Control tracks down to their collectors. A G or R track runs only as far up as its bit's
+    # highest cell in the pair and is left out where the pair has none: bit 0's gates failed
+    # Magic's antenna check (metal 3 at 493 against 400) with all four tracks at full height.
+    for tracks, reach in zip(tracks_all, reach_all):
         for net, (t1, t2) in tracks.items():
+            if net not in reach:
+                continue
             cy = collector_y[net]
-            pen.box("met3", t1, cy - 200, t2, y_high)
+            top = y_high if net == "VSS" else ya + (reach[net] + 1) * CELL_H
+            pen.box("met3", t1, cy - 200, t2, top)
             pen.box("via2", (t1 + t2) // 2 - 100, cy - 100, (t1 + t2) // 2 + 100, cy + 100)
     xs = [t for tracks in tracks_all for pair in tracks.values() for t in pair]
     for net, cy in collector_y.items():
@@ -986,13 +1013,32 @@ def draw(layout, name, closed):
     pm_width = (2 * pm_size["nf"] + 2) * (nm(pm_size["l"]) + SD) + SD
     pm_x = (-snap(pm_width // 2), -snap(pm_width // 2) + pm_width)
     b = bias_block(pen, t["top"] + 1000, pm_x, t["vnr"])
+    em = SupplyTable()
+    vdd = t["vdd"]
+    pen.box("met4", -SUPPLY_X, 0, SUPPLY_X, vdd[3])
+    pen.box("met4", -SUPPLY_PAD[0] - 500, vdd[1], SUPPLY_PAD[0] + 500, vdd[3])
+    for p in (pen, left):
+        p.box("met4", SUPPLY_PAD[0], vdd[1], TAIL_PAD, vdd[3])
+        via2_cuts = via(p, "via2", SUPPLY_PAD[0], vdd[1], TAIL_PAD, vdd[3])
+        via3_cuts = via(p, "via3", SUPPLY_PAD[0], vdd[1], TAIL_PAD, vdd[3], metals=False)
+    em.width("VDD", "met4 strap up the axis", CORE_MA, "met4", 2 * SUPPLY_X)
+    em.cut("VDD", "tail source strap, met4 to met3", CORE_MA / 2, "via3", via3_cuts)
+    em.cut("VDD", "tail source strap, met3 to met2", CORE_MA / 2, "via2", via2_cuts)
+    em.width("VDD", "tail source strap, met2", CORE_MA / 2 * (t["x"][1] - TAIL_PAD) / t["x"][1], "met2", vdd[3] - vdd[1])
     pen.box("met3", t["vnr"][0], t["vnr_y"], t["vnr"][1], b["vnr_y"] + 200)
     # PMOS pair in its n-well at VTOP
     yp = b["top"] + 1000
     pm = pair_row(pen, yp, "p", pm_size, "VTOP", {"A": ("TP", "GP1"), "B": ("TN", "GP2")}, "n")
     pen.box("nwell", pm["x"][0] - 500, yp - 200, pm["x"][1] + 500, pm["top"] + 200)
-    for key in ("tap_bottom", "tap_top", "strap_VTOP"):
+    for key in ("tap_bottom", "tap_top"):
         vtop_via(pen, pm[key][1], pm[key][3])
+    band = pm["strap_VTOP"]
+    for p in (pen, left):
+        vtop_cuts = via(p, "via2", VTOP_X[0], band[1], VTOP_PAD, band[3])
+    em.cut("VTOP", "tail strap to a riser", CORE_MA / 2, "via2", t["vtop_cuts"])
+    em.width("VTOP", "riser", CORE_MA / 2, "met3", VTOP_X[1] - VTOP_X[0])
+    em.cut("VTOP", "riser to the PMOS source strap", CORE_MA / 2, "via2", vtop_cuts)
+    em.width("VTOP", "PMOS source strap", CORE_MA / 2 * (pm["x"][1] - VTOP_PAD) / pm["x"][1], "met2", band[3] - band[1])
     # gate bias lines up to the PMOS gate buses
     far = b["ends"][2]
     gy = b["gp_y"]
@@ -1023,6 +1069,19 @@ def draw(layout, name, closed):
     for key in ("tap_bottom", "tap_top", "strap_VSS"):
         channel_via(pen, "VSS", nm_pair[key][1], nm_pair[key][3])
     nx0, nxr = nm_pair["x"]
+    band = nm_pair["strap_VSS"]
+    pen.box("met5", -SUPPLY_X, 0, SUPPLY_X, band[3])
+    pen.box("met4", nx0, band[1], nxr, band[3])
+    via4_cuts = via(pen, "via4", -SUPPLY_X, band[1], SUPPLY_X, band[3], metals=False)
+    for p in (pen, left):
+        via2_cuts = via(p, "via2", SUPPLY_PAD[0], band[1], SUPPLY_PAD[1], band[3])
+        via3_cuts = via(p, "via3", SUPPLY_PAD[0], band[1], SUPPLY_PAD[1], band[3], metals=False)
+    em.width("VSS", "met5 strap up the axis", CORE_MA, "met5", 2 * SUPPLY_X)
+    em.cut("VSS", "met5 strap to the NMOS source band", CORE_MA, "via4", via4_cuts)
+    em.width("VSS", "NMOS source band, met4", CORE_MA / 2, "met4", band[3] - band[1])
+    em.cut("VSS", "NMOS source band, met4 to met3", CORE_MA / 2, "via3", via3_cuts)
+    em.cut("VSS", "NMOS source band, met3 to met2", CORE_MA / 2, "via2", via2_cuts)
+    em.width("VSS", "NMOS source strap, met2", CORE_MA / 2 * (nxr - SUPPLY_PAD[1]) / nxr, "met2", band[3] - band[1])
     bus_stack(pen, nm_pair["strap_TN"][1], nm_pair["strap_TN"][3])
     bus_stack(left, nm_pair["strap_TP"][1], nm_pair["strap_TP"][3])
     for key in ("strap_TN", "strap_TP"):
@@ -1033,7 +1092,7 @@ def draw(layout, name, closed):
     fixed_bottom_levels = (-(-SIZES["fixed_mim"]["count"] // COLUMNS)) // 2
     ya = collector0 + len(CONTROL) * 800 + 1500 + 1300 + fixed_bottom_levels * FIX_PITCH + 300
     bk = bank(pen, ya)
-    frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], collector_y)
+    frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], bk["reach"], collector_y)
     y_top = frame["y"][1] + 2000
     # met5 tank buses, mirror images from the top edge; via4 onto their own fingers
     pen.box("met5", BUS_X[0], strap_tp[0], BUS_X[1], y_top)
@@ -1046,7 +1105,10 @@ def draw(layout, name, closed):
         x1, x2 = channel_x(net)
         high = collector_y[net] + 200 if net in collector_y else t["vbp_top"] if net == "VBP" else b["top"]
         pen.box("met3", x1, 0, x2, high)
-        pen.pin("met3", net, x1, 0, x2, 1000)
+        if net not in ("VDD", "VSS"):
+            pen.pin("met3", net, x1, 0, x2, 1000)
+    pen.pin("met4", "VDD", -SUPPLY_X, 0, SUPPLY_X, 1000)
+    pen.pin("met5", "VSS", -SUPPLY_X, 0, SUPPLY_X, 1000)
     for key, cy in collector_y.items():
         x1, x2 = channel_x(key)
         pen.box("via2", (x1 + x2) // 2 - 100, cy - 100, (x1 + x2) // 2 + 100, cy + 100)
@@ -1066,7 +1128,33 @@ def draw(layout, name, closed):
     routes = {net: [("met5", y_top - (strap[0] + strap[1]) // 2, BUS_X[1] - BUS_X[0]),
                     ("met4", pm_x[1] + stack_x, strap[1] - strap[0])]
               for net, strap in (("TP", strap_tp), ("TN", strap_tn))}
-    return cell, routes
+    return cell, routes, em
+
+
+class SupplyTable:
+    """Current, cuts or width, and limit of every supply junction and strap as drawn."""
+
+    def __init__(self):
+        self.rows = []
+
+    def cut(self, net, where, ma, layer, count):
+        self.rows.append((net, where, ma, f"{count} {layer}", count * EM_CUT_MA[layer]))
+
+    def width(self, net, where, ma, layer, width):
+        self.rows.append((net, where, ma, f"{width / 1000:.2f} um {layer}", width / 1000 * EM_WIDTH_MA[layer]))
+
+    def report(self, path):
+        lines = [f"# Supply junctions and straps at {CORE_MA} mA of core current; limits at half the kit's 90 C figures",
+                 f"# {'net':<5} {'where':<40} {'mA':>5} {'cuts or width':>16} {'limit_mA':>9}  status"]
+        over = 0
+        for net, where, ma, size, limit in self.rows:
+            status = "ok" if ma <= limit else "OVER"
+            over += status != "ok"
+            lines.append(f"  {net:<5} {where:<40} {ma:>5.2f} {size:>16} {limit:>9.2f}  {status}")
+        text = "\n".join(lines) + "\n"
+        path.write_text(text)
+        print(text, end="")
+        return over
 
 
 def write_routes(routes, path):
@@ -1102,12 +1190,16 @@ def main(argv):
     for name, closed in (("kasel_core", True), ("kasel_core_open", False)):
         layout = db.Layout()
         layout.dbu = 0.001
-        cell, routes = draw(layout, name, closed)
+        cell, routes, em = draw(layout, name, closed)
         layout.write(str(out / f"{name}.gds"))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
     write_routes(routes, out / "kasel_core_routes.txt")
+    over = em.report(out / "kasel_core_supply.txt")
     picture(out / "kasel_core.gds", DOC / "kasel_core_layout.png")
+    if over:
+        print(f"{over} supply junctions or straps over their electromigration limit", file=sys.stderr)
+        return 1
     return 0
 
 
