@@ -47,6 +47,8 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44),
 }
+# The kit's fill-block (waffle drop) layers of metals 3 to 5: chip fill stays out of what they cover
+FILL_BLOCK = {"cmm3": (107, 24), "cmm4": (112, 4), "cmm5": (117, 4)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
@@ -1116,6 +1118,9 @@ def draw(layout, name, closed):
     for p in (pen, left):
         p.box("met3", VTOP_X[0], riser_low, VTOP_X[1], pm["tap_top"][3])
     pen.pin("met3", "VTOP", VTOP_X[0], t["vtop"][1], VTOP_X[1], t["vtop"][1] + 1000)
+    # Fill block over the pairs, the bank and the buses, for the cell of its own (write_fill_block)
+    edge = cell.bbox()
+    fill = (edge.left, yp, edge.right, y_top)
     # ports
     pen.pin("met5", "TN", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
     left.pin("met5", "TP", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
@@ -1128,7 +1133,7 @@ def draw(layout, name, closed):
     routes = {net: [("met5", y_top - (strap[0] + strap[1]) // 2, BUS_X[1] - BUS_X[0]),
                     ("met4", pm_x[1] + stack_x, strap[1] - strap[0])]
               for net, strap in (("TP", strap_tp), ("TN", strap_tn))}
-    return cell, routes, em
+    return cell, routes, em, fill
 
 
 class SupplyTable:
@@ -1155,6 +1160,22 @@ class SupplyTable:
         path.write_text(text)
         print(text, end="")
         return over
+
+
+def write_fill_block(box, path):
+    """The fill-block layers in a cell of their own, kasel_core_fill, placed over kasel_core at the top.
+
+    Chip fill over the pairs, the bank and the buses would add tank capacitance that the core's
+    extraction never sees, and not equally on TP and TN. The blocks stay out of kasel_core itself
+    because Magic reads them as obstruction tiles on the metal planes, and those hide the metal
+    from the substrate in extraction: kasel_core's wiring fell from 4095 to 3184 fF with them in.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("kasel_core_fill")
+    for spec in FILL_BLOCK.values():
+        cell.shapes(layout.layer(*spec)).insert(db.Box(*box))
+    layout.write(str(path))
 
 
 def write_routes(routes, path):
@@ -1190,10 +1211,11 @@ def main(argv):
     for name, closed in (("kasel_core", True), ("kasel_core_open", False)):
         layout = db.Layout()
         layout.dbu = 0.001
-        cell, routes, em = draw(layout, name, closed)
+        cell, routes, em, fill = draw(layout, name, closed)
         layout.write(str(out / f"{name}.gds"))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+    write_fill_block(fill, out / "kasel_core_fill.gds")
     write_routes(routes, out / "kasel_core_routes.txt")
     over = em.report(out / "kasel_core_supply.txt")
     picture(out / "kasel_core.gds", DOC / "kasel_core_layout.png")
