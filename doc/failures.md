@@ -90,6 +90,33 @@ The plates left the whole-circuit benches once the core was drawn, and the plate
 dropped. The benches now probe the plates of each bit's first unit cell by their schematic
 names, which signoff maps onto the extraction, and the rows are back.
 
+### 2.4 The tank fingers necked under the other net's bus
+An AC run of kasel_core_open at tt, code 63, on its rc and c extractions put the core's series
+resistance at 0.81 ohm differential at 2 GHz (commit 82f5de6). Each metal-4 finger narrowed to
+0.6 um for 10.6 um under the other net's bus, about 18 squares in the path to half the bank,
+and met each spine through 8 via3 cuts. The fingers were drawn at full width with 40-cut pads,
+and the other net's spines neck under them. At 3.2 um the fingers gave 0.54 ohm but
+added 48 fF of differential capacitance, and TP to TN rose from 104 to 135 fF, so they were
+kept at 2 um (0.56 ohm, 15 fF). Row 0's finger first lay 0.375 um from the fixed units' met4
+plates (met4.5b) and its pads 0.6 um from a fixed unit's capm (capm.11), so it grows upwards.
+
+### 2.5 The tank buses hold most of the remaining resistance
+Widening the metal-5 buses from 10 to 16 um cut the series resistance from 0.56 to 0.45 ohm and
+added 22 fF (same method as 2.4). A metal-4 strap 1.6 um wider over each pair's drain straps
+changed nothing (0.456 ohm) and broke met4.5b between the pair rows, so it was dropped. The
+buses were set to 14 um (0.46 ohm, 29 fF more than at 82f5de6 in all). The bus carries the
+bank's and the pairs' current from the top edge down about 127 um, so 0.35 ohm needs the coil's
+ports nearer the pairs or the bank fed from both ends, not a wider bus.
+
+### 2.6 Fill blocks inside the core falsified its extraction
+With the fill-block layers of metals 3 to 5 drawn in kasel_core, `signoff run
+signoff/kasel_core.toml` passed DRC and LVS, but the wiring capacitance fell from 4095 to
+3184 fF (TP from 628 to 345 fF) and core_startup rose from 2.51 to 2.68. Magic reads the
+layers as obstruction tiles on the metal planes, and those hide the metal from the substrate
+in extraction. The diffusion and poly blocks (22/24, 33/24) cost LVS nearly every device, and
+those of metals 1 and 2 gave 5064 via1 enclosure errors in Magic. The blocks of metals 3 to 5
+are now written as a cell of their own, kasel_core_fill, for the top level.
+
 ## 3. Circuit revision (block runs)
 
 Each note gives what was seen, in which run, its cause and the fix. Runs named by bench and corner

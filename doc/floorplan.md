@@ -36,8 +36,9 @@ its bypass MIMs, the V_G sink pair and the gate bias devices, the PMOS pair, the
 the control collectors and the bank array. The coil's ports TP and TN are on metal 5 at the
 top edge, with 12 um between them.
 
-The sixteen control and supply lines (G0 to G5, R0 to R5, VSS, VDD, VBP, VG) enter at the
-bottom edge on metal 3 and run up the axis as one channel. Two metal-3 risers either side of
+The sixteen control and supply lines (G0 to G5, R0 to R5, VSS, VDD, VBP, VG) run up the axis
+on metal 3 as one channel, and all but VDD and VSS have their ports on it at the bottom edge.
+VDD and VSS have their ports on their own straps at the bottom edge (section 5). Two metal-3 risers either side of
 the channel carry VTOP from the filter MIMs and the tail's drain strap to the PMOS sources,
 n-well taps and gate bias devices; the VTOP port is on the right-hand riser. VNR leaves
 XMPM's island on a metal-3 riser of its own and reaches XMNR on metal 2. The pairs and the tail
@@ -56,8 +57,10 @@ The unit cells stand in four column pairs. Each column has a TP strip on its lef
 strip on its right (metal 3, a 1 um spine widened to a plate under each MIM), so every column
 sees both tank nodes alike. In a cell the plate clamps sit in one row at the bottom, and the
 switch stands above them with a plate pull-down on either side. The two columns of a pair
-share a bundle of thirteen metal-3 control tracks (G0 to G5, R0 to R5, VSS) between them, and
-each cell reaches its bit's tracks by metal-2 stubs. The right column of a pair meets the
+share a bundle of up to thirteen metal-3 control tracks (G0 to G5, R0 to R5, VSS) between
+them, and each cell reaches its bit's tracks by metal-2 stubs. A G or R track is drawn only in
+the bundles of pairs that hold a cell of its bit, and only up to the highest such cell, which
+keeps bit 0's gates within the antenna rules (section 6). The right column of a pair meets the
 bundle at other heights than the left one, so that the two never share a stub height inside
 it. At the bottom of the array thirteen metal-2 collectors join the four bundles to the
 channel.
@@ -93,31 +96,126 @@ is shared evenly. Each unit's top plate crosses its column on metal 4 to the oth
 
 ## 4. Tank routing
 
-TP and TN each run from the top edge down to the PMOS pair on a 10 um metal-5 bus, as mirror
-images of equal length. The buses feed the bank through eight metal-4 fingers across the
-array (TP and TN in turn), which narrow to 0.6 um where they cross the other net's spines or
-bus. In each pair row the TP and TN drain straps are metal 2 with a metal-4 strap stitched
-over them.
+TP and TN each run from the top edge down to the PMOS pair on a 14 um metal-5 bus, as mirror
+images of equal length. The buses feed the bank through eight metal-4 fingers across the array
+(TP and TN in turn). Each finger keeps its full height of 2 um over the whole width of the
+array, under the other net's bus as well. The fingers of rows 0 and 7 are 3.05 and 3.1 um
+tall, grown into the array, because row 0's pads must stay 1.34 um from the capm of the fixed
+units below it. A finger meets each strip of its own net through a metal-3 pad as wide as the
+strip, with 40 or more via3 cuts, and its bus through one or two rows of via4 cuts across the
+bus. Where a finger crosses a spine of the other net, that spine necks to 0.4 um. Only the
+fixed units beyond the array draw current through such a neck, because every unit cell takes
+its current from a finger at its own edge. In each pair row the TP and TN drain straps are
+metal 2 with a metal-4 strap stitched over them.
 
-Extraction is capacitance only, so the routes' series resistance must be added at the top
-level with the kit's metal resistor models. The script prints it and writes it to
-build/layout/kasel_core_routes.txt. The run at commit e709f9b gave the following table (typical
+Extraction for sign-off is capacitance only, so the routes' series resistance must be added at
+the top level with the kit's metal resistor models. The script prints the drawn squares and
+writes them to build/layout/kasel_core_routes.txt, as given in the following table (typical
 sheet resistance of res_generic_m4 and res_generic_m5, from the coil port to the farthest
-device).
+device, `make layout` at commit d73250e).
 
 | net | layer | length (um) | width (um) | squares | typical (mohm) |
 |---|---|---|---|---|---|
-| TP | met5 | 126.9 | 10.00 | 12.7 | 349 |
+| TP | met5 | 126.9 | 14.00 | 9.06 | 249 |
 | TP | met4 | 32.9 | 1.47 | 22.4 | 1032 |
-| TN | met5 | 123.3 | 10.00 | 12.3 | 339 |
+| TN | met5 | 123.3 | 14.00 | 8.81 | 242 |
 | TN | met4 | 32.9 | 1.47 | 22.4 | 1028 |
 
 The two buses are mirror images. The lengths differ by 3.5 um because the farthest bank finger
 of each net lies at a different height. The metal-4 length runs from the bus to the far end of
-the PMOS pair, and the drains along it draw current over its whole length. spice/kasel_vco.spice
-weights each length by the mean square of the current it carries.
+the PMOS pair, and the drains along it draw current over its whole length.
+spice/kasel_vco.spice weights each length by the mean square of the current it carries.
 
-## 5. Extracted figures
+The tank's series resistance inside the core and the wiring capacitance, before and after the
+present routing, are given in the following table. The resistance comes from `make esr`
+(kasel/esr.py, at tt and f0) on the drawings of commit 82f5de6 (before) and d73250e (after).
+The capacitance figures come from `signoff run signoff/kasel_core.toml` on the same drawings.
+
+| figure | before | after |
+|---|---|---|
+| series resistance at code 63, TP / TN (ohm) | 0.296 / 0.302 | 0.194 / 0.222 |
+| series resistance at code 63, differential (ohm) | 0.599 | 0.415 |
+| series resistance at code 0, differential (ohm) | 0.216 | 0.074 |
+| open core's differential capacitance at f0, code 63 (pF) | 1.234 | 1.263 |
+| open core's differential capacitance at f0, code 0 (pF) | 0.722 | 0.751 |
+| kasel_core wiring capacitance, pex (fF) | 4246 | 4095 |
+| TP / TN wiring capacitance (fF) | 585 / 553 | 628 / 591 |
+| TP to TN wiring capacitance (fF) | 104 | 121 |
+| core_startup, gm_ratio_code63 at slow_hot | 2.53 | 2.51 |
+
+The target of 0.35 ohm differential is not met. Most of what is left is the metal-5 bus, which
+carries the bank's and the pairs' current from the top edge down the whole length of the array
+(doc/failures.md, 2.5).
+
+## 5. Supply
+
+The core's DC current (4.1 mA at tt and 4.3 mA at fast_hot by `make esr`, taken as 5 mA)
+enters at the bottom edge on two straps up the axis. VDD runs on an 8 um metal-4 strap to the tail's source strap and drops
+to its metal 2 through metal-3 pads beside the VTOP risers. VSS runs on an 8 um metal-5
+strap, between the tank buses, up to the NMOS pair. There it drops through via4 onto a metal-4
+band over the pair's source strap, and through metal-3 pads either side of the channel onto
+the strap itself. VTOP leaves the tail's drain strap on the two metal-3 risers and reaches the
+PMOS sources through metal-3 pads that widen each riser over the PMOS source strap. The
+channel's VDD and VSS tracks still feed the bias devices and the bank cells, and carry no port.
+
+The script writes the current, the cuts or width and the limit of every junction and strap
+that carries the core's DC current to build/layout/kasel_core_supply.txt, and `make layout`
+fails if one is over its limit. The limits are the kit's DC electromigration figures at 90 C,
+taken at half for 105 C. The table from `make layout` at commit d73250e is given below.
+
+| net | where | current (mA) | cuts or width | limit (mA) |
+|---|---|---|---|---|
+| VDD | metal-4 strap up the axis | 5.00 | 8.00 um | 27.2 |
+| VDD | tail source strap, via3 (each side) | 2.50 | 221 | 53.0 |
+| VDD | tail source strap, via2 (each side) | 2.50 | 221 | 53.0 |
+| VDD | tail source strap, metal 2 | 1.86 | 6.86 um | 9.6 |
+| VTOP | tail drain strap to a riser, via2 | 2.50 | 32 | 7.7 |
+| VTOP | riser, metal 3 | 2.50 | 0.80 um | 2.72 |
+| VTOP | riser to the PMOS source strap, via2 | 2.50 | 72 | 17.3 |
+| VTOP | PMOS source strap, metal 2 | 0.77 | 1.47 um | 2.05 |
+| VSS | metal-5 strap up the axis | 5.00 | 8.00 um | 40.8 |
+| VSS | metal-5 strap to the NMOS source band, via4 | 5.00 | 5 | 6.0 |
+| VSS | NMOS source band, metal 4 | 2.50 | 1.47 um | 4.98 |
+| VSS | NMOS source band, via3 (each side) | 2.50 | 69 | 16.6 |
+| VSS | NMOS source band, via2 (each side) | 2.50 | 69 | 16.6 |
+| VSS | NMOS source strap, metal 2 | 0.27 | 1.47 um | 2.05 |
+
+The via4 junction holds five cuts, which carry 6 mA within the limit, because via4's cut is
+0.8 um. The metal-2 rows carry only the current of the fingers beyond the pads.
+
+The IR drop from the ports to the devices' sources comes from the DC solve of the same rc
+extraction in `make esr`, at code 63, as listed in the following table (before at commit
+82f5de6, after at d73250e).
+
+| drop | before, tt | before, fast_hot | after, tt | after, fast_hot |
+|---|---|---|---|---|
+| core supply current (mA) | 4.091 | 4.246 | 4.112 | 4.262 |
+| VDD port to tail sources (mV) | 38.53 | 39.88 | 8.23 | 8.53 |
+| VSS port to NMOS pair sources (mV) | 59.82 | 61.96 | 4.72 | 4.88 |
+| VTOP to PMOS pair sources (mV) | 8.43 | 8.73 | 7.28 | 7.53 |
+
+The tail's largest drop is at XMPM, the V_G source's mirror device, which takes tail fingers at
+the row's right end. A scratch DC operating point of the same extraction put the output
+device's sources within 2.4 mV of the VDD port at tt.
+
+## 6. Antennas and fill
+
+`make antenna` runs Magic's antenna check (`extract do local`, `extract all`, `antennacheck`
+with the kit's magicrc) on kasel_core and kasel_core_open from build/layout. It fails on any
+violation and on a run that did not finish, and `make test` runs it. On the drawing at commit
+82f5de6 it found bit 0's plate pull-downs at a metal-3 ratio of 493 against 400, through the
+G0 tracks of all four bundles. With each G and R track drawn only where its bit has cells,
+both cells pass (`make antenna` at commit d73250e).
+
+The kit's fill-block layers for metals 3 to 5 (cmm3 107/24, cmm4 112/4, cmm5 117/4) cover the
+pairs, the bank and the tank buses, from the PMOS pair's lower edge to the top edge over the
+cell's full width. They are written as a cell of their own, kasel_core_fill, in
+build/layout/kasel_core_fill.gds with kasel_core's origin, to be placed over the core at the
+top level. Drawn inside kasel_core they passed KLayout's and Magic's DRC and LVS, but Magic
+then extracted 911 fF less wiring capacitance (doc/failures.md, 2.6). The fill-block layers of
+diffusion, poly, metal 1 and metal 2 are not drawn.
+
+## 7. Extracted figures
 
 The figures below come from `signoff run signoff/kasel_core.toml` on commit e709f9b, which
 ended in SIGNOFF PASS. The cell measures 174.3 x 199.1 um (34,704 um2). Magic extracts 605 MOS
@@ -142,13 +240,13 @@ core_startup --schematic --samples 0` on the same commit.
 The loss of G_m is small. The lower frequency lowers the coil's parallel resistance, which
 scales about as the square of the frequency, and that costs most of the start-up ratio.
 
-## 6. Review findings
+## 8. Review findings
 
 The floorplan review (doc/design_review.rst, section 6) was answered as listed in the following table.
 
 | id | finding | as drawn |
 |---|---|---|
-| F1 | tank bus resistance | buses widened to 10 um of metal 5, metal-4 straps over the pair drain straps; the route squares are printed for the top level |
+| F1 | tank bus resistance | buses widened to 14 um of metal 5, metal-4 straps over the pair drain straps; the route squares are printed for the top level |
 | F2 | gate poly resistance | every pair finger contacted at both ends through near and far gate buses; fingers are 5 um |
 | F3 | TP-TN loop inductance | the buses run side by side 12 um apart down the middle, not down opposite sides of the array |
 | F4 | open cell loses the gate loads | not in the layout: a replica load needs devices in spice/kasel_core_open.spice, which gen_core.py writes |
