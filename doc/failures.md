@@ -104,9 +104,10 @@ plates (met4.5b) and its pads 0.6 um from a fixed unit's capm (capm.11), so it g
 Widening the metal-5 buses from 10 to 16 um cut the series resistance from 0.56 to 0.45 ohm and
 added 22 fF (same method as 2.4). A metal-4 strap 1.6 um wider over each pair's drain straps
 changed nothing (0.456 ohm) and broke met4.5b between the pair rows, so it was dropped. The
-buses were set to 14 um (0.46 ohm, 29 fF more than at 82f5de6 in all). The bus carries the
-bank's and the pairs' current from the top edge down about 127 um, so 0.35 ohm needs the coil's
-ports nearer the pairs or the bank fed from both ends, not a wider bus.
+buses were set to 14 um (0.46 ohm, 29 fF more than at 82f5de6 in all). `make esr` puts the
+core at 0.42 ohm differential at f0 against 0.60 ohm at 82f5de6. The bus carries the bank's
+and the pairs' current from the top edge down about 127 um, so 0.35 ohm needs the coil's ports
+nearer the pairs or the bank fed from both ends, not a wider bus.
 
 ### 2.6 Fill blocks inside the core falsified its extraction
 With the fill-block layers of metals 3 to 5 drawn in kasel_core, `signoff run

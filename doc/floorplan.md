@@ -38,13 +38,13 @@ top edge, with 12 um between them.
 
 The sixteen control and supply lines (G0 to G5, R0 to R5, VSS, VDD, VBP, VG) run up the axis
 on metal 3 as one channel, and all but VDD and VSS have their ports on it at the bottom edge.
-VDD and VSS have their ports on their own straps at the bottom edge (section 5). Two metal-3 risers either side of
-the channel carry VTOP from the filter MIMs and the tail's drain strap to the PMOS sources,
-n-well taps and gate bias devices; the VTOP port is on the right-hand riser. VNR leaves
-XMPM's island on a metal-3 riser of its own and reaches XMNR on metal 2. The pairs and the tail
-have tap strips above and below their rows (p-taps to VSS for the NMOS pair, n-taps to VTOP
-for the PMOS well and to VDD for the tail well), XMVD has its own n-well and tap, and the
-sink pair and every bank cell have a p-tap strip of their own.
+VDD and VSS have their ports on their own straps at the bottom edge (section 5). Two metal-3
+risers, 1.2 um wide, either side of the channel carry VTOP from the filter MIMs and the tail's
+drain strap to the PMOS sources, n-well taps and gate bias devices; the VTOP port is on the
+right-hand riser. VNR leaves XMPM's island on a metal-3 riser of its own and reaches XMNR on
+metal 2. The pairs and the tail have tap strips above and below their rows (p-taps to VSS for
+the NMOS pair, n-taps to VTOP for the PMOS well and to VDD for the tail well), XMVD has its own
+n-well and tap, and the sink pair and every bank cell have a p-tap strip of their own.
 
 Each pair's gates are contacted at both ends of every finger. The A device's gates meet a
 near bus above the row and a far bus below it, the B device's the other way round, and a
@@ -112,7 +112,7 @@ Extraction for sign-off is capacitance only, so the routes' series resistance mu
 the top level with the kit's metal resistor models. The script prints the drawn squares and
 writes them to build/layout/kasel_core_routes.txt, as given in the following table (typical
 sheet resistance of res_generic_m4 and res_generic_m5, from the coil port to the farthest
-device, `make layout` at commit d73250e).
+device, `make layout` at commit 315b0b4).
 
 | net | layer | length (um) | width (um) | squares | typical (mohm) |
 |---|---|---|---|---|---|
@@ -128,18 +128,18 @@ spice/kasel_vco.spice weights each length by the mean square of the current it c
 
 The tank's series resistance inside the core and the wiring capacitance, before and after the
 present routing, are given in the following table. The resistance comes from `make esr`
-(kasel/esr.py, at tt and f0) on the drawings of commit 82f5de6 (before) and d73250e (after).
+(kasel/esr.py, at tt and f0) on the drawings of commit 82f5de6 (before) and 315b0b4 (after).
 The capacitance figures come from `signoff run signoff/kasel_core.toml` on the same drawings.
 
 | figure | before | after |
 |---|---|---|
-| series resistance at code 63, TP / TN (ohm) | 0.296 / 0.302 | 0.194 / 0.222 |
-| series resistance at code 63, differential (ohm) | 0.599 | 0.415 |
-| series resistance at code 0, differential (ohm) | 0.216 | 0.074 |
+| series resistance at code 63, TP / TN (ohm) | 0.296 / 0.302 | 0.201 / 0.223 |
+| series resistance at code 63, differential (ohm) | 0.599 | 0.424 |
+| series resistance at code 0, differential (ohm) | 0.216 | 0.083 |
 | open core's differential capacitance at f0, code 63 (pF) | 1.234 | 1.263 |
 | open core's differential capacitance at f0, code 0 (pF) | 0.722 | 0.751 |
-| kasel_core wiring capacitance, pex (fF) | 4246 | 4095 |
-| TP / TN wiring capacitance (fF) | 585 / 553 | 628 / 591 |
+| kasel_core wiring capacitance, pex (fF) | 4246 | 4100 |
+| TP / TN wiring capacitance (fF) | 585 / 553 | 628 / 592 |
 | TP to TN wiring capacitance (fF) | 104 | 121 |
 | core_startup, gm_ratio_code63 at slow_hot | 2.53 | 2.51 |
 
@@ -161,7 +161,7 @@ channel's VDD and VSS tracks still feed the bias devices and the bank cells, and
 The script writes the current, the cuts or width and the limit of every junction and strap
 that carries the core's DC current to build/layout/kasel_core_supply.txt, and `make layout`
 fails if one is over its limit. The limits are the kit's DC electromigration figures at 90 C,
-taken at half for 105 C. The table from `make layout` at commit d73250e is given below.
+taken at half for 105 C. The table from `make layout` at commit 315b0b4 is given below.
 
 | net | where | current (mA) | cuts or width | limit (mA) |
 |---|---|---|---|---|
@@ -169,8 +169,8 @@ taken at half for 105 C. The table from `make layout` at commit d73250e is given
 | VDD | tail source strap, via3 (each side) | 2.50 | 221 | 53.0 |
 | VDD | tail source strap, via2 (each side) | 2.50 | 221 | 53.0 |
 | VDD | tail source strap, metal 2 | 1.86 | 6.86 um | 9.6 |
-| VTOP | tail drain strap to a riser, via2 | 2.50 | 32 | 7.7 |
-| VTOP | riser, metal 3 | 2.50 | 0.80 um | 2.72 |
+| VTOP | tail drain strap to a riser, via2 | 2.50 | 48 | 11.5 |
+| VTOP | riser, metal 3 | 2.50 | 1.20 um | 4.08 |
 | VTOP | riser to the PMOS source strap, via2 | 2.50 | 72 | 17.3 |
 | VTOP | PMOS source strap, metal 2 | 0.77 | 1.47 um | 2.05 |
 | VSS | metal-5 strap up the axis | 5.00 | 8.00 um | 40.8 |
@@ -185,18 +185,18 @@ The via4 junction holds five cuts, which carry 6 mA within the limit, because vi
 
 The IR drop from the ports to the devices' sources comes from the DC solve of the same rc
 extraction in `make esr`, at code 63, as listed in the following table (before at commit
-82f5de6, after at d73250e).
+82f5de6, after at 315b0b4).
 
 | drop | before, tt | before, fast_hot | after, tt | after, fast_hot |
 |---|---|---|---|---|
-| core supply current (mA) | 4.091 | 4.246 | 4.112 | 4.262 |
+| core supply current (mA) | 4.091 | 4.246 | 4.113 | 4.263 |
 | VDD port to tail sources (mV) | 38.53 | 39.88 | 8.23 | 8.53 |
-| VSS port to NMOS pair sources (mV) | 59.82 | 61.96 | 4.72 | 4.88 |
-| VTOP to PMOS pair sources (mV) | 8.43 | 8.73 | 7.28 | 7.53 |
+| VSS port to NMOS pair sources (mV) | 59.82 | 61.96 | 4.73 | 4.89 |
+| VTOP to PMOS pair sources (mV) | 8.43 | 8.73 | 6.31 | 6.53 |
 
 The tail's largest drop is at XMPM, the V_G source's mirror device, which takes tail fingers at
 the row's right end. A scratch DC operating point of the same extraction put the output
-device's sources within 2.4 mV of the VDD port at tt.
+device's sources within 2.4 mV of the VDD port at tt (commit d73250e).
 
 ## 6. Antennas and fill
 
@@ -205,7 +205,7 @@ with the kit's magicrc) on kasel_core and kasel_core_open from build/layout. It 
 violation and on a run that did not finish, and `make test` runs it. On the drawing at commit
 82f5de6 it found bit 0's plate pull-downs at a metal-3 ratio of 493 against 400, through the
 G0 tracks of all four bundles. With each G and R track drawn only where its bit has cells,
-both cells pass (`make antenna` at commit d73250e).
+both cells pass (`make antenna` at commit 315b0b4).
 
 The kit's fill-block layers for metals 3 to 5 (cmm3 107/24, cmm4 112/4, cmm5 117/4) cover the
 pairs, the bank and the tank buses, from the PMOS pair's lower edge to the top edge over the
