@@ -398,7 +398,7 @@ BUS_X = (6000, 20000)          # met5 tank buses, TN at +x, TP mirrored
 BUS_STACK = (6800, 15500)
 SUPPLY_X = 4000                # half width of the VDD (met4) and VSS (met5) straps up the axis
 SUPPLY_PAD = (6800, 16000)     # met3 pads where the supply straps drop to a row's met2
-TAIL_PAD = 12000
+TAIL_PAD = 12000               # outer end of those pads on the tail's source strap
 VTOP_PAD = 15000               # outer end of the VTOP riser's pad on the PMOS source strap
 STITCH_CLEAR = 6800            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
@@ -1015,6 +1015,7 @@ def draw(layout, name, closed):
     pm_width = (2 * pm_size["nf"] + 2) * (nm(pm_size["l"]) + SD) + SD
     pm_x = (-snap(pm_width // 2), -snap(pm_width // 2) + pm_width)
     b = bias_block(pen, t["top"] + 1000, pm_x, t["vnr"])
+    # VDD strap on met4 up the axis, dropping to the tail's source strap beside the VTOP risers
     em = SupplyTable()
     vdd = t["vdd"]
     pen.box("met4", -SUPPLY_X, 0, SUPPLY_X, vdd[3])
@@ -1034,6 +1035,7 @@ def draw(layout, name, closed):
     pen.box("nwell", pm["x"][0] - 500, yp - 200, pm["x"][1] + 500, pm["top"] + 200)
     for key in ("tap_bottom", "tap_top"):
         vtop_via(pen, pm[key][1], pm[key][3])
+    # VTOP risers widened into pads over the PMOS source strap
     band = pm["strap_VTOP"]
     for p in (pen, left):
         vtop_cuts = via(p, "via2", VTOP_X[0], band[1], VTOP_PAD, band[3])
@@ -1071,6 +1073,7 @@ def draw(layout, name, closed):
     for key in ("tap_bottom", "tap_top", "strap_VSS"):
         channel_via(pen, "VSS", nm_pair[key][1], nm_pair[key][3])
     nx0, nxr = nm_pair["x"]
+    # VSS strap on met5 up the axis, onto a met4 band over the NMOS source strap
     band = nm_pair["strap_VSS"]
     pen.box("met5", -SUPPLY_X, 0, SUPPLY_X, band[3])
     pen.box("met4", nx0, band[1], nxr, band[3])
