@@ -142,8 +142,13 @@ The capacitance figures come from `signoff run signoff/kasel_core.toml` on the s
 | TP / TN wiring capacitance (fF) | 585 / 553 | 628 / 592 |
 | TP to TN wiring capacitance (fF) | 104 | 121 |
 | core_startup, gm_ratio_code63 at slow_hot | 2.53 | 2.51 |
+| startup of the macro, f_ss_code0 at slow_cold (GHz) | 2.233 | 2.206 |
+| startup of the macro, f_ss_code63 at slow_cold (GHz) | 1.796 | 1.782 |
+| startup of the macro, gm_ratio_code63 at slow_hot | 2.423 | 2.397 |
 
-The target of 0.35 ohm differential is not met. Most of what is left is the metal-5 bus, which
+The macro's rows come from `signoff sim signoff/kasel.toml startup --corner C --samples 0` with
+each drawing, and the top level's route resistors unchanged. The added capacitance takes 1.2 %
+off the code-0 frequency at slow_cold. The target of 0.35 ohm differential is not met. Most of what is left is the metal-5 bus, which
 carries the bank's and the pairs' current from the top edge down the whole length of the array
 (doc/failures.md, 2.5).
 
