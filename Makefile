@@ -7,6 +7,7 @@
 #               configuration in signoff/ (only SIGNOFF PASS is signed off)
 #   make gen    regenerate the coil model and the core netlists
 #   make layout draw kasel_core and kasel_core_open into build/layout
+#   make antenna  Magic's antenna check on both drawn cells (fails on any violation)
 #   make crossings -j4   start-up, trim and tran at the crossings outside the locked corners
 #                        (-k runs them all past a missed row)
 #   make flow   the trim logic through the stock flow: route violations and corner slacks
@@ -19,7 +20,7 @@ CROSSINGS = ss_cold_typrc ff_hot_lowvdd ff_cold_highvdd ss_cold_lowrc ff_hot_hig
 CROSSING_BENCHES = startup trim tran
 CROSSING_RUNS = $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b)_$(c).log))
 
-.PHONY: sim test gen check-generated pytest signoff layout esr crossings flow plots ctable
+.PHONY: sim test gen check-generated pytest signoff layout antenna esr crossings flow plots ctable
 
 sim: layout
 	signoff sim signoff/kasel.toml tran --corner tt
@@ -30,6 +31,9 @@ gen:
 
 layout:
 	$(PYTHON_EXE) layout/kasel_core.py build/layout
+
+antenna: layout
+	$(PYTHON) layout/antenna.py build/layout build/antenna
 
 esr: layout
 	$(PYTHON) -m kasel.esr
@@ -58,7 +62,7 @@ signoff: layout
 	  signoff run $$c || exit 1; \
 	done
 
-test: check-generated pytest signoff
+test: check-generated pytest antenna signoff
 
 plots:
 	$(PYTHON) -m kasel.datasheet_plots build/signoff/kasel/spec doc

@@ -47,6 +47,8 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44),
 }
+# The kit's fill-block (waffle drop) layers of metals 3 to 5: chip fill stays out of what they cover
+FILL_BLOCK = {"cmm3": (107, 24), "cmm4": (112, 4), "cmm5": (117, 4)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
@@ -61,6 +63,12 @@ CUTS = {
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 CUT_ABOVE = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 SHEET_MOHM = {"met1": 124, "met2": 124, "met3": 46, "met4": 46, "met5": 27.5}   # res_generic_mN, typical
+
+# Electromigration: the kit's average DC limits at 90 C taken at half for 105 C, and the core's
+# DC current at fast_hot (about 4 mA) rounded up
+CORE_MA = 5.0
+EM_CUT_MA = {"via1": 0.145, "via2": 0.24, "via3": 0.24, "via4": 1.2}
+EM_WIDTH_MA = {"met1": 1.4, "met2": 1.4, "met3": 3.4, "met4": 3.4, "met5": 5.1}
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -131,9 +139,11 @@ def fit(a, b, size, space):
 
 def cuts(pen, layer, x1, y1, x2, y2, size, space):
     assert x2 - x1 >= size and y2 - y1 >= size, (layer, x1, y1, x2, y2)
-    for x in fit(x1, x2, size, space):
-        for y in fit(y1, y2, size, space):
+    xs, ys = fit(x1, x2, size, space), fit(y1, y2, size, space)
+    for x in xs:
+        for y in ys:
             pen.box(layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
 
 
 def via(pen, cut, x1, y1, x2, y2, metals=True):
@@ -143,7 +153,7 @@ def via(pen, cut, x1, y1, x2, y2, metals=True):
     if metals:
         pen.box(lower, x1, y1, x2, y2)
         pen.box(upper, x1, y1, x2, y2)
-    cuts(pen, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+    return cuts(pen, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
 
 
 def stack(pen, x1, y1, x2, y2, low, high):
@@ -383,9 +393,13 @@ CONTROL = [f"G{b}" for b in range(6)] + [f"R{b}" for b in range(6)] + ["VSS"]
 CHANNEL = CONTROL + ["VDD", "VBP", "VG"]
 TRACK_W, TRACK_P = 330, 630
 CHANNEL_X0 = -snap((len(CHANNEL) * TRACK_P - (TRACK_P - TRACK_W)) // 2)
-VTOP_X = (5300, 6100)          # met3 risers either side of the channel
-BUS_X = (6000, 16000)          # met5 tank buses, TN at +x, TP mirrored
+VTOP_X = (5200, 6400)          # met3 risers either side of the channel
+BUS_X = (6000, 20000)          # met5 tank buses, TN at +x, TP mirrored
 BUS_STACK = (6800, 15500)
+SUPPLY_X = 4000                # half width of the VDD (met4) and VSS (met5) straps up the axis
+SUPPLY_PAD = (6800, 16000)     # met3 pads where the supply straps drop to a row's met2
+TAIL_PAD = 12000               # outer end of those pads on the tail's source strap
+VTOP_PAD = 15000               # outer end of the VTOP riser's pad on the PMOS source strap
 STITCH_CLEAR = 6800            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
 # Bank unit cell, from the unit MIM, switch and plate clamp sizes. Across a column:
@@ -401,6 +415,8 @@ CAP_Y = snap((CELL_H - UNIT_CW) // 2)
 assert STRIP_W >= 2900 and CELL_H >= UNIT_CW + 2600 and UNIT_CW >= 2100
 STRIP_CLEAR = 1200
 SPINE = 1000                   # met3 spine of a strip between its plates
+FINGER_H = 1000                # half height of a met4 tank finger
+NECK = 400                     # a spine under the other net's finger
 BUNDLE_W = len(CONTROL) * TRACK_P - (TRACK_P - TRACK_W)
 PAIR_W = 2 * CELL_W + 2 * STRIP_CLEAR + BUNDLE_W
 PAIR_GAP = 1400
@@ -423,13 +439,14 @@ def channel_via(pen, net, y1, y2):
 
 
 def vtop_via(pen, y1, y2, sides=(1, -1)):
-    """met2 at y1..y2 up to both VTOP risers."""
+    """met2 at y1..y2 up to both VTOP risers; returns the cut count of one side."""
     if y2 - y1 < 400:
         y1, y2 = snap((y1 + y2) // 2) - 200, snap((y1 + y2) // 2) + 200
     for s in sides:
         p = pen if s == 1 else pen.mirrored(0)
         p.box("met2", VTOP_X[0], y1, VTOP_X[1], y2)
-        via(p, "via2", VTOP_X[0], y1, VTOP_X[1], y2, metals=False)
+        count = via(p, "via2", VTOP_X[0], y1, VTOP_X[1], y2, metals=False)
+    return count
 
 
 # ------------------------------------------------------------------------------------------------
@@ -493,7 +510,7 @@ def tail(pen, yb):
     strap_vias(pen, mirror_row, "VNR", y0 + 6300, y0 + 13000)
     channel_via(pen, "VDD", vdd[1], vdd[3])
     channel_via(pen, "VBP", vbp[1], vbp[3])
-    vtop_via(pen, vtop[1], vtop[3])
+    vtop_cuts = vtop_via(pen, vtop[1], vtop[3])
     # VNR leaves upwards on a met3 riser over the island
     riser = (xm + snap(island // 2) - 400, xm + snap(island // 2) + 400)
     pen.box("met3", riser[0], vnr[1], riser[1], vnr[3])
@@ -519,7 +536,8 @@ def tail(pen, yb):
         cuts(p, "via3", ix + 90, y0 + 16000, cx - 1340 - 90, y0 + 16900, 200, 200)
         p.box("met2", xr, y0 + 14000, cx - 1340, y0 + 16000)
         cuts(p, "via2", ix + 85, y0 + 15100, cx - 1340 - 85, y0 + 15900, 200, 200)
-    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3], "vnr": riser, "vnr_y": vnr[1]}
+    return {"top": y0 + wf + 1605, "x": (x0, xr), "vtop": vtop, "vbp_top": vbp[3], "vnr": riser, "vnr_y": vnr[1],
+            "vdd": vdd, "vtop_cuts": vtop_cuts}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -808,18 +826,26 @@ def assign_bits():
 
 
 def bank(pen, ya):
-    """The unit cells, column pairs from left to right; returns the pairs' control tracks."""
+    """The unit cells, column pairs from left to right; returns the pairs' control tracks and, for each
+    pair, the highest row that uses each control net."""
     assert SIZES["bits"]["count"] == 6 and ROWS * COLUMNS == 64
     x_start = -snap((4 * PAIR_W + 3 * PAIR_GAP) // 2)
     grid = assign_bits()
     probed = set()
-    tracks_all = []
+    tracks_all, reach_all = [], []
     for p in range(COLUMNS // 2):
         px = x_start + p * (PAIR_W + PAIR_GAP)
         axis = px + PAIR_W // 2
         bx = px + CELL_W + STRIP_CLEAR
         tracks = {net: (bx + i * TRACK_P, bx + i * TRACK_P + TRACK_W) for i, net in enumerate(CONTROL)}
         tracks_all.append(tracks)
+        reach = {"VSS": ROWS - 1}
+        for c in (2 * p, 2 * p + 1):
+            for r in range(ROWS):
+                if grid[r][c] is not None:
+                    for net in (f"G{grid[r][c]}", f"R{grid[r][c]}"):
+                        reach[net] = max(reach.get(net, 0), r)
+        reach_all.append(reach)
         for half, c in ((0, 2 * p), (1, 2 * p + 1)):
             pn = pen if half == 0 else pen.mirrored(axis)
             to_local = (lambda t: t) if half == 0 else (lambda t, a=axis: (2 * a - t[1], 2 * a - t[0]))
@@ -828,10 +854,10 @@ def bank(pen, ya):
                 probe = f"U{bit}_00" if bit is not None and bit not in probed else None
                 probed.add(bit)
                 unit_cell(pn, px, ya + r * CELL_H, bit, tracks, to_local, half == 1, probe)
-    return {"x0": x_start, "tracks": tracks_all}
+    return {"x0": x_start, "tracks": tracks_all, "reach": reach_all}
 
 
-def bank_frame(pen, ya, x0, tracks_all, collector_y):
+def bank_frame(pen, ya, x0, tracks_all, reach_all, collector_y):
     """Strips, tank fingers, fixed units and the control collectors around the unit cells."""
     fixed = SIZES["fixed_mim"]
     fw = nm(fixed["w"])
@@ -847,6 +873,15 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
     y_low = min(level_y + [ya - 1300]) - 140 - 200
     y_high = max(level_y + [ya + ROWS * CELL_H - fw]) + fw + 140 + 200
     x_end = x0 + 4 * PAIR_W + 3 * PAIR_GAP
+    # Row 0's finger keeps 0.95 um below the row, clear of the fixed units' met4 plates under the
+    # array, and its pads keep 1.34 um from their capm, so it grows upwards and row 7 downwards.
+    fingers = []
+    for r, net in FINGERS:
+        y = ya + r * CELL_H
+        grow = 1100 if r in (0, ROWS - 1) else 0
+        f1 = y - 950 if r == 0 else y - FINGER_H - (grow if r == ROWS - 1 else 0)
+        f2 = y + FINGER_H + (grow if r == 0 else 0)
+        fingers.append((net, f1, f2))
     columns = []
     for p in range(COLUMNS // 2):
         px = x0 + p * (PAIR_W + PAIR_GAP)
@@ -854,34 +889,27 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             tp = (left, left + STRIP_W)
             tn = (left + CELL_W - STRIP_W, left + CELL_W)
             columns.append((tp, tn))
-            for strip in (tp, tn):
+            for strip, net in ((tp, "TP"), (tn, "TN")):
                 mid = (strip[0] + strip[1]) // 2
-                pen.box("met3", mid - SPINE // 2, y_low, mid + SPINE // 2, y_high)
-    # Tank fingers on met4, TP and TN in turn, each tied to its own spines. A finger narrows where
-    # it crosses the other net's spines and bus, to keep the TP-TN coupling low.
-    fingers = []
-    for r, net in FINGERS:
+                y = y_low
+                for other, f1, f2 in fingers:
+                    if other == net:
+                        continue
+                    n1, n2 = f1 - 300, f2 + 300
+                    pen.box("met3", mid - SPINE // 2, y, mid + SPINE // 2, n1)
+                    pen.box("met3", mid - NECK // 2, n1, mid + NECK // 2, n2)
+                    y = n2
+                pen.box("met3", mid - SPINE // 2, y, mid + SPINE // 2, y_high)
+    # Tank fingers on met4 at full width, TP and TN in turn, each tied to its own spines through a
+    # met3 pad as wide as the strip; the other net's spines neck under them.
+    for r, (net, f1, f2) in enumerate(fingers):
         y = ya + r * CELL_H
-        fingers.append((net, y - 1000, y + 1000))
-        crossings = sorted([(BUS_X[0], BUS_X[1]) if net == "TP" else (-BUS_X[1], -BUS_X[0])] +
-                           [((s[0] + s[1]) // 2 - SPINE // 2 - 300, (s[0] + s[1]) // 2 + SPINE // 2 + 300)
-                            for tp, tn in columns for s in ((tn,) if net == "TP" else (tp,))])
-        merged = []
-        for c1, c2 in crossings:
-            if merged and c1 <= merged[-1][1] + 300:
-                merged[-1] = (merged[-1][0], max(c2, merged[-1][1]))
-            else:
-                merged.append((c1, c2))
-        x = x0
-        for c1, c2 in merged:
-            pen.box("met4", x, y - 1000, c1, y + 1000)
-            pen.box("met4", c1, y - 300, c2, y + 300)
-            x = c2
-        pen.box("met4", x, y - 1000, x_end, y + 1000)
+        pen.box("met4", x0, f1, x_end, f2)
         for tp, tn in columns:
             s = tp if net == "TP" else tn
-            mid = (s[0] + s[1]) // 2
-            cuts(pen, "via3", mid - SPINE // 2 + 90, y - 910, mid + SPINE // 2 - 90, y + 910, 200, 200)
+            pad = (y + 100 if r == 0 else f1, f2)
+            pen.box("met3", s[0], pad[0], s[1], pad[1])
+            cuts(pen, "via3", s[0] + 90, pad[0] + 90, s[1] - 90, pad[1] - 90, 200, 200)
     # fixed units: mirror pairs (c, 7 - c) from the middle out, bottom plates alternating
     placed = {"TP": 0, "TN": 0}
     plates = {}
@@ -923,11 +951,16 @@ def bank_frame(pen, ya, x0, tracks_all, collector_y):
             pen.box("met3", mid - fw // 2 - 140, start, mid + fw // 2 + 140, end)
             if y1 is not None:
                 start, end = y1, y2
-    # control tracks down to their collectors
-    for tracks in tracks_all:
+    # Control tracks down to their collectors. A G or R track runs only as far up as its bit's
+    # highest cell in the pair and is left out where the pair has none: bit 0's gates failed
+    # Magic's antenna check (metal 3 at 493 against 400) with all four tracks at full height.
+    for tracks, reach in zip(tracks_all, reach_all):
         for net, (t1, t2) in tracks.items():
+            if net not in reach:
+                continue
             cy = collector_y[net]
-            pen.box("met3", t1, cy - 200, t2, y_high)
+            top = y_high if net == "VSS" else ya + (reach[net] + 1) * CELL_H
+            pen.box("met3", t1, cy - 200, t2, top)
             pen.box("via2", (t1 + t2) // 2 - 100, cy - 100, (t1 + t2) // 2 + 100, cy + 100)
     xs = [t for tracks in tracks_all for pair in tracks.values() for t in pair]
     for net, cy in collector_y.items():
@@ -982,13 +1015,34 @@ def draw(layout, name, closed):
     pm_width = (2 * pm_size["nf"] + 2) * (nm(pm_size["l"]) + SD) + SD
     pm_x = (-snap(pm_width // 2), -snap(pm_width // 2) + pm_width)
     b = bias_block(pen, t["top"] + 1000, pm_x, t["vnr"])
+    # VDD strap on met4 up the axis, dropping to the tail's source strap beside the VTOP risers
+    em = SupplyTable()
+    vdd = t["vdd"]
+    pen.box("met4", -SUPPLY_X, 0, SUPPLY_X, vdd[3])
+    pen.box("met4", -SUPPLY_PAD[0] - 500, vdd[1], SUPPLY_PAD[0] + 500, vdd[3])
+    for p in (pen, left):
+        p.box("met4", SUPPLY_PAD[0], vdd[1], TAIL_PAD, vdd[3])
+        via2_cuts = via(p, "via2", SUPPLY_PAD[0], vdd[1], TAIL_PAD, vdd[3])
+        via3_cuts = via(p, "via3", SUPPLY_PAD[0], vdd[1], TAIL_PAD, vdd[3], metals=False)
+    em.width("VDD", "met4 strap up the axis", CORE_MA, "met4", 2 * SUPPLY_X)
+    em.cut("VDD", "tail source strap, met4 to met3", CORE_MA / 2, "via3", via3_cuts)
+    em.cut("VDD", "tail source strap, met3 to met2", CORE_MA / 2, "via2", via2_cuts)
+    em.width("VDD", "tail source strap, met2", CORE_MA / 2 * (t["x"][1] - TAIL_PAD) / t["x"][1], "met2", vdd[3] - vdd[1])
     pen.box("met3", t["vnr"][0], t["vnr_y"], t["vnr"][1], b["vnr_y"] + 200)
     # PMOS pair in its n-well at VTOP
     yp = b["top"] + 1000
     pm = pair_row(pen, yp, "p", pm_size, "VTOP", {"A": ("TP", "GP1"), "B": ("TN", "GP2")}, "n")
     pen.box("nwell", pm["x"][0] - 500, yp - 200, pm["x"][1] + 500, pm["top"] + 200)
-    for key in ("tap_bottom", "tap_top", "strap_VTOP"):
+    for key in ("tap_bottom", "tap_top"):
         vtop_via(pen, pm[key][1], pm[key][3])
+    # VTOP risers widened into pads over the PMOS source strap
+    band = pm["strap_VTOP"]
+    for p in (pen, left):
+        vtop_cuts = via(p, "via2", VTOP_X[0], band[1], VTOP_PAD, band[3])
+    em.cut("VTOP", "tail strap to a riser", CORE_MA / 2, "via2", t["vtop_cuts"])
+    em.width("VTOP", "riser", CORE_MA / 2, "met3", VTOP_X[1] - VTOP_X[0])
+    em.cut("VTOP", "riser to the PMOS source strap", CORE_MA / 2, "via2", vtop_cuts)
+    em.width("VTOP", "PMOS source strap", CORE_MA / 2 * (pm["x"][1] - VTOP_PAD) / pm["x"][1], "met2", band[3] - band[1])
     # gate bias lines up to the PMOS gate buses
     far = b["ends"][2]
     gy = b["gp_y"]
@@ -1019,6 +1073,20 @@ def draw(layout, name, closed):
     for key in ("tap_bottom", "tap_top", "strap_VSS"):
         channel_via(pen, "VSS", nm_pair[key][1], nm_pair[key][3])
     nx0, nxr = nm_pair["x"]
+    # VSS strap on met5 up the axis, onto a met4 band over the NMOS source strap
+    band = nm_pair["strap_VSS"]
+    pen.box("met5", -SUPPLY_X, 0, SUPPLY_X, band[3])
+    pen.box("met4", nx0, band[1], nxr, band[3])
+    via4_cuts = via(pen, "via4", -SUPPLY_X, band[1], SUPPLY_X, band[3], metals=False)
+    for p in (pen, left):
+        via2_cuts = via(p, "via2", SUPPLY_PAD[0], band[1], SUPPLY_PAD[1], band[3])
+        via3_cuts = via(p, "via3", SUPPLY_PAD[0], band[1], SUPPLY_PAD[1], band[3], metals=False)
+    em.width("VSS", "met5 strap up the axis", CORE_MA, "met5", 2 * SUPPLY_X)
+    em.cut("VSS", "met5 strap to the NMOS source band", CORE_MA, "via4", via4_cuts)
+    em.width("VSS", "NMOS source band, met4", CORE_MA / 2, "met4", band[3] - band[1])
+    em.cut("VSS", "NMOS source band, met4 to met3", CORE_MA / 2, "via3", via3_cuts)
+    em.cut("VSS", "NMOS source band, met3 to met2", CORE_MA / 2, "via2", via2_cuts)
+    em.width("VSS", "NMOS source strap, met2", CORE_MA / 2 * (nxr - SUPPLY_PAD[1]) / nxr, "met2", band[3] - band[1])
     bus_stack(pen, nm_pair["strap_TN"][1], nm_pair["strap_TN"][3])
     bus_stack(left, nm_pair["strap_TP"][1], nm_pair["strap_TP"][3])
     for key in ("strap_TN", "strap_TP"):
@@ -1029,7 +1097,7 @@ def draw(layout, name, closed):
     fixed_bottom_levels = (-(-SIZES["fixed_mim"]["count"] // COLUMNS)) // 2
     ya = collector0 + len(CONTROL) * 800 + 1500 + 1300 + fixed_bottom_levels * FIX_PITCH + 300
     bk = bank(pen, ya)
-    frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], collector_y)
+    frame = bank_frame(pen, ya, bk["x0"], bk["tracks"], bk["reach"], collector_y)
     y_top = frame["y"][1] + 2000
     # met5 tank buses, mirror images from the top edge; via4 onto their own fingers
     pen.box("met5", BUS_X[0], strap_tp[0], BUS_X[1], y_top)
@@ -1042,7 +1110,10 @@ def draw(layout, name, closed):
         x1, x2 = channel_x(net)
         high = collector_y[net] + 200 if net in collector_y else t["vbp_top"] if net == "VBP" else b["top"]
         pen.box("met3", x1, 0, x2, high)
-        pen.pin("met3", net, x1, 0, x2, 1000)
+        if net not in ("VDD", "VSS"):
+            pen.pin("met3", net, x1, 0, x2, 1000)
+    pen.pin("met4", "VDD", -SUPPLY_X, 0, SUPPLY_X, 1000)
+    pen.pin("met5", "VSS", -SUPPLY_X, 0, SUPPLY_X, 1000)
     for key, cy in collector_y.items():
         x1, x2 = channel_x(key)
         pen.box("via2", (x1 + x2) // 2 - 100, cy - 100, (x1 + x2) // 2 + 100, cy + 100)
@@ -1050,6 +1121,9 @@ def draw(layout, name, closed):
     for p in (pen, left):
         p.box("met3", VTOP_X[0], riser_low, VTOP_X[1], pm["tap_top"][3])
     pen.pin("met3", "VTOP", VTOP_X[0], t["vtop"][1], VTOP_X[1], t["vtop"][1] + 1000)
+    # Fill block over the pairs, the bank and the buses, for the cell of its own (write_fill_block)
+    edge = cell.bbox()
+    fill = (edge.left, yp, edge.right, y_top)
     # ports
     pen.pin("met5", "TN", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
     left.pin("met5", "TP", BUS_X[0], y_top - 2000, BUS_X[1], y_top)
@@ -1062,7 +1136,49 @@ def draw(layout, name, closed):
     routes = {net: [("met5", y_top - (strap[0] + strap[1]) // 2, BUS_X[1] - BUS_X[0]),
                     ("met4", pm_x[1] + stack_x, strap[1] - strap[0])]
               for net, strap in (("TP", strap_tp), ("TN", strap_tn))}
-    return cell, routes
+    return cell, routes, em, fill
+
+
+class SupplyTable:
+    """Current, cuts or width, and limit of every supply junction and strap as drawn."""
+
+    def __init__(self):
+        self.rows = []
+
+    def cut(self, net, where, ma, layer, count):
+        self.rows.append((net, where, ma, f"{count} {layer}", count * EM_CUT_MA[layer]))
+
+    def width(self, net, where, ma, layer, width):
+        self.rows.append((net, where, ma, f"{width / 1000:.2f} um {layer}", width / 1000 * EM_WIDTH_MA[layer]))
+
+    def report(self, path):
+        lines = [f"# Supply junctions and straps at {CORE_MA} mA of core current; limits at half the kit's 90 C figures",
+                 f"# {'net':<5} {'where':<40} {'mA':>5} {'cuts or width':>16} {'limit_mA':>9}  status"]
+        over = 0
+        for net, where, ma, size, limit in self.rows:
+            status = "ok" if ma <= limit else "OVER"
+            over += status != "ok"
+            lines.append(f"  {net:<5} {where:<40} {ma:>5.2f} {size:>16} {limit:>9.2f}  {status}")
+        text = "\n".join(lines) + "\n"
+        path.write_text(text)
+        print(text, end="")
+        return over
+
+
+def write_fill_block(box, path):
+    """The fill-block layers in a cell of their own, kasel_core_fill, placed over kasel_core at the top.
+
+    Chip fill over the pairs, the bank and the buses would add tank capacitance that the core's
+    extraction never sees, and not equally on TP and TN. The blocks stay out of kasel_core itself
+    because Magic reads them as obstruction tiles on the metal planes, and those hide the metal
+    from the substrate in extraction: kasel_core's wiring fell from 4095 to 3184 fF with them in.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("kasel_core_fill")
+    for spec in FILL_BLOCK.values():
+        cell.shapes(layout.layer(*spec)).insert(db.Box(*box))
+    layout.write(str(path))
 
 
 def write_routes(routes, path):
@@ -1098,12 +1214,17 @@ def main(argv):
     for name, closed in (("kasel_core", True), ("kasel_core_open", False)):
         layout = db.Layout()
         layout.dbu = 0.001
-        cell, routes = draw(layout, name, closed)
+        cell, routes, em, fill = draw(layout, name, closed)
         layout.write(str(out / f"{name}.gds"))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
+    write_fill_block(fill, out / "kasel_core_fill.gds")
     write_routes(routes, out / "kasel_core_routes.txt")
+    over = em.report(out / "kasel_core_supply.txt")
     picture(out / "kasel_core.gds", DOC / "kasel_core_layout.png")
+    if over:
+        print(f"{over} supply junctions or straps over their electromigration limit", file=sys.stderr)
+        return 1
     return 0
 
 
