@@ -1,6 +1,6 @@
 * trim_tran: one tester measurement of the Kasel oscillator at one code
 * ------------------------------------------------------------------------------------------------
-* trim_tran.sp    one 40 ns transient at one code
+* trim_tran.sp    one transient at one code
 * ------------------------------------------------------------------------------------------------
 * kasel/trim_bench.py fills the marked fields. Trapezoidal, maximum step 4 ps (under T0/100).
 * The kick is a .ic of 0.70 and 0.66 V on TP and TN: the operating point is solved with them held
@@ -39,13 +39,25 @@ CLN outn 0 20f
 
 .ic v(xvco.tp)=0.70 v(xvco.tn)=0.66
 
+* ------------------------------------------------------------------------------------------------
+* Off plates
+* ------------------------------------------------------------------------------------------------
+* Each off plate starts at its off rail plus 0.101 V, the level it reaches during the tester's
+* count. Nothing but its clamp, in weak inversion at the bottom of each cycle, sets an off plate's
+* level, so in oscillation the plate climbs as 42 mV ln(t) with no time constant, and the
+* frequency with it (0.675 MHz ln(t) at tt, code 26, 40-500 ns). Started at the operating point,
+* a 40 ns run read 1.998 GHz where the same fit gives 2.002 GHz at 13.9 us, the middle of a count
+* that starts 3.2 us after the code is set. The preset is an initial condition only; no element
+* is added to the macro.
+@@PLATES@@
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save xvco.tp xvco.tn xvco.vtop
-tran @@STEP@@ 40n 0 @@STEP@@
+tran @@STEP@@ @@STOP@@ 0 @@STEP@@
 let vd = v(xvco.tp) - v(xvco.tn)
 let tp = v(xvco.tp)
 let tn = v(xvco.tn)

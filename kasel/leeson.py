@@ -7,8 +7,10 @@
     L(df) = 10 log10[ (2 F k T / Psig) (1 + (f0 / (2 QL df))^2) (1 + fc / df) ]   dBc/Hz
 
 F: noise factor; Psig = A^2 / (2 Rp) with A the peak differential tank amplitude and Rp the
-tank's differential parallel loss resistance; QL: loaded Q; fc: 1/f corner of the core noise.
-Every figure from here is an estimate.
+tank's differential parallel loss resistance; QL: loaded Q; fc: 1/f corner of the total noise
+at the tank, where its 1/f part equals its white part. F scales the tank's own noise with the
+core's, so a corner taken against the core's white noise alone would overstate the flicker term
+by F / (F - 1). Every figure from here is an estimate.
 """
 import numpy as np
 
@@ -50,14 +52,8 @@ def leeson_white_dbc(df, f0, F, T, psig, ql):
     return leeson_dbc(df, f0, F, T, psig, ql, 0.0)
 
 
-def flicker_corner(freqs, psd, max_resid=0.25):
-    """Fit S(f) = W (1 + fc / f) to a noise spectrum and return fc in Hz.
-
-    Linear least squares on the unknowns W and W fc (S = W + (W fc) / f), each row weighted
-    by 1 / S so that every frequency counts by its relative error. Fails when the input is
-    short, non-finite or non-positive, when W <= 0 or fc < 0, or when a point misses the fit
-    by more than max_resid (relative).
-    """
+def _flicker_fit(freqs, psd, max_resid):
+    """White level W and 1/f coefficient W fc of S(f) = W (1 + fc / f), fc clipped at 0."""
     f = np.asarray(freqs, dtype=float)
     s = np.asarray(psd, dtype=float)
     if f.ndim != 1 or f.shape != s.shape or f.size < 3:
@@ -79,7 +75,27 @@ def flicker_corner(freqs, psd, max_resid=0.25):
     resid = np.max(np.abs(w * (1 + fc / f) / s - 1))
     if resid > max_resid:
         raise ValueError(f"spectrum is not W (1 + fc/f): worst relative miss {resid:.3f}")
-    return float(fc)
+    return float(w), float(w * fc)
+
+
+def flicker_corner(freqs, psd, max_resid=0.25):
+    """Fit S(f) = W (1 + fc / f) to a noise spectrum and return fc in Hz.
+
+    Linear least squares on the unknowns W and W fc (S = W + (W fc) / f), each row weighted
+    by 1 / S so that every frequency counts by its relative error. Fails when the input is
+    short, non-finite or non-positive, when W <= 0 or fc < 0, or when a point misses the fit
+    by more than max_resid (relative).
+    """
+    w, k = _flicker_fit(freqs, psd, max_resid)
+    return k / w
+
+
+def leeson_corner(freqs, psd, s_white, max_resid=0.25):
+    """Leeson's fc: the 1/f coefficient fitted to a low-frequency spectrum (as flicker_corner
+    fits it) over s_white, the total white noise density at the tank at f0 (tank and core)."""
+    s_white = float(_positive("s_white", s_white))
+    _, k = _flicker_fit(freqs, psd, max_resid)
+    return k / s_white
 
 
 def noise_factor(s_total, s_tank):

@@ -9,6 +9,9 @@
 #   maximum and minimum are refined by a parabola through the extreme sample and its neighbours.
 # - settled: the least-squares slope of the per-cycle amplitude over the window, times the
 #   window's cycles, relative to the mean amplitude, is at most `settle_tol` in magnitude.
+# - drift: the least-squares slope of the per-cycle frequency (1 / period) against the cycle's
+#   middle time, times the window's length; checked against `drift_tol_hz` when that is given,
+#   and only when its standard error is under a quarter of the bound.
 # - start-up time: the first time after t0 that |v| reaches 90 % of the settled amplitude,
 #   linearly interpolated between samples (it can lead the peak envelope by up to a quarter cycle).
 # - power: time average of v * i over the window (trapezoidal integration).
@@ -116,9 +119,28 @@ class Oscillation:
     t_stop: float     # last used rising crossing
     settle: float     # fitted relative amplitude change across the window (signed)
     cycle_amp: np.ndarray  # per-cycle amplitude in the window
+    drift_hz: float = 0.0  # fitted frequency change across the window (signed)
 
 
-def oscillation(t, v, min_cycles=20, settle_tol=0.005, min_amp=1e-3):
+def frequency_drift(tc):
+    """Fitted change of the per-cycle frequency across rising crossings tc, and its standard
+    error, both in Hz."""
+    tc = np.asarray(tc, dtype=float)
+    periods = np.diff(tc)
+    if periods.size < 4:
+        raise MeasureError("fewer than four cycles for a frequency drift")
+    mid = 0.5 * (tc[1:] + tc[:-1])
+    x = mid - np.mean(mid)
+    f = 1 / periods
+    sxx = float(np.sum(x * x))
+    slope = float(np.sum(x * (f - np.mean(f))) / sxx)
+    resid = f - np.mean(f) - slope * x
+    stderr = float(np.sqrt(np.sum(resid ** 2) / (f.size - 2) / sxx))
+    span = tc[-1] - tc[0]
+    return slope * span, stderr * span
+
+
+def oscillation(t, v, min_cycles=20, settle_tol=0.005, min_amp=1e-3, drift_tol_hz=None):
     """Measure a settled oscillation over the last `min_cycles` whole cycles of v(t)."""
     t, v = _check_record(t, v)
     if min_cycles < 4:
@@ -146,8 +168,18 @@ def oscillation(t, v, min_cycles=20, settle_tol=0.005, min_amp=1e-3):
     if not abs(settle) <= settle_tol:
         raise MeasureError(f"envelope not settled: {100 * settle:+.3f} % across the window "
                            f"(limit {100 * settle_tol:.3f} %)")
+    drift, drift_err = frequency_drift(tc)
+    if drift_tol_hz is not None:
+        if not drift_err < 0.25 * drift_tol_hz:
+            raise MeasureError(f"frequency drift unresolved: standard error "
+                               f"{drift_err * 1e-6:.4f} MHz against a {drift_tol_hz * 1e-6:.4f} MHz "
+                               f"limit (cycle periods scattered)")
+        if not abs(drift) <= drift_tol_hz:
+            raise MeasureError(f"frequency not settled: {drift * 1e-6:+.4f} MHz across the window "
+                               f"(limit {drift_tol_hz * 1e-6:.4f} MHz)")
     f = min_cycles / (tc[-1] - tc[0])
-    return Oscillation(float(f), mean_amp, min_cycles, float(tc[0]), float(tc[-1]), settle, amp)
+    return Oscillation(float(f), mean_amp, min_cycles, float(tc[0]), float(tc[-1]), settle, amp,
+                       drift)
 
 
 def startup_time(t, v, amp, t0=0.0, frac=0.9):

@@ -5,11 +5,12 @@ import os
 import subprocess
 import sys
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
 
-from kasel.leeson import flicker_corner, leeson_dbc, leeson_white_dbc, noise_factor, psig
+from kasel.leeson import leeson_corner, leeson_dbc, leeson_white_dbc, noise_factor, psig
 from kasel.measure import (MeasureError, Oscillation, fundamental, oscillation, read_wrdata,
                            window_mean)
 from kasel.tester import search
@@ -18,6 +19,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 2.000e9
 DF = 1e6                # offset of the phase-noise figure
 STEP = "4p"             # maximum step of the frequency-measuring transients (T0/100 or less)
+STOP = "50n"            # length of each transient (30 ns left -0.26 MHz of drift at tt)
+DRIFT_TOL_HZ = 0.1e6    # fitted frequency change allowed across the 20-cycle window
+PLATE_OVER_RAIL = 0.101 # off plates' preset over their off rail (benches/trim_tran.sp)
+WORKERS = 2             # ngspice runs at once, one thread each
+FIRST_CODES = (32, 16)  # the search's first trial, and its second when code 32 runs low
 CYCLE_INSTANTS = 12     # instants of the settled cycle for the cycle-weighted noise
 K = 1.380649e-23
 
@@ -47,6 +53,69 @@ def code_fields(code, env):
     return f
 
 
+def subckt_lines(path, name):
+    """Lines of one sub-circuit of a netlist, continuation lines joined, lower case."""
+    lines, body = [], None
+    for raw in open(path):
+        line = raw.strip().lower()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line:
+            lines.append(line)
+    for line in lines:
+        tok = line.split()
+        if body is None and tok[:2] == [".subckt", name]:
+            body = []
+        elif body is not None:
+            if tok[0] == ".ends":
+                return body
+            body.append(tok)
+    raise MeasureError(f"{path}: no .subckt {name}")
+
+
+def bank_plates(netlist):
+    """Plate nets of kasel_core's bank by bit: the channel ends of the switches (gates on
+    G0..G5) in an extraction, or the A and B nets of the unit cells in the schematic."""
+    plates = {b: set() for b in range(6)}
+    gates = {f"g{b}": b for b in range(6)}
+    for tok in subckt_lines(netlist, "kasel_core"):
+        if not tok[0].startswith("x"):
+            continue
+        if len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_01v8" and tok[2] in gates:
+            plates[gates[tok[2]]] |= {tok[1], tok[3]}
+        elif tok[-1] == "kasel_bank_unit" and len(tok) == 10 and tok[3] in gates:
+            plates[gates[tok[3]]] |= {tok[5], tok[6]}
+    for b, nets in plates.items():
+        if len(nets) != 2 << b:
+            raise MeasureError(f"{netlist}: bit {b} has {len(nets)} plate nets, not {2 << b}")
+    return plates
+
+
+def off_rails(env, run_dir):
+    """Each bit's off rail level at the operating point (benches/trim_op.sp, code 0)."""
+    deck = os.path.join(run_dir, "op_code00.sp")
+    fill("benches/trim_op.sp", deck, code_fields(0, env))
+    run_ngspice(deck, run_dir)
+    rails = {}
+    for line in open(deck[:-3] + ".log"):
+        tok = line.split()
+        if len(tok) == 3 and tok[0].startswith("rail") and tok[1] == "=":
+            rails[int(tok[0][4:])] = float(tok[2])
+    if sorted(rails) != list(range(6)):
+        raise MeasureError(f"{deck}: off rail levels missing")
+    return rails
+
+
+def plate_preset(code, plates, rails):
+    """.ic lines that start every off plate at its off rail plus PLATE_OVER_RAIL."""
+    lines = []
+    for b in range(6):
+        if not code >> b & 1:
+            level = rails[b] + PLATE_OVER_RAIL
+            lines += [f".ic v(xvco.xcore.{net})={level:.4f}" for net in sorted(plates[b])]
+    return "\n".join(lines) if lines else "* every bit on: no off plate"
+
+
 @dataclass
 class Measurement:
     osc: Oscillation
@@ -57,10 +126,15 @@ class Measurement:
     record: dict = None   # the transient's vectors
 
 
-def transient(code, env, run_dir, step=STEP):
+def transient(code, env, run_dir, preset, step=STEP):
+    """One trim transient; preset holds the bank's plate nets and off rail levels.
+
+    The drift bound is a sixth of a tester count and 1/80 of the trim row. A settling of about
+    10 ns after the kick, as at tt, still has about its window's drift to go after the window,
+    so the bound also caps the error that the run leaves against the tester's settled count."""
     name = f"tran_code{code:02d}" + ("" if step == STEP else "_half")
     fields = code_fields(code, env)
-    fields.update(STEP=step, OUT=name + ".dat")
+    fields.update(STEP=step, STOP=STOP, OUT=name + ".dat", PLATES=plate_preset(code, *preset))
     deck = os.path.join(run_dir, name + ".sp")
     fill("benches/trim_tran.sp", deck, fields)
     run_ngspice(deck, run_dir)
@@ -69,7 +143,7 @@ def transient(code, env, run_dir, step=STEP):
         if k not in d:
             raise MeasureError(f"{name}.dat: vector {k} missing")
     t = d["time"]
-    osc = oscillation(t, d["vd"], min_cycles=20)
+    osc = oscillation(t, d["vd"], min_cycles=20, drift_tol_hz=DRIFT_TOL_HZ)
     window = (osc.t_start, osc.t_stop)
     return Measurement(osc, fundamental(t, d["vd"], *window, osc.f_hz),
                        *(window_mean(t, d[k], *window) for k in ("tp", "tn", "vtop")), d)
@@ -104,8 +178,7 @@ def read_grid(run_dir, name, f=None):
     return d
 
 
-def small_signal(code, meas, env, run_dir, temp_k):
-    """QL, Rp, F and the flicker corner at the trimmed code (estimates from .noise)."""
+def noise_deck(code, meas, env, run_dir):
     f0 = meas.osc.f_hz
     name = f"noise_code{code:02d}"
     fields = code_fields(code, env)
@@ -114,7 +187,15 @@ def small_signal(code, meas, env, run_dir, temp_k):
                   VTM=f"{meas.vtop_mean_v:.6f}")
     deck = os.path.join(run_dir, name + ".sp")
     fill("benches/trim_noise.sp", deck, fields)
-    run_ngspice(deck, run_dir)
+    return deck
+
+
+def small_signal(code, meas, env, run_dir, temp_k, simulate=True):
+    """QL, Rp, F and the flicker corner at the trimmed code (estimates from .noise)."""
+    f0 = meas.osc.f_hz
+    name = f"noise_code{code:02d}"
+    if simulate:
+        run_ngspice(noise_deck(code, meas, env, run_dir), run_dir)
     four_kt = 4 * K * temp_k
 
     # mean point, around f0
@@ -133,7 +214,8 @@ def small_signal(code, meas, env, run_dir, temp_k):
 
     # flicker: the core's low-frequency noise is the port's Norton noise less the tank's own
     # (4kT Re Y, the coil's R_DC below a few MHz), fitted to W (1 + f1 / f); Leeson's corner is
-    # where W f1 / f equals the core's white noise at f0
+    # where its 1/f part W f1 / f equals the total white noise at f0, because F multiplies the
+    # tank's noise as well as the core's
     lf = read_grid(run_dir, name + "_aclf.dat")
     flf = lf["frequency"]
     y_lf = lf["yor"] + 1j * lf["yoi"]
@@ -142,9 +224,7 @@ def small_signal(code, meas, env, run_dir, temp_k):
     s_core_lf = s_lf[band] - four_kt * lf["yor"][band]
     if not np.all(s_core_lf > 0):
         raise MeasureError("the port's low-frequency noise does not exceed the tank's own")
-    f1 = flicker_corner(flf[band], s_core_lf)
-    w_lf = float(np.median(s_core_lf / (1 + f1 / flf[band])))
-    fc = w_lf * f1 / (s_total - s_tank)
+    fc = leeson_corner(flf[band], s_core_lf, s_total)
 
     # DC equilibrium, around f0 (printed beside, an estimate)
     acdc = read_grid(run_dir, name + "_acdc.dat", f)
@@ -205,17 +285,23 @@ def port_noise(run_dir, stem, mode, f0):
     return interp(f0, ac["frequency"], norton(sv, ac["yr"] + 1j * ac["yi"]))
 
 
-def cycle_noise(code, meas, s_tank, env, run_dir):
+def cycle_deck(code, meas, env, run_dir):
+    name = f"cycle_code{code:02d}"
+    fields = code_fields(code, env)
+    fields.update(INSTANTS=cycle_block(cycle_instants(meas), meas.osc.f_hz, name))
+    deck = os.path.join(run_dir, name + ".sp")
+    fill("benches/trim_cycle.sp", deck, fields)
+    return deck
+
+
+def cycle_noise(code, meas, s_tank, env, run_dir, simulate=True):
     """Cycle-weighted Norton noise (VTOP through a choke) and the tail's part of it (the drop
     when VTOP is held), in A^2/Hz: estimates beside the mean-point figure."""
     f0 = meas.osc.f_hz
     name = f"cycle_code{code:02d}"
     instants = cycle_instants(meas)
-    fields = code_fields(code, env)
-    fields.update(INSTANTS=cycle_block(instants, f0, name))
-    deck = os.path.join(run_dir, name + ".sp")
-    fill("benches/trim_cycle.sp", deck, fields)
-    run_ngspice(deck, run_dir)
+    if simulate:
+        run_ngspice(cycle_deck(code, meas, env, run_dir), run_dir)
     total = tail = 0.0
     for k, p in enumerate(instants):
         s_n, s_h = (port_noise(run_dir, f"{name}_{k:02d}", mode, f0) for mode in "nh")
@@ -225,26 +311,93 @@ def cycle_noise(code, meas, s_tank, env, run_dir):
             "noise_factor_cycle_tail": tail / s_tank}
 
 
+class Unmeasured(Exception):
+    def __init__(self, code):
+        super().__init__(f"code {code} has no transient")
+        self.code = code
+
+
+def predicted_path(freqs, seed):
+    """Codes the tester's search visits, in order, with each code not yet run given the
+    frequency of a line fitted through 1/f^2 against code (the bank adds its capacitance
+    linearly). The path ends at the first code that cannot be predicted."""
+    codes = sorted(c for c, f in freqs.items() if f is not None)
+    line = None
+    if len(codes) >= 2:
+        line = np.polyfit(codes, [freqs[c] ** -2.0 for c in codes], 1)
+    path = []
+
+    def lookup(code):
+        path.append(code)
+        if freqs.get(code) is not None:
+            return freqs[code]
+        inverse_square = np.polyval(line, code) if line is not None else np.nan
+        if code in freqs or not inverse_square > 0:
+            raise Unmeasured(code)
+        return inverse_square ** -0.5
+
+    try:
+        search(lookup, rng=np.random.default_rng(seed))
+    except (Unmeasured, MeasureError, RuntimeError):
+        pass
+    return path
+
+
+def trim_search(measure, seed, workers=WORKERS):
+    """The tester's search on transients run `workers` at a time. Each round runs the next
+    codes of the path predicted from the codes already run; the search itself then reads
+    only measured codes, so a wrong prediction costs time, never a different result."""
+    runs, errors = {}, {}
+    todo = list(FIRST_CODES[:workers])
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while todo:
+            jobs = [(c, pool.submit(measure, c)) for c in todo]
+            for code, job in jobs:
+                try:
+                    runs[code] = job.result()
+                except MeasureError as e:
+                    errors[code] = e
+            freqs = {c: m.osc.f_hz for c, m in runs.items()}
+            freqs.update({c: None for c in errors})
+            todo = [c for c in predicted_path(freqs, seed) if c not in freqs][:workers]
+
+    def lookup(code):
+        if code in errors:
+            raise errors[code]
+        if code not in runs:
+            raise MeasureError(f"code {code} was never simulated")
+        return runs[code].osc.f_hz
+
+    return search(lookup, rng=np.random.default_rng(seed)), runs
+
+
+def preset_for(env, run_dir):
+    return bank_plates(env["SIGNOFF_NETLIST"]), off_rails(env, run_dir)
+
+
 def design_runs(argv, env, run_dir):
     """Runs recorded outside CI, in a folder that a signoff run of this bench left (its
     header.spice and cells.spice): `--codes 0 63` prints each code's transient frequency;
     `--half-step 32` reruns code 32 at half the maximum step and prints the difference (R4)."""
+    if argv[0] not in ("--codes", "--half-step"):
+        print(f"trim: unknown option {argv[0]}", file=sys.stderr)
+        return 2
     try:
-        if argv[0] == "--codes":
-            for c in map(int, argv[1:]):
-                o = transient(c, env, run_dir).osc
-                print(f"f_code{c} = {o.f_hz:.9g}")
-                print(f"amp_code{c} = {o.amp_v:.6g}")
-        elif argv[0] == "--half-step":
-            c = int(argv[1])
-            full = transient(c, env, run_dir).osc
-            half = transient(c, env, run_dir, step="2p").osc
-            print(f"f_step4p_code{c} = {full.f_hz:.9g}")
-            print(f"f_step2p_code{c} = {half.f_hz:.9g}")
-            print(f"half_step_diff_mhz = {abs(full.f_hz - half.f_hz) * 1e-6:.4g}")
-        else:
-            print(f"trim: unknown option {argv[0]}", file=sys.stderr)
-            return 2
+        preset = preset_for(env, run_dir)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            if argv[0] == "--codes":
+                codes = [int(c) for c in argv[1:]]
+                for c, m in zip(codes, pool.map(lambda c: transient(c, env, run_dir, preset),
+                                                codes)):
+                    print(f"f_code{c} = {m.osc.f_hz:.9g}")
+                    print(f"amp_code{c} = {m.osc.amp_v:.6g}")
+            else:
+                c = int(argv[1])
+                full, half = (m.osc for m in pool.map(
+                    lambda step: transient(c, env, run_dir, preset, step), (STEP, "2p")))
+                print(f"f_step4p_code{c} = {full.f_hz:.9g}")
+                print(f"f_step2p_code{c} = {half.f_hz:.9g}")
+                print(f"half_step_diff_mhz = {abs(full.f_hz - half.f_hz) * 1e-6:.4g}")
     except MeasureError as e:
         print(f"trim: {e}", file=sys.stderr)
         return 1
@@ -263,21 +416,20 @@ def main():
     seed = int(env.get("SIGNOFF_SEED") or 0)
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
     try:
-        runs = {}
-
-        def measure_f(code):
-            runs[code] = transient(code, env, run_dir)
-            return runs[code].osc.f_hz
-
-        res = search(measure_f, rng=np.random.default_rng(seed))
+        preset = preset_for(env, run_dir)
+        res, runs = trim_search(lambda code: transient(code, env, run_dir, preset), seed)
         meas = runs[res.code]
         chosen = meas.osc
-        ss = small_signal(res.code, meas, env, run_dir, temp_k)
+        decks = (noise_deck(res.code, meas, env, run_dir), cycle_deck(res.code, meas, env, run_dir))
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for job in [pool.submit(run_ngspice, deck, run_dir) for deck in decks]:
+                job.result()
+        ss = small_signal(res.code, meas, env, run_dir, temp_k, simulate=False)
         p = psig(meas.amp_fund_v, ss["rp_ohm"])
         args = (DF, chosen.f_hz, ss["noise_factor"], temp_k, p, ss["q_loaded"])
         pn = leeson_dbc(*args, ss["f_corner_hz"])
         pn_white = leeson_white_dbc(*args)
-        cyc = cycle_noise(res.code, meas, ss["si_tank_a2hz"], env, run_dir)
+        cyc = cycle_noise(res.code, meas, ss["si_tank_a2hz"], env, run_dir, simulate=False)
         pn_cycle = leeson_dbc(DF, chosen.f_hz, cyc["noise_factor_cycle"], temp_k, p,
                               ss["q_loaded"], ss["f_corner_hz"])
     except (MeasureError, RuntimeError, ValueError) as e:
@@ -288,7 +440,8 @@ def main():
            "tn_mean_v": meas.tn_mean_v, "vtop_mean_v": meas.vtop_mean_v,
            "pn_1m_dbc": pn, "pn_1m_white_dbc": pn_white, "code": res.code, "counts": res.count,
            "out_of_range": res.out_of_range, "f_ghz": chosen.f_hz * 1e-9,
-           "transients": len(res.table)}
+           "transients": len(res.table), "transients_run": len(runs),
+           "drift_mhz": chosen.drift_hz * 1e-6}
     fig.update(ss)
     fig.update(cyc)
     fig["pn_1m_cycle_dbc"] = pn_cycle

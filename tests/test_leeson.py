@@ -11,8 +11,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from kasel.leeson import (flicker_corner, leeson_dbc, leeson_white_dbc,  # noqa: E402
-                          noise_factor, psig)
+from kasel.leeson import (flicker_corner, leeson_corner, leeson_dbc,  # noqa: E402
+                          leeson_white_dbc, noise_factor, psig)
 
 # Hand case: df = 1 MHz, f0 = 2 GHz, F = 4, T = 300 K, A = 1 V, Rp = 500 Ohm, QL = 10,
 # fc = 250 kHz.
@@ -102,6 +102,33 @@ def test_flicker_corner_with_ripple():
 def test_flicker_corner_bad_input(freqs, psd, why):
     with pytest.raises(ValueError, match=why):
         flicker_corner(freqs, psd)
+
+
+# ---- Leeson's corner against the total noise ---------------------------------------------
+
+def test_leeson_corner_against_the_total_noise():
+    # tank 1, core white 3, core 1/f 6e5 / f (in units of 1e-23 A^2/Hz): F = 4; the core's own
+    # corner is 200 kHz, the total's 150 kHz, where 6e5 / f equals the white 4
+    unit = 1e-23
+    s_tank, s_core, k = 1.0 * unit, 3.0 * unit, 6e5 * unit
+    core = s_core + k / FREQS
+    total = s_tank + core
+    assert flicker_corner(FREQS, core) == pytest.approx(2e5, rel=1e-9)
+    assert flicker_corner(FREQS, total) == pytest.approx(1.5e5, rel=1e-9)
+    # the 1/f part over the total white noise, whichever white floor the fitted spectrum has
+    for spectrum in (core, total, 2 * s_core + k / FREQS):
+        assert leeson_corner(FREQS, spectrum, s_tank + s_core) == pytest.approx(1.5e5, rel=1e-9)
+    # Leeson's flicker factor at 1 MHz: 1.15, where the core's corner would give 1.2 (0.19 dB)
+    args = dict(df=1e6, f0=2e9, F=4.0, T=300.0, psig=1e-3, ql=5.0)
+    new = leeson_dbc(fc=leeson_corner(FREQS, core, s_tank + s_core), **args)
+    old = leeson_dbc(fc=flicker_corner(FREQS, core), **args)
+    assert old - new == pytest.approx(10 * math.log10(1.2 / 1.15), abs=1e-6)
+
+
+@pytest.mark.parametrize("s_white", [0.0, -1e-23, math.nan])
+def test_leeson_corner_bad_white_level(s_white):
+    with pytest.raises(ValueError):
+        leeson_corner(FREQS, 1e-23 * (1 + 1e5 / FREQS), s_white)
 
 
 # ---- noise factor ------------------------------------------------------------------------

@@ -143,6 +143,56 @@ def test_envelope_settle_check(change, ok):
             oscillation(t, v)
 
 
+# ---- frequency drift across the window
+
+DRIFT_TOL = 0.1e6
+
+
+def chirp_record(drift_hz, cycles=40, points=60, seed=1):
+    """Sine whose frequency rises linearly by drift_hz over 20 cycles, jittered step."""
+    rng = np.random.default_rng(seed)
+    rate = drift_hz / (20 / F0)
+    steps = rng.uniform(0.5, 1.5, size=int(cycles * points * 1.2)) / (F0 * points)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= (cycles + 0.25) / F0]
+    return t, AMP * np.sin(2 * np.pi * (F0 * t + 0.5 * rate * t * t))
+
+
+def test_steady_sine_passes_the_drift_test():
+    t, v = sine_record()
+    o = oscillation(t, v, drift_tol_hz=DRIFT_TOL)
+    # the jittered step of 60 points a cycle leaves a few kHz of interpolation scatter
+    assert abs(o.drift_hz) < 0.05 * DRIFT_TOL
+
+
+@pytest.mark.parametrize("drift", [0.04e6, -0.04e6])
+def test_small_chirp_passes_and_is_measured(drift):
+    t, v = chirp_record(drift, points=200)
+    o = oscillation(t, v, drift_tol_hz=DRIFT_TOL)
+    assert o.drift_hz == pytest.approx(drift, rel=0.02)
+
+
+@pytest.mark.parametrize("drift", [0.3e6, -0.15e6])
+def test_chirp_fails_the_drift_test(drift):
+    t, v = chirp_record(drift)
+    oscillation(t, v)                                  # no bound given: measured only
+    with pytest.raises(MeasureError, match="frequency not settled"):
+        oscillation(t, v, drift_tol_hz=DRIFT_TOL)
+
+
+def test_garbled_periods_fail_the_drift_test():
+    # a random phase step at every cycle scatters the periods by about 2 %: inside the spurious
+    # crossing check, but the drift cannot be resolved to a quarter of the bound
+    t, v = sine_record()
+    rng = np.random.default_rng(7)
+    jumps = np.cumsum(rng.normal(0, 0.02, size=41))
+    phase = 2 * np.pi * (F0 * t + jumps[np.minimum((t * F0).astype(int), 40)])
+    w = AMP * np.sin(phase)
+    oscillation(t, w)
+    with pytest.raises(MeasureError, match="unresolved"):
+        oscillation(t, w, drift_tol_hz=DRIFT_TOL)
+
+
 def test_nan_raises():
     t, v = sine_record()
     v[len(v) // 2] = np.nan

@@ -44,7 +44,8 @@ def test_code_fields_maps_bit_b_to_Db(code, high):
 
 
 @pytest.mark.parametrize("template, extra", [
-    ("benches/trim_tran.sp", {"STEP": "4p", "OUT": "tran_code32.dat"}),
+    ("benches/trim_tran.sp", {"STEP": "4p", "STOP": trim_bench.STOP, "OUT": "tran_code32.dat",
+                              "PLATES": ".ic v(xvco.xcore.u0_00a)=0.9"}),
     ("benches/trim_noise.sp", {"OUT": "noise_code32", "FLO": "1.8e+09", "FHI": "2.2e+09",
                                "TPM": "0.55", "TNM": "0.56", "VTM": "1.2"}),
     ("benches/trim_cycle.sp", {"INSTANTS": "op"}),
@@ -151,8 +152,9 @@ def test_small_signal_known_answers(noise_run):
     assert ss["noise_factor_dc"] == pytest.approx(6.0, rel=1e-3)
     assert ss["rp_ohm"] == pytest.approx(R_P, rel=1e-6)
     assert ss["q_loaded"] == pytest.approx(Q_RLC, rel=1e-3)
-    # Leeson's corner: W f1 / S_core(f0) = 2 x 200 kHz
-    assert ss["f_corner_hz"] == pytest.approx(4e5, rel=1e-2)
+    # Leeson's corner against the total white noise: W f1 / S_total(f0) = 2 x 2.5 / 3.5 x 200 kHz
+    # (against the core's white noise alone it would read 400 kHz)
+    assert ss["f_corner_hz"] == pytest.approx(2e5 * 5 / 3.5, rel=1e-2)
     deck = (run_dir / "noise_code32.sp").read_text()
     assert "VCP   htp   0     0.550000" in deck and "VHNGP hngp  0     0.560000" in deck
 
@@ -244,3 +246,64 @@ def test_cycle_noise_missing_file_fails(cycle_run):
     (run_dir / "cycle_code32_07_noiseh.dat").unlink()
     with pytest.raises(MeasureError, match="cannot read"):
         trim_bench.cycle_noise(32, sine_measurement(), s_tank, ENV, str(run_dir))
+
+
+# ---- search on transients run in parallel
+
+def tank_f(code, f0=2.161e9, ratio=1.407):
+    """Frequency against code of a bank that adds capacitance linearly (tt-like band)."""
+    return f0 / np.sqrt(1 + (ratio - 1) * code / 63)
+
+
+class FakeRuns:
+    """Transient stand-in: records the order of the runs and fails on chosen codes."""
+
+    def __init__(self, f=tank_f, fail=()):
+        self.f, self.fail, self.calls = f, set(fail), []
+
+    def __call__(self, code):
+        self.calls.append(code)
+        if code in self.fail:
+            raise MeasureError(f"code {code}: envelope not settled")
+        osc = trim_bench.Oscillation(self.f(code), 1.4, 20, 0.0, 1e-8, 0.0, np.ones(20))
+        return trim_bench.Measurement(osc, 1.5, 0.64, 0.64, 1.54)
+
+
+@pytest.mark.parametrize("seed", [0, 1, 5])
+@pytest.mark.parametrize("scale", [1.0, 0.98, 1.03, 0.90, 1.12])
+def test_parallel_search_gives_the_sequential_result(seed, scale):
+    fake = FakeRuns(f=lambda c: scale * tank_f(c))
+    res, runs = trim_bench.trim_search(fake, seed)
+    reference = trim_bench.search(lambda c: scale * tank_f(c), rng=np.random.default_rng(seed))
+    assert (res.code, res.count, res.out_of_range) == (reference.code, reference.count,
+                                                        reference.out_of_range)
+    assert res.table == reference.table
+    assert set(c for c, _, _ in res.table) <= set(runs)
+    assert len(fake.calls) == len(set(fake.calls))          # no code run twice
+
+
+def test_parallel_search_runs_fewer_rounds():
+    fake = FakeRuns()
+    res, runs = trim_bench.trim_search(fake, 0)
+    assert fake.calls[:2] == list(trim_bench.FIRST_CODES)
+    # at most two rounds more than half the search's own measurements, and few wasted runs
+    assert len(runs) <= len(res.table) + 2
+
+
+def test_parallel_search_with_one_worker_is_the_search_itself():
+    fake = FakeRuns()
+    res, _ = trim_bench.trim_search(fake, 3, workers=1)
+    assert fake.calls == [c for c, _, _ in res.table]
+
+
+def test_a_failed_run_on_the_path_fails_the_search():
+    with pytest.raises(MeasureError, match="not settled"):
+        trim_bench.trim_search(FakeRuns(fail={32}), 0)
+
+
+def test_a_failed_run_off_the_path_is_ignored():
+    # at 1.12 times the band code 32 runs high, so the speculative code 16 is never needed
+    scaled = lambda c: 1.12 * tank_f(c)                        # noqa: E731
+    res, runs = trim_bench.trim_search(FakeRuns(f=scaled, fail={16}), 0)
+    reference = trim_bench.search(scaled, rng=np.random.default_rng(0))
+    assert res.code == reference.code and 16 not in runs

@@ -287,3 +287,38 @@ pair outside the bus columns (doc/floorplan.md, section 3). A first move, bit 0 
 bit 3 on the centre pair, gave weights of 1.000 to 1.013 at tt and 1.015 at fast_hot (model
 bench at all four corners), too near the rows' 1.02, and a review found bit 0 farther from the
 centre than it needed to be.
+
+### 4.4 The trim transients ended before the off plates had risen
+
+A trim transient at tt, code 26, continued to 500 ns (scratch run of benches/trim_tran.sp's
+circuit on the extraction, with signoff's header and netlist) settled VTOP, V_G, the PMOS gates,
+IREF, the buffer's bias, the gate buses and the on rails within 60 ns. The off plates did not
+settle. Their means rose from 0.644 V at 50 ns to 0.753 V at 490 ns as 42.4 mV ln(t - 22 ns)
+(0.13 mV rms over 100-500 ns), and the frequency with them as 0.675 MHz ln(t - 22 ns), from
+1.99813 GHz at 50 ns to 1.99987 GHz at 490 ns, with no time constant. An off plate's level is
+set only by its clamp, which conducts in weak inversion at the bottom of each cycle against
+nothing but junction leakage, so the plate climbs until its lowest point is one clamp Vgs at
+picoamps under the rail. V_MID and the off rails followed the clamps' charge by 13 mV over the
+same run. The envelope test could not see it, because the amplitude stayed within 0.1 %.
+
+The tester counts from 3.2 to 28.8 us after each code change, where the fit gives 2.00226 GHz at
+the count's middle (13.9 us), 4.3 MHz over the 40 ns bench's 1.99793 GHz. The trim transients now
+start each off plate at its off rail plus 0.101 V, the fit's level at 13.9 us (the mean of the A
+and B plates, which differ by 8 mV), and a frequency drift test over the window fails a run that
+is still moving. The preset is a bench initial condition, taken at tt. The plate's swing, and with
+it its level, falls with the tank amplitude, so at slow_hot (1.19 V against 1.47 V) the preset is
+high by an estimated 0.1 V. The level also depends on how long a bit has been off, about 30 mV a
+doubling of time, so the tester's count itself depends on the search's history. This is open.
+The bank needs an off-plate bias whose conductance settles the plate within nanoseconds, for
+example a weak sink of about 0.3 uA a plate that the clamp balances (6.7 uS in weak inversion,
+about 4 ns on a 25 fF plate, about 20 uW over the 126 plates at code 0, estimates). Its noise and
+the plates' new lowest point need runs before it is drawn.
+
+### 4.5 With the plates preset, 30 ns was too short
+
+With the plates started at their preset and 30 ns runs (trim at tt), the frequency fell by
+0.264 MHz across the last 20 cycles at code 32 and by 0.235 MHz at code 16, about 1/e every 10 ns,
+as VTOP, V_G and the PMOS gates' means settle after the kick (VTOP 1.5424 V at 12 ns, 1.5473 V at
+29 ns, code 16). In the 40 ns runs from the operating point the plates' rise had hidden this
+fall. The runs now last 50 ns, which leaves -0.039 and -0.029 MHz across the window at the same
+codes, inside the 0.1 MHz bound.
