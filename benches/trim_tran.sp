@@ -3,10 +3,13 @@
 * trim_tran.sp    one transient at one code
 * ------------------------------------------------------------------------------------------------
 * kasel/trim_bench.py fills the marked fields. Trapezoidal, maximum step 4 ps (under T0/100).
-* The kick is a .ic of 0.70 and 0.66 V on TP and TN: the operating point is solved with them held
-* and released at t = 0, so the coil also carries 40 mV / R_DC (about 9 mA) at t = 0 and the first
-* cycles ring at hundreds of mV. The search reads only the last 20 whole cycles of a settled
-* envelope, so the size of the kick does not reach a figure.
+* The kick is a .ic of 0.664 and 0.624 V on TP and TN: the operating point is solved with them
+* held and released at t = 0, so the coil also carries 40 mV / R_DC (about 9 mA) at t = 0 and the
+* first cycles ring at hundreds of mV. The search reads only the last 20 whole cycles of an
+* envelope and a frequency that have settled, so the size of the kick does not reach a figure.
+* The kick is centred on the tank's mean in oscillation at tt (0.644 V), because the off plates
+* follow TP and TN through their MIMs. Centred at 0.68 V, it left the A plates 35 mV under their
+* preset and the frequency 0.3 MHz low (tt, code 26).
 .include @@HEADER@@
 .include @@NETLIST@@
 .include @@ROOT@@/spice/kasel_coil.spice
@@ -37,7 +40,7 @@ XVCO vdd 0 iref d0 d1 d2 d3 d4 d5 outp outn kasel_vco
 CLP outp 0 20f
 CLN outn 0 20f
 
-.ic v(xvco.tp)=0.70 v(xvco.tn)=0.66
+.ic v(xvco.tp)=0.664 v(xvco.tn)=0.624
 
 * ------------------------------------------------------------------------------------------------
 * Off plates
@@ -46,9 +49,9 @@ CLN outn 0 20f
 * count. Nothing but its clamp, in weak inversion at the bottom of each cycle, sets an off plate's
 * level, so in oscillation the plate climbs as 42 mV ln(t) with no time constant, and the
 * frequency with it (0.675 MHz ln(t) at tt, code 26, 40-500 ns). Started at the operating point,
-* a 40 ns run read 1.998 GHz where the same fit gives 2.002 GHz at 13.9 us, the middle of a count
-* that starts 3.2 us after the code is set. The preset is an initial condition only; no element
-* is added to the macro.
+* a 40 ns run read 1.998 GHz where the same fit gives 2.002 GHz at 13.9 us, where ln(t) takes
+* its mean over the tester's count (3.2 to 28.8 us after the code is set). The preset is an
+* initial condition only, and no element is added to the macro.
 @@PLATES@@
 
 .control

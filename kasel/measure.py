@@ -172,8 +172,8 @@ def oscillation(t, v, min_cycles=20, settle_tol=0.005, min_amp=1e-3, drift_tol_h
     if drift_tol_hz is not None:
         if not drift_err < 0.25 * drift_tol_hz:
             raise MeasureError(f"frequency drift unresolved: standard error "
-                               f"{drift_err * 1e-6:.4f} MHz against a {drift_tol_hz * 1e-6:.4f} MHz "
-                               f"limit (cycle periods scattered)")
+                               f"{drift_err * 1e-6:.4f} MHz against a "
+                               f"{drift_tol_hz * 1e-6:.4f} MHz limit (cycle periods scattered)")
         if not abs(drift) <= drift_tol_hz:
             raise MeasureError(f"frequency not settled: {drift * 1e-6:+.4f} MHz across the window "
                                f"(limit {drift_tol_hz * 1e-6:.4f} MHz)")

@@ -302,7 +302,7 @@ picoamps under the rail. V_MID and the off rails followed the clamps' charge by 
 same run. The envelope test could not see it, because the amplitude stayed within 0.1 %.
 
 The tester counts from 3.2 to 28.8 us after each code change, where the fit gives 2.00226 GHz at
-the count's middle (13.9 us), 4.3 MHz over the 40 ns bench's 1.99793 GHz. The trim transients now
+13.9 us, where ln(t) takes its mean over the count, 4.3 MHz over the 40 ns bench's 1.99793 GHz. The trim transients now
 start each off plate at its off rail plus 0.101 V, the fit's level at 13.9 us (the mean of the A
 and B plates, which differ by 8 mV), and a frequency drift test over the window fails a run that
 is still moving. The preset is a bench initial condition, taken at tt. The plate's swing, and with
@@ -318,7 +318,13 @@ the plates' new lowest point need runs before it is drawn.
 
 With the plates started at their preset and 30 ns runs (trim at tt), the frequency fell by
 0.264 MHz across the last 20 cycles at code 32 and by 0.235 MHz at code 16, about 1/e every 10 ns,
-as VTOP, V_G and the PMOS gates' means settle after the kick (VTOP 1.5424 V at 12 ns, 1.5473 V at
-29 ns, code 16). In the 40 ns runs from the operating point the plates' rise had hidden this
-fall. The runs now last 50 ns, which leaves -0.039 and -0.029 MHz across the window at the same
-codes, inside the 0.1 MHz bound.
+as VTOP, V_G and the PMOS gates' means recover from the kick (VTOP 1.5424 V at 12 ns and 1.5473 V
+at 29 ns, code 16). In the 40 ns runs from the operating point the plates' rise had hidden this
+fall. Presetting VTOP and the PMOS gates as well, at their means in oscillation (1.5434 and
+0.6709 V), made it worse: VTOP overshot to 1.553 V, and the drift was +0.18 MHz at 30 ns (scratch
+run at code 32). A 150 ns run from the plate preset at code 26 held 2.001478 to 2.001484 GHz from
+50 ns on, with the A plates at 0.866 V, 35 mV under their preset, because the kick's common mode
+of 0.68 V sat 36 mV over the tank's mean and the plates followed TP and TN down when it was
+released. With the kick centred on 0.644 V the plates kept 0.892 and 0.918 V, the frequency read
+2.001777 GHz, and the drift across the window ending at 45 ns was -0.030 MHz (scratch runs at
+code 26). The runs now last 45 ns with the centred kick.
