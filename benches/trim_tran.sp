@@ -3,13 +3,14 @@
 * trim_tran.sp    one transient at one code
 * ------------------------------------------------------------------------------------------------
 * kasel/trim_bench.py fills the marked fields. Trapezoidal, maximum step 4 ps (under T0/100).
-* The kick is a .ic of 0.664 and 0.624 V on TP and TN: the operating point is solved with them
-* held and released at t = 0, so the coil also carries 40 mV / R_DC (about 9 mA) at t = 0 and the
-* first cycles ring at hundreds of mV. The search reads only the last 20 whole cycles of an
-* envelope and a frequency that have settled, so the size of the kick does not reach a figure.
-* The kick is centred on the tank's mean in oscillation at tt (0.644 V), because the off plates
+* The kick is a .ic of 40 mV across TP and TN: the operating point is solved with them held and
+* released at t = 0, so the coil also carries 40 mV / R_DC (about 9 mA) at t = 0 and the first
+* cycles ring at hundreds of mV. The search reads only the last 20 whole cycles of an envelope and
+* a frequency that have settled, so the size of the kick does not reach a figure. The trim search
+* centres the kick on the tank's mean in oscillation at tt (0.644 V), because the off plates
 * follow TP and TN through their MIMs. Centred at 0.68 V, it left the A plates 35 mV under their
-* preset and the frequency 0.3 MHz low (tt, code 26).
+* preset and the frequency 0.3 MHz low (tt, code 26). The model bench's transients keep 0.70 and
+* 0.66 V, 40 ns and no plate preset, the conditions its block runs were matched against.
 .include @@HEADER@@
 .include @@NETLIST@@
 .include @@ROOT@@/spice/kasel_coil.spice
@@ -40,7 +41,7 @@ XVCO vdd 0 iref d0 d1 d2 d3 d4 d5 outp outn kasel_vco
 CLP outp 0 20f
 CLN outn 0 20f
 
-.ic v(xvco.tp)=0.664 v(xvco.tn)=0.624
+.ic v(xvco.tp)=@@KICKP@@ v(xvco.tn)=@@KICKN@@
 
 * ------------------------------------------------------------------------------------------------
 * Off plates

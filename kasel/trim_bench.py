@@ -22,6 +22,9 @@ STEP = "4p"             # maximum step of the frequency-measuring transients (T0
 STOP = "45n"            # length of each transient (30 ns left -0.26 MHz of drift at tt)
 DRIFT_TOL_HZ = 0.1e6    # fitted frequency change allowed across the 20-cycle window
 PLATE_OVER_RAIL = 0.101 # off plates' preset over their off rail (benches/trim_tran.sp)
+KICK = (0.664, 0.624)   # TP and TN held until t = 0
+MODEL_STOP = "40n"      # the model bench's transients
+MODEL_KICK = (0.70, 0.66)
 WORKERS = 2             # ngspice runs at once, one thread each
 FIRST_CODES = (32, 16)  # the search's first trial, and its second when code 32 runs low
 CYCLE_INSTANTS = 12     # instants of the settled cycle for the cycle-weighted noise
@@ -126,15 +129,23 @@ class Measurement:
     record: dict = None   # the transient's vectors
 
 
-def transient(code, env, run_dir, preset, step=STEP):
-    """One trim transient; preset holds the bank's plate nets and off rail levels.
+def transient(code, env, run_dir, preset=None, step=STEP):
+    """One transient at a code. With preset (the bank's plate nets and off rail levels) it is a
+    trim transient. Without it, the run starts from the operating point with the kick and the
+    length that the model bench's block runs were matched against, and has no drift bound.
 
     The drift bound is a sixth of a tester count and 1/80 of the trim row. A settling of about
     10 ns after the kick, as at tt, still has about its window's drift to go after the window,
     so the bound also caps the error that the run leaves against the tester's settled count."""
     name = f"tran_code{code:02d}" + ("" if step == STEP else "_half")
     fields = code_fields(code, env)
-    fields.update(STEP=step, STOP=STOP, OUT=name + ".dat", PLATES=plate_preset(code, *preset))
+    if preset is None:
+        fields.update(STOP=MODEL_STOP, KICKP=MODEL_KICK[0], KICKN=MODEL_KICK[1],
+                      PLATES="* no plate preset")
+    else:
+        fields.update(STOP=STOP, KICKP=KICK[0], KICKN=KICK[1],
+                      PLATES=plate_preset(code, *preset))
+    fields.update(STEP=step, OUT=name + ".dat")
     deck = os.path.join(run_dir, name + ".sp")
     fill("benches/trim_tran.sp", deck, fields)
     run_ngspice(deck, run_dir)
@@ -143,7 +154,8 @@ def transient(code, env, run_dir, preset, step=STEP):
         if k not in d:
             raise MeasureError(f"{name}.dat: vector {k} missing")
     t = d["time"]
-    osc = oscillation(t, d["vd"], min_cycles=20, drift_tol_hz=DRIFT_TOL_HZ)
+    osc = oscillation(t, d["vd"], min_cycles=20,
+                      drift_tol_hz=None if preset is None else DRIFT_TOL_HZ)
     window = (osc.t_start, osc.t_stop)
     return Measurement(osc, fundamental(t, d["vd"], *window, osc.f_hz),
                        *(window_mean(t, d[k], *window) for k in ("tp", "tn", "vtop")), d)
