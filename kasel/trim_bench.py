@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 2.000e9
 DF = 1e6                # offset of the phase-noise figure
 STEP = "4p"             # maximum step of the frequency-measuring transients (T0/100 or less)
-STOP = "45n"            # length of each transient (30 ns left -0.26 MHz of drift at tt)
+STOP = "50n"            # length of each transient (45 ns left -0.080 MHz at fast_hot)
 DRIFT_TOL_HZ = 0.1e6    # fitted frequency change allowed across the 20-cycle window
 PLATE_OVER_RAIL = 0.101 # off plates' preset over their off rail (benches/trim_tran.sp)
 KICK = (0.664, 0.624)   # TP and TN held until t = 0

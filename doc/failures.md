@@ -327,4 +327,6 @@ run at code 32). A 150 ns run from the plate preset at code 26 held 2.001478 to 
 of 0.68 V sat 36 mV over the tank's mean and the plates followed TP and TN down when it was
 released. With the kick centred on 0.644 V the plates kept 0.892 and 0.918 V, the frequency read
 2.001777 GHz, and the drift across the window ending at 45 ns was -0.030 MHz (scratch runs at
-code 26). The runs now last 45 ns with the centred kick.
+code 26). In 45 ns runs with the centred kick the largest drift of a search was +0.032 MHz at
+slow_cold, -0.066 MHz at slow_hot and -0.086 MHz at fast_hot (trim at each corner), too near the
+0.1 MHz bound, so the runs now last 50 ns.
