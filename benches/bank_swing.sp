@@ -46,6 +46,10 @@ XB TP TN G R VDD VSS bank_bit4
 * Drive
 * ------------------------------------------------------------------------------------------------
 VDD VDD 0 {vsup}
+
+* Reference: a copy of the tail's diode sunk by the radio's 150 uA
+XMREF VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=17.4 pd=41.16 ps=61.74
+IREF VBP 0 150u
 VP TPS 0 dc 0 sin(0.64 0.75 {fd} 0 0 0)
 VN TNS 0 dc 0 sin(0.64 -0.75 {fd} 0 0 0)
 VP2 TPS2 TPS dc 0 sin(0 0.10 {2*fd} 0 0 -90)
@@ -67,7 +71,7 @@ RB3 DS3 D3 100
 RB4 DS4 D4 100
 RB5 DS5 D5 100
 
-XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD 0 kasel_bank_ctl
+XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VBP VDD 0 kasel_bank_ctl
 XB0 TP TN G0 R0 VDD 0 bank_bit0
 XB1 TP TN G1 R1 VDD 0 bank_bit1
 XB2 TP TN G2 R2 VDD 0 bank_bit2

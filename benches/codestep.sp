@@ -2,7 +2,8 @@
 * ------------------------------------------------------------------------------------------------
 * codestep.sp    device stress across full code steps
 * ------------------------------------------------------------------------------------------------
-* Code 63 from the DC equilibrium, 63 to 0 at 40 ns, 0 to 63 at 100 ns, 150 ns in all.
+* Code 63 from the DC equilibrium, 63 to 0 at 40 ns, 0 to 63 at 160 ns, 300 ns in all. The drivers
+* ramp G over about 80 ns and release the rails after it, so each step needs its 120 ns.
 * python3 -m kasel.tran_figures --codestep 40e-9 judges every recorded pair from the first step
 * to the end. The kick is a .ic of 0.70 and 0.66 V on TP and TN, released at t = 0, so the coil
 * also carries 40 mV / R_DC at t = 0 and the first cycles ring at hundreds of mV.
@@ -30,7 +31,7 @@ CLN outn 0 20f
 * Code pins
 * ------------------------------------------------------------------------------------------------
 * Logic on the macro's own supply pin, 100 ps edges, through 200 ohm.
-VSTEP step  0     pwl(0 1 40n 1 40.1n 0 100n 0 100.1n 1)
+VSTEP step  0     pwl(0 1 40n 1 40.1n 0 160n 0 160.1n 1)
 BLOGIC dh   0     V = v(vdd)*v(step)
 RD0   dh    d0    200
 RD1   dh    d1    200
@@ -48,33 +49,56 @@ set wr_vecnames
 option numdgt=9
 save d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xvco.g3 xvco.g4 xvco.g5 xvco.r0
 + xvco.r1 xvco.r2 xvco.r3 xvco.r4 xvco.r5 xvco.tn xvco.tp xvco.vtop xvco.xbuf.gb1 xvco.xbuf.gb2
-+ xvco.xbuf.vb xvco.xbuf.vbn xvco.xcoil.nmid xvco.xcoil.sn xvco.xcoil.sp xvco.xctl.vmid
-+ xvco.xctl.xdrv0.dl xvco.xctl.xdrv0.dn xvco.xctl.xdrv0.dp xvco.xctl.xdrv0.gn xvco.xctl.xdrv0.gx
-+ xvco.xctl.xdrv1.dl xvco.xctl.xdrv1.dn xvco.xctl.xdrv1.dp xvco.xctl.xdrv1.gn xvco.xctl.xdrv1.gx
-+ xvco.xctl.xdrv2.dl xvco.xctl.xdrv2.dn xvco.xctl.xdrv2.dp xvco.xctl.xdrv2.gn xvco.xctl.xdrv2.gx
-+ xvco.xctl.xdrv3.dl xvco.xctl.xdrv3.dn xvco.xctl.xdrv3.dp xvco.xctl.xdrv3.gn xvco.xctl.xdrv3.gx
-+ xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp xvco.xctl.xdrv4.gn xvco.xctl.xdrv4.gx
-+ xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp xvco.xctl.xdrv5.gn xvco.xctl.xdrv5.gx
-+ xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
++ xvco.xbuf.vb xvco.xbuf.vbn xvco.xcoil.nmid xvco.xcoil.sn xvco.xcoil.sp xvco.xctl.nbias
++ xvco.xctl.pbias xvco.xctl.vmid xvco.xctl.xdrv0.dd xvco.xctl.xdrv0.dl xvco.xctl.xdrv0.dn
++ xvco.xctl.xdrv0.dp xvco.xctl.xdrv0.gd xvco.xctl.xdrv0.gn xvco.xctl.xdrv0.gp xvco.xctl.xdrv0.gs
++ xvco.xctl.xdrv0.gu xvco.xctl.xdrv0.gx xvco.xctl.xdrv0.pd xvco.xctl.xdrv0.pu xvco.xctl.xdrv0.s
++ xvco.xctl.xdrv0.sd xvco.xctl.xdrv0.su xvco.xctl.xdrv1.dd xvco.xctl.xdrv1.dl xvco.xctl.xdrv1.dn
++ xvco.xctl.xdrv1.dp xvco.xctl.xdrv1.gd xvco.xctl.xdrv1.gn xvco.xctl.xdrv1.gp xvco.xctl.xdrv1.gs
++ xvco.xctl.xdrv1.gu xvco.xctl.xdrv1.gx xvco.xctl.xdrv1.pd xvco.xctl.xdrv1.pu xvco.xctl.xdrv1.s
++ xvco.xctl.xdrv1.sd xvco.xctl.xdrv1.su xvco.xctl.xdrv2.dd xvco.xctl.xdrv2.dl xvco.xctl.xdrv2.dn
++ xvco.xctl.xdrv2.dp xvco.xctl.xdrv2.gd xvco.xctl.xdrv2.gn xvco.xctl.xdrv2.gp xvco.xctl.xdrv2.gs
++ xvco.xctl.xdrv2.gu xvco.xctl.xdrv2.gx xvco.xctl.xdrv2.pd xvco.xctl.xdrv2.pu xvco.xctl.xdrv2.s
++ xvco.xctl.xdrv2.sd xvco.xctl.xdrv2.su xvco.xctl.xdrv3.dd xvco.xctl.xdrv3.dl xvco.xctl.xdrv3.dn
++ xvco.xctl.xdrv3.dp xvco.xctl.xdrv3.gd xvco.xctl.xdrv3.gn xvco.xctl.xdrv3.gp xvco.xctl.xdrv3.gs
++ xvco.xctl.xdrv3.gu xvco.xctl.xdrv3.gx xvco.xctl.xdrv3.pd xvco.xctl.xdrv3.pu xvco.xctl.xdrv3.s
++ xvco.xctl.xdrv3.sd xvco.xctl.xdrv3.su xvco.xctl.xdrv4.dd xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn
++ xvco.xctl.xdrv4.dp xvco.xctl.xdrv4.gd xvco.xctl.xdrv4.gn xvco.xctl.xdrv4.gp xvco.xctl.xdrv4.gs
++ xvco.xctl.xdrv4.gu xvco.xctl.xdrv4.gx xvco.xctl.xdrv4.pd xvco.xctl.xdrv4.pu xvco.xctl.xdrv4.s
++ xvco.xctl.xdrv4.sd xvco.xctl.xdrv4.su xvco.xctl.xdrv5.dd xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn
++ xvco.xctl.xdrv5.dp xvco.xctl.xdrv5.gd xvco.xctl.xdrv5.gn xvco.xctl.xdrv5.gp xvco.xctl.xdrv5.gs
++ xvco.xctl.xdrv5.gu xvco.xctl.xdrv5.gx xvco.xctl.xdrv5.pd xvco.xctl.xdrv5.pu xvco.xctl.xdrv5.s
++ xvco.xctl.xdrv5.sd xvco.xctl.xdrv5.su xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
 + xvco.tpc xvco.tpm xvco.tnc xvco.tnm xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
-+ xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
-+ xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
-+ xvco.xcore.u5_00b
-tran 4p 150n 0 4p
++ xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a xvco.xcore.u3_00b
++ xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a xvco.xcore.u5_00b
+tran 4p 300n 0 4p
 let vd = v(xvco.tp) - v(xvco.tn)
 wrdata codestep_wave.dat vd d0 d1 d2 d3 d4 d5 iref outn outp vdd xvco.g0 xvco.g1 xvco.g2 xvco.g3
 + xvco.g4 xvco.g5 xvco.r0 xvco.r1 xvco.r2 xvco.r3 xvco.r4 xvco.r5 xvco.tn xvco.tp xvco.vtop
 + xvco.xbuf.gb1 xvco.xbuf.gb2 xvco.xbuf.vb xvco.xbuf.vbn xvco.xcoil.nmid xvco.xcoil.sn
-+ xvco.xcoil.sp xvco.xctl.vmid xvco.xctl.xdrv0.dl xvco.xctl.xdrv0.dn xvco.xctl.xdrv0.dp
-+ xvco.xctl.xdrv0.gn xvco.xctl.xdrv0.gx xvco.xctl.xdrv1.dl xvco.xctl.xdrv1.dn xvco.xctl.xdrv1.dp
-+ xvco.xctl.xdrv1.gn xvco.xctl.xdrv1.gx xvco.xctl.xdrv2.dl xvco.xctl.xdrv2.dn xvco.xctl.xdrv2.dp
-+ xvco.xctl.xdrv2.gn xvco.xctl.xdrv2.gx xvco.xctl.xdrv3.dl xvco.xctl.xdrv3.dn xvco.xctl.xdrv3.dp
-+ xvco.xctl.xdrv3.gn xvco.xctl.xdrv3.gx xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp
-+ xvco.xctl.xdrv4.gn xvco.xctl.xdrv4.gx xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp
-+ xvco.xctl.xdrv5.gn xvco.xctl.xdrv5.gx xvco.xctl.xvmid.vref xvco.xctl.xvmid.vx xvco.xdecap.vx
-+ xvco.tpc xvco.tpm xvco.tnc xvco.tnm xvco.xcore.u0_00a xvco.xcore.u0_00b xvco.xcore.u1_00a
-+ xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b xvco.xcore.u3_00a
-+ xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
++ xvco.xcoil.sp xvco.xctl.nbias xvco.xctl.pbias xvco.xctl.vmid xvco.xctl.xdrv0.dd
++ xvco.xctl.xdrv0.dl xvco.xctl.xdrv0.dn xvco.xctl.xdrv0.dp xvco.xctl.xdrv0.gd xvco.xctl.xdrv0.gn
++ xvco.xctl.xdrv0.gp xvco.xctl.xdrv0.gs xvco.xctl.xdrv0.gu xvco.xctl.xdrv0.gx xvco.xctl.xdrv0.pd
++ xvco.xctl.xdrv0.pu xvco.xctl.xdrv0.s xvco.xctl.xdrv0.sd xvco.xctl.xdrv0.su xvco.xctl.xdrv1.dd
++ xvco.xctl.xdrv1.dl xvco.xctl.xdrv1.dn xvco.xctl.xdrv1.dp xvco.xctl.xdrv1.gd xvco.xctl.xdrv1.gn
++ xvco.xctl.xdrv1.gp xvco.xctl.xdrv1.gs xvco.xctl.xdrv1.gu xvco.xctl.xdrv1.gx xvco.xctl.xdrv1.pd
++ xvco.xctl.xdrv1.pu xvco.xctl.xdrv1.s xvco.xctl.xdrv1.sd xvco.xctl.xdrv1.su xvco.xctl.xdrv2.dd
++ xvco.xctl.xdrv2.dl xvco.xctl.xdrv2.dn xvco.xctl.xdrv2.dp xvco.xctl.xdrv2.gd xvco.xctl.xdrv2.gn
++ xvco.xctl.xdrv2.gp xvco.xctl.xdrv2.gs xvco.xctl.xdrv2.gu xvco.xctl.xdrv2.gx xvco.xctl.xdrv2.pd
++ xvco.xctl.xdrv2.pu xvco.xctl.xdrv2.s xvco.xctl.xdrv2.sd xvco.xctl.xdrv2.su xvco.xctl.xdrv3.dd
++ xvco.xctl.xdrv3.dl xvco.xctl.xdrv3.dn xvco.xctl.xdrv3.dp xvco.xctl.xdrv3.gd xvco.xctl.xdrv3.gn
++ xvco.xctl.xdrv3.gp xvco.xctl.xdrv3.gs xvco.xctl.xdrv3.gu xvco.xctl.xdrv3.gx xvco.xctl.xdrv3.pd
++ xvco.xctl.xdrv3.pu xvco.xctl.xdrv3.s xvco.xctl.xdrv3.sd xvco.xctl.xdrv3.su xvco.xctl.xdrv4.dd
++ xvco.xctl.xdrv4.dl xvco.xctl.xdrv4.dn xvco.xctl.xdrv4.dp xvco.xctl.xdrv4.gd xvco.xctl.xdrv4.gn
++ xvco.xctl.xdrv4.gp xvco.xctl.xdrv4.gs xvco.xctl.xdrv4.gu xvco.xctl.xdrv4.gx xvco.xctl.xdrv4.pd
++ xvco.xctl.xdrv4.pu xvco.xctl.xdrv4.s xvco.xctl.xdrv4.sd xvco.xctl.xdrv4.su xvco.xctl.xdrv5.dd
++ xvco.xctl.xdrv5.dl xvco.xctl.xdrv5.dn xvco.xctl.xdrv5.dp xvco.xctl.xdrv5.gd xvco.xctl.xdrv5.gn
++ xvco.xctl.xdrv5.gp xvco.xctl.xdrv5.gs xvco.xctl.xdrv5.gu xvco.xctl.xdrv5.gx xvco.xctl.xdrv5.pd
++ xvco.xctl.xdrv5.pu xvco.xctl.xdrv5.s xvco.xctl.xdrv5.sd xvco.xctl.xdrv5.su xvco.xctl.xvmid.vref
++ xvco.xctl.xvmid.vx xvco.xdecap.vx xvco.tpc xvco.tpm xvco.tnc xvco.tnm xvco.xcore.u0_00a
++ xvco.xcore.u0_00b xvco.xcore.u1_00a xvco.xcore.u1_00b xvco.xcore.u2_00a xvco.xcore.u2_00b
++ xvco.xcore.u3_00a xvco.xcore.u3_00b xvco.xcore.u4_00a xvco.xcore.u4_00b xvco.xcore.u5_00a
 + xvco.xcore.u5_00b
 .endc
 .end

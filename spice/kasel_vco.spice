@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------------------------
 .subckt kasel_vco VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN
 XCORE TPC TNC VTOP IREF G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core
-XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_bank_ctl
+XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 IREF VDD VSS kasel_bank_ctl
 XCOIL TP TN VSS kasel_coil
 XBUF TP TN IREF OUTP OUTN VDD VSS kasel_buf
 XDECAP VDD VSS kasel_decap

@@ -5,7 +5,7 @@
 * TP and TN are the core's side of the tank routes, where the cross-coupling is tapped.
 .subckt kasel_vco_open VDD VSS IREF D0 D1 D2 D3 D4 D5 OUTP OUTN TP TN VTOP NGP NGN CFP CFN
 XCORE TP TN VTOP IREF NGP NGN CFP CFN G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_core_open
-XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS kasel_bank_ctl
+XCTL D0 D1 D2 D3 D4 D5 G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 IREF VDD VSS kasel_bank_ctl
 XCOIL TPL TNL VSS kasel_coil
 XBUF TPL TNL IREF OUTP OUTN VDD VSS kasel_buf
 XDECAP VDD VSS kasel_decap

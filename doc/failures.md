@@ -167,7 +167,8 @@ fallen to -0.37 V at 100.3 ns in every driver (over_rail_mv 368.8). The turn-off
 nfet 14 um long, and its channel charge, formed and removed by each edge of DN, went to DL. DL now
 follows DP through a 26 um poly resistor into a 6 um MIM. The delay to the NOR's threshold is
 10.6 to 10.8 ns at fast_hot against 10.9 to 11.2 ns before (scratch block deck of the six
-drivers and the bank).
+drivers and the bank). The poly resistor is outside the device set, and notes 3.17 to 3.22
+replace the delay by a current-starved stage.
 
 ### 3.10 GX rode over VDD during the supply ramp
 
@@ -200,15 +201,17 @@ raised that far and every step on DN, DP and GN brought under the rail, and neit
 
 Both were codestep runs at fast_hot on the schematic core (`signoff sim` with a scratch
 configuration that lists kasel_core without its layout). A 12 um MIM on DN (four times the area)
-and the damped decoupling raised from 40 to 120 pF (MIM 245 um, channel W 300 um) gave
-pair_max_v = 1.9814 V with the rail at 1.9803 V. The DN MIM then returned to VSS instead of VDD,
-so DN's fall no longer kicks the rail, which gave 1.9808 V with the rail at 1.9802 V, and GN and
-GX of every driver 2 mV over the rail at 101.6 ns. The rail itself rings over the source's
-1.98 V after the 0-to-63 step, so the row can be met only by a supply that never overshoots the
-source. Both changes were taken out again: 80 pF more MIM for 5 mV gains no row. The row stays
-in signoff/pending. With the drivers of notes 3.14 to 3.16 it reads 1.9819 V (codestep, fast_hot,
-.ci/run at f11aabd), and the largest pair is VDD to VSS itself: the rail's overshoot alone sets
-the row, and no driver node rises more than 4.6 mV over the rail.
+and the damped decoupling raised from 40 to 120 pF (MIM 245 um, channel W 300 um) gave pair_max_v =
+1.9814 V with the rail at 1.9803 V. The DN MIM then returned to VSS instead of VDD, so DN's fall no
+longer kicks the rail, which gave 1.9808 V with the rail at 1.9802 V, and GN and GX of every driver
+2 mV over the rail at 101.6 ns. The rail itself rings over the source's 1.98 V after the 0-to-63
+step, so the row can be met only by a supply that never overshoots the source. Both changes were
+taken out again: 80 pF more MIM for 5 mV gains no row. The row stays in signoff/pending. With the
+drivers of notes 3.14 to 3.16 it reads 1.9819 V (codestep, fast_hot, .ci/run at f11aabd), and the
+largest pair is VDD to VSS itself: the rail's overshoot alone sets the row, and no driver node
+rises more than 4.6 mV over the rail. With the slew-limited drivers of notes 3.17 to 3.22 the row
+is met: 1.97978 V, VDD itself, with 0.95 mV of excess over the rail (codestep, fast_hot, steps at
+40 and 160 ns of a 300 ns run).
 
 ### 3.13 The slow_cold transient did not settle
 
@@ -255,6 +258,65 @@ sits at VDD, 1.9793 V at most behind the package, and the off gate buses ripple 
 damped branch left as it was. The change was taken out. Bit 1, with 1.8 pF of hold MIM a cell,
 ripples -0.7 to +0.8 mV, so bits 2 to 4 would need four times their 0.45 pF a cell, about 38 pF
 more MIM. The row stays in signoff/pending.
+
+### 3.17 Slew-limited drivers: the bias
+
+The drivers were rebuilt so that every stage is current-starved and charges a MIM (V9, and the
+code-step pair of 3.12). Two scratch decks served: a block deck (the six drivers and the 63 bank
+cells under the tank's 2.2 GHz drive, kasel_decap behind the package's 1 nH and 0.2 ohm, 4.5 mA
+of load) and a quick deck (the drivers alone, the gate and rail buses as capacitors). A first
+bias current from a pfet with its gate at VSS, as in the V_MID string, gave 1.5 uA at slow_cold
+and 4.4 uA at fast_hot (op at each corner), so a G ramp of 80 ns at fast_hot would have taken
+over 200 ns at slow_cold. The bias is now copied from VBP, the 150 uA reference, which gives
+kasel_bank_ctl a VBP port.
+
+### 3.18 Switched current sources still rang the package
+
+With a source and a sink in series with the old output stage, the G current still started
+within a nanosecond: the 0-to-63 step drew a 1.9 mA step and VDD reached 1.98192 V, against
+1.98158 V with the old drivers (block deck, fast_hot). The NOR was starved and given a MIM, so
+GN ramps over 10-20 ns and the G current rises over several nanoseconds. The largest step then
+came from the logic: the pin's edge drew 1.4 mA for 2 ns into the MIMs of DN and DP, and VDD
+reached 1.98133 V (block deck, fast_hot). The DN and DP stages were starved too, and DP's MIM
+moved to VDD, so its rise draws nothing.
+
+### 3.19 The rail fell before the switch closed
+
+With the rail's pull-up gated by DN and its pull-down by DP, turning a bit off released the
+rail while DP was still high, and bit 0's rail and plate fell to -6 and -17 mV. Turning it on,
+the rail came down within 20 ns while G was still low, and the plate reached -17 mV again (block
+deck, fast_hot). The pull-up and the pass to V_MID now take S, which falls at 4 uA, so the rail
+follows S down after G has risen. Across the 0-to-63 step bit 0's plate now stays above 46 mV at
+fast_hot and above -28 mV at slow_cold (block deck).
+
+### 3.20 The code pin's edge reached VDD and DN
+
+Four input stages were tried in the quick deck at fast_hot. With DN's MIM returned to VSS, the
+starved pull-up drew its current at once and stepped VDD 0.69 mV. With 2.6 and 5 pF of MIM on
+the pin and a 5 uA stage, D's rise coupled through the pfet that was still on and lifted DN 8.5
+and 13.6 mV over VDD. With the pin on a pfet gate, the gate's charge stepped VDD by 0.2 to 0.3
+mV. With a 20 uA source against a 60 uA sink, the sink's source node fell at the edge and took
+DN 14.7 mV over VDD, and with 6 instead of 8 um of MIM 2.4 mV over. The pin now drives only XMN1
+at VSS, DN rises on a constant 10 uA and falls at the 20 uA sink's surplus, and a leak holds DN
+11 mV under VDD; VDD moves by 0.07 mV at each edge (quick deck, fast_hot).
+
+### 3.21 Channel charge and Miller steps on the starved nodes
+
+Switches that turn off next to an output left S, GN, GX and GP 0.6 to 1.0 mV over VDD and GN 1 mV
+under VSS (quick deck, fast_hot), while the code-step row leaves about 0.1 mV over the rail's
+ripple. Each held output (DN, DP, DL, S, GN) now has mirrored leaks of 0.4 to 3.4 uA to the rails,
+which keep it 2 to 17 mV inside them. Across both code steps the largest pair is VDD itself, and
+the only nets over it are the DP stages' source nodes, 0.35 mV over while DP is high (codestep,
+fast_hot).
+
+### 3.22 The bias came up late on the supply ramp
+
+tran at fast_hot stopped in its post step (envelope +22.3 % across the window): the bias MIMs,
+from NBIAS to VSS and from PBIAS to VDD, held both mirrors off until the 40 uA had charged them,
+and G5 began to rise 190 ns into the run. Each MIM now goes to the far rail, so the ramp starts
+the mirrors fully on. NBIAS, rising with VDD, then lifted DL 59 mV over VDD during the ramp
+through the gate of DL's 4 um leak (ramp_over_rail_mv = 59.2, tran, fast_hot); the leak is now
+1 um long.
 
 ## 4. Model and trim logic
 
