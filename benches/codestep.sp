@@ -3,7 +3,8 @@
 * codestep.sp    device stress across full code steps
 * ------------------------------------------------------------------------------------------------
 * Code 63 from the DC equilibrium, 63 to 0 at 40 ns, 0 to 63 at 160 ns, 300 ns in all. The drivers
-* ramp G over about 80 ns and release the rails after it, so each step needs its 120 ns.
+* ramp G over about 80 ns, so the steps lie 120 ns apart. At 300 ns G5 stands at 1.75 V and the on
+* rails are still falling toward their settled level.
 * python3 -m kasel.tran_figures --codestep 40e-9 judges every recorded pair from the first step
 * to the end. The kick is a .ic of 0.70 and 0.66 V on TP and TN, released at t = 0, so the coil
 * also carries 40 mV / R_DC at t = 0 and the first cycles ring at hundreds of mV.

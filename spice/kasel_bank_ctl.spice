@@ -68,9 +68,9 @@ XCGN GN   VSS   sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * Gate output
 * The source (68 uA a 3.6 pF of hold MIM) ramps G over about 80 ns, so the 0-to-63 step draws
-* about 1 mA from the supply (1.06 mA at most over 5 ns, block deck, fast_hot). The bleeder against source and switch sets G's high level under
-* VDD, and the hold MIM (about 0.45 pF a cell against a switch gate's 12 fF) takes the plates'
-* 2f ripple, so no switch pair reaches VDD.
+* about 1 mA from the supply (1.06 mA at most over 5 ns, block deck, fast_hot). The bleeder
+* against source and switch sets G's high level under VDD, and the hold MIM (about 0.45 pF a cell
+* against a switch gate's 12 fF) takes the plates' 2f ripple, so no switch pair reaches VDD.
 XMGP GU   PBIAS VDD  VDD sky130_fd_pr__pfet_01v8     w={wsrc} l=0.5 nf=1 ad={wsrc*0.29} as={wsrc*0.29} pd={2*wsrc+0.58} ps={2*wsrc+0.58}
 XMP2 G    GN    GU   VDD sky130_fd_pr__pfet_01v8     w={wup}  l=0.15 nf=1 ad={wup*0.29} as={wup*0.29} pd={2*wup+0.58} ps={2*wup+0.58}
 XMN2 G    GN    GD   VSS sky130_fd_pr__nfet_01v8     w={wdn}  l=0.15 nf=1 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58}
@@ -106,7 +106,7 @@ XMRP PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=0.5 nf=1 ad=5.8   as=5
 * The sources' drains swing at each step and pull the bias through their overlap capacitance.
 * Each MIM goes to the far rail, so the supply ramp starts both mirrors fully on. Returned to
 * their own rails, they held PBIAS at VDD and NBIAS at VSS until the 40 uA had charged them,
-* and G5 began to rise only 190 ns into the ramp (tran, fast_hot).
+* and G5 began to rise only 190 ns into the run (tran, fast_hot).
 XCBN NBIAS VDD   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 XCBP PBIAS VSS   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends kasel_bank_bias

@@ -254,10 +254,13 @@ The pair left at the crossing is GN to G of bits 2, 3 and 4 (1.98117, 1.98103 an
 sits at VDD, 1.9793 V at most behind the package, and the off gate buses ripple at 2f by -2.1 to
 +2.7 mV about VSS. A third attempt raised the direct MIM of kasel_decap from 20 to 40 and 80 pF
 (tran at the crossing, scratch copies of f11aabd): the supply ripple fell from 2.47 to 1.47 and
-0.80 mV, the pair stayed at 1.98118 V, and ramp_over_rail rose to 11.4 and 16.5 mV with the
-damped branch left as it was. The change was taken out. Bit 1, with 1.8 pF of hold MIM a cell,
-ripples -0.7 to +0.8 mV, so bits 2 to 4 would need four times their 0.45 pF a cell, about 38 pF
-more MIM. The row stays in signoff/pending.
+0.80 mV, the pair stayed at 1.98118 V, and ramp_over_rail rose to 11.4 and 16.5 mV with the damped
+branch left as it was. The change was taken out. Bit 1, with 1.8 pF of hold MIM a cell, ripples
+-0.7 to +0.8 mV, so bits 2 to 4 would need four times their 0.45 pF a cell, about 38 pF more MIM.
+The row stays in signoff/pending. With the slew-limited drivers of notes 3.17 to 3.22 the pair
+reads 1.98124 V, GU of bit 2 (the G source's node, at VDD behind the off switch) against G2 (tran
+at the crossing). VDD itself peaks at 1.98014 V in the settled window there (mean 1.97910 V, 2f
+ripple 2.31 mV), so the drivers alone cannot meet the row.
 
 ### 3.17 Slew-limited drivers: the bias
 
