@@ -34,7 +34,7 @@ RD2 dl2 d2 200
 RD3 dl3 d3 200
 RD4 dl4 d4 200
 RD5 dl5 d5 200
-XCTL  d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 r0 r1 r2 r3 r4 r5 vdd 0 kasel_bank_ctl
+XCTL  d0 d1 d2 d3 d4 d5 g0 g1 g2 g3 g4 g5 r0 r1 r2 r3 r4 r5 vbp vdd 0 kasel_bank_ctl
 
 * ------------------------------------------------------------------------------------------------
 * Core, coil through links
