@@ -5,7 +5,7 @@
 Kasel is a 2.0 GHz LC oscillator hard macro for SKY130 (sky130A), trimmed once at test. A
 complementary cross-coupled core (an lvt NMOS pair and a PMOS pair with AC-coupled gates) drives
 a 4.7 nH metal-5 spiral coil with a Q of 8 at 2 GHz. A 6-bit binary-weighted bank of switched MIM
-capacitors tunes the tank from 2.13-2.21 GHz at code 0 to 1.76-1.91 GHz at code 63. A PMOS tail
+capacitors tunes the tank from 2.11-2.19 GHz at code 0 to 1.74-1.90 GHz at code 63. A PMOS tail
 mirror runs the core at 27 times a 150 uA reference, and a differential source-follower buffer
 drives the radio's divider. A counter-based search (`rtl/kasel_trim.sv`, in the radio's digital
 section) counts the oscillator divided by 16 against a 20 MHz tester clock and latches the code
@@ -72,46 +72,55 @@ Each figure below holds at the four corners of the specification: tt (1.80 V, 27
 
 ## 4. Electrical characteristics
 
-The figures below come from `.ci/run` on a clean clone at commit c4fafd5, `signoff run
+The figures below come from `.ci/run` on a clean clone at commit 80fd249, `signoff run
 signoff/kasel.toml`. "Extracted" figures simulate kasel_core from its Magic extraction (parasitic
-capacitance, with the tank routes' resistance at the top level) with the bit drivers, the buffer,
-the decoupling and the coil model as schematics. "Model" figures come from the real-number model
-with its parameters from block runs on the same extracted netlists. Min and max are over the four
-corners, typ is tt.
+capacitance) with the tank loop's series resistance at the top level (doc/tank_esr.md), and with
+the bit drivers, the buffer, the decoupling and the coil model as schematics. "Model" figures
+come from the real-number model with its parameters from block runs on the same extracted
+netlists. Min and max are over the four corners, typ is tt.
 
 The oscillator's characteristics are listed in the following table.
 
 | parameter | view | min | typ | max | unit |
 |---|---|---|---|---|---|
-| frequency at code 0 | extracted, 40 ns transient | 2.133 | 2.161 | 2.207 | GHz |
-| frequency at code 63 | extracted, 40 ns transient | 1.755 | 1.822 | 1.908 | GHz |
-| step between adjacent codes | model | 3.82 | | 8.01 | MHz |
-| trimmed frequency error, \|f - 2.000 GHz\| | extracted, trim search on counts | 0.56 | 2.07 | 2.33 | MHz |
-| trimmed frequency error, 6 mismatch samples at tt | extracted | 0.11 | | 1.83 | MHz |
-| trim code | extracted | 18 | 26 | 40 | |
-| differential tank amplitude at the trimmed code | extracted | 1.19 | 1.47 | 1.47 | V peak |
-| phase noise at 1 MHz offset, trimmed | estimate, extracted | | -119.2 | -117.5 | dBc/Hz |
-| start-up margin, code 0 (core gm over tank loss) | extracted | 3.44 | 4.68 | 5.59 | |
-| start-up margin, code 63 | extracted | 2.42 | 3.66 | 4.21 | |
-| start-up margin, code 63, 12 mismatch samples a corner | extracted | 2.40 | | | |
-| start-up time from the supply ramp, code 32 | extracted | 60 | 85 | 115 | ns |
-| supply pushing at code 32 | extracted | | 65.9 | | MHz/V |
-| supply power, buffer included | extracted | 6.99 | 8.01 | 9.06 | mW |
-| buffer output swing into 20 fF a side | extracted | 0.485 | 0.577 | 0.621 | V peak |
+| frequency at code 0 | extracted, 40 ns transient | 2.114 | 2.141 | 2.186 | GHz |
+| frequency at code 63 | extracted, 40 ns transient | 1.745 | 1.811 | 1.895 | GHz |
+| step between adjacent codes | model | 3.72 | | 7.80 | MHz |
+| trimmed frequency error, \|f - 2.000 GHz\| | extracted, trim search on counts | 1.29 | 2.88 | 2.88 | MHz |
+| trimmed frequency error, 6 mismatch samples at tt | extracted | 1.62 | | 2.83 | MHz |
+| trim code | extracted | 17 | 24 | 38 | |
+| differential tank amplitude at the trimmed code | extracted | 1.17 | 1.45 | 1.45 | V peak |
+| phase noise at 1 MHz offset, trimmed | estimate, extracted | | -119.45 | -117.7 | dBc/Hz |
+| start-up margin, code 0 (core gm over tank loss) | extracted | 3.32 | 4.56 | 5.45 | |
+| start-up margin, code 63 | extracted | 2.35 | 3.56 | 4.11 | |
+| start-up margin, code 63, 12 mismatch samples a corner | extracted | 2.33 | | | |
+| start-up time from the supply ramp, code 32 | extracted | 46 | 87 | 125 | ns |
+| supply pushing at code 32 | extracted | | 60.7 | | MHz/V |
+| supply power, buffer included | extracted | 7.15 | 8.20 | 9.30 | mW |
+| buffer output swing into 20 fF a side | extracted | 0.473 | 0.572 | 0.619 | V peak |
 
-The start-up margin is the core's negative conductance over the tank's loss at the frequency
-where the closed circuit's susceptance is zero. The start-up time is to 90 % of the settled
-amplitude after a 20 ns supply ramp.
+The start-up margin is the whole macro's: the core's negative conductance over the tank's loss
+(coil, bank, buffer, wiring and the tank loop's series resistance) at the frequency where the
+closed circuit's susceptance is zero. The start-up time is to 90 % of the settled amplitude after
+a 20 ns supply ramp. The 40 ns transients start from the operating point, before the bank's off
+plates have risen, so they read a few MHz under the frequency that the tester counts after
+3.2 us (section 10).
+
+During the supply ramp and a code step every device terminal pair stays within 10 mV of the
+macro's own VDD - VSS, and that rail stays under 2.01 V. Over the settled window every pair
+stays within 1.98 V (1.9794 V at fast_hot, VDD - VSS itself).
 
 The model's characteristics are listed in the following table.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| model against transistors at codes 0, 32 and 63, largest \|error\| | 0.061 | 0.162 | 0.183 | % |
-| frequency drift at code 32, -40 to 105 C (stretch 1.5 %) | 1.25 | 1.74 | 2.15 | % |
-| bit weights C_i / (2^i C_0), bits 1 to 5 | 0.9998 | | 1.0105 | |
-| code 0 frequency | 2.133 | 2.161 | 2.207 | GHz |
-| code 63 frequency | 1.758 | 1.824 | 1.908 | GHz |
+| model against transistors at codes 0, 32 and 63, largest \|error\| | 0.047 | 0.159 | 0.177 | % |
+| model against transistors at code 32, at -40 and 105 C, largest \|error\| | 0.079 | 0.197 | 0.291 | % |
+| frequency drift at code 32, -40 to 105 C (stretch 1.5 %) | 0.26 | 1.20 | 1.72 | % |
+| frequency drift at code 32, -40 to 105 C, transistors | 0.38 | 1.30 | 1.96 | % |
+| bit weights C_i / (2^i C_0), bits 1 to 5 | 0.9998 | | 1.0119 | |
+| code 0 frequency | 2.113 | 2.140 | 2.186 | GHz |
+| code 63 frequency | 1.747 | 1.812 | 1.896 | GHz |
 
 ## 5. Frequency model
 
@@ -135,11 +144,14 @@ whole-circuit frequency that it is compared with:
   steps toward no third-harmonic current from the source;
 - K_bank from the same large-signal runs at code 63 (the core's capacitance falls with the
   amplitude as the bank's loss grows);
-- the supply and temperature terms from ac runs at VDD +/- 50 mV and at -40 and 105 C (small
-  signal, so the drift figure is an estimate of the large-signal drift).
+- the supply term and the bits' temperature term from ac runs at VDD +/- 50 mV and at -40 and
+  105 C;
+- the fixed part's temperature term from the same driven runs at code 32 at -40 and 105 C, less
+  the bits' own small-signal term, so the amplitude's fall with temperature is counted. Own
+  rows hold the model against code-32 transients at both ends.
 
-The third harmonic matters. At tt it sets 126 mV on the tank at code 0 and adds 32 fF (2.7 % of
-the tank's capacitance, 1.4 % of the frequency), which a pure-sine describing function misses.
+The third harmonic matters. At tt it sets 121 mV on the tank at code 0 and adds 32 fF (2.6 % of
+the tank's capacitance, 1.3 % of the frequency), which a pure-sine describing function misses.
 The model's parameters at each corner are listed in the following table (the same run).
 
 | parameter | tt | slow_cold | slow_hot | fast_hot | unit |
@@ -147,21 +159,25 @@ The model's parameters at each corner are listed in the following table (the sam
 | L | 4.536 | 4.536 | 4.536 | 4.536 | nH |
 | RL | 6.03 | 5.40 | 8.98 | 6.06 | ohm |
 | C_coil | 53.8 | 53.8 | 53.8 | 53.8 | fF |
-| C_fix | 1098.7 | 1110.0 | 1115.3 | 1062.6 | fF |
-| C_harm | 32.0 | 54.3 | 22.5 | 19.3 | fF |
-| K_bank | -0.084 | -0.086 | -0.099 | -0.093 | |
-| C_0 | 8.12 | 9.80 | 9.74 | 6.59 | fF |
-| C_5 | 262.0 | 315.7 | 313.7 | 213.2 | fF |
-| balanced amplitude, code 0 / 63 | 1.60 / 1.37 | 1.54 / 1.38 | 1.28 / 1.04 | 1.56 / 1.28 | V peak |
+| C_fix | 1121.6 | 1133.6 | 1140.3 | 1084.4 | fF |
+| C_harm | 31.6 | 53.5 | 20.4 | 19.4 | fF |
+| C_fix_dt | -0.348 | -0.223 | -0.223 | -0.390 | fF/K |
+| K_bank | -0.092 | -0.093 | -0.102 | -0.104 | |
+| C_0 | 8.16 | 9.84 | 9.79 | 6.62 | fF |
+| C_5 | 263.5 | 317.4 | 315.8 | 214.4 | fF |
+| balanced amplitude, code 0 / 63 | 1.58 / 1.34 | 1.52 / 1.36 | 1.26 / 1.01 | 1.53 / 1.24 | V peak |
+| balanced amplitude, code 32, -40 / 105 C | 1.63 / 1.26 | 1.43 / 1.13 | 1.43 / 1.13 | 1.78 / 1.37 | V peak |
 
 The model's error at each code is listed in the following table (model less transistors over
 transistors).
 
 | code | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 0 | -0.011 % | -0.036 % | -0.152 % | +0.019 % |
-| 32 | +0.162 % | +0.155 % | -0.072 % | +0.061 % |
-| 63 | +0.090 % | +0.183 % | +0.015 % | -0.001 % |
+| 0 | -0.004 % | -0.045 % | -0.145 % | +0.001 % |
+| 32 | +0.159 % | +0.148 % | -0.079 % | +0.047 % |
+| 63 | +0.074 % | +0.177 % | +0.017 % | +0.026 % |
+| 32 at -40 C | +0.197 % | +0.148 % | +0.045 % | +0.291 % |
+| 32 at 105 C | +0.098 % | +0.028 % | -0.079 % | +0.047 % |
 
 The frequency against code at the four corners, model and transistors, is shown below.
 
@@ -174,26 +190,30 @@ noise is an estimate by Leeson's formula. After the trim search, the core is ana
 cross-coupling opened and every node held at its mean over the settled cycle of the transient at
 the trimmed code. The noise factor F is the port's Norton noise current from `.noise` over the
 tank's own 4kT Re(Y). The loaded Q comes from the closed resonator's susceptance slope, the
-signal power from the fundamental of the tank voltage and Rp, and the flicker corner from a fit
-of the port's noise from 10 kHz to 10 MHz.
+signal power from the fundamental of the tank voltage and Rp. The flicker corner is the 1/f
+coefficient of the port's noise, fitted from 10 kHz to 10 MHz, over the total white noise at the
+tank at f0 (the tank's own and the core's), since the (1 + f_c/df) factor scales the whole F.
 
 The estimate at each corner is listed in the following table.
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| phase noise at 1 MHz, mean point (dBc/Hz) | -119.2 | -120.0 | -118.0 | -117.5 |
-| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.0 | -119.7 | -117.3 | -118.3 |
-| noise factor F, mean point | 7.65 | 7.63 | 4.59 | 7.26 |
-| loaded Q | 4.70 | 5.32 | 4.04 | 4.40 |
-| flicker corner (kHz) | 715 | 1102 | 605 | 596 |
+| phase noise at 1 MHz, mean point (dBc/Hz) | -119.45 | -120.4 | -118.2 | -117.7 |
+| phase noise at 1 MHz, white noise only (dBc/Hz) | -121.6 | -123.3 | -119.9 | -119.5 |
+| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.1 | -120.0 | -117.6 | -118.4 |
+| noise factor F, mean point | 7.40 | 7.43 | 4.50 | 6.95 |
+| loaded Q | 4.65 | 5.28 | 3.98 | 4.34 |
+| tank amplitude (V peak) | 1.45 | 1.45 | 1.17 | 1.31 |
+| flicker corner (kHz) | 622 | 955 | 476 | 510 |
 
 The estimate against offset at tt is shown below. The specification's stretch figure of -121
-dBc/Hz at tt is missed by 1.8 dB.
+dBc/Hz at tt is missed by 1.55 dB, of which the flicker term takes 2.1 dB. The noise budget by
+device is not yet given.
 
 ![phase noise at tt, estimate](datasheet_phase_noise.png)
 
-The figure of merit, FoM = -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), is 176.2 dB at tt
-(-119.2 dBc/Hz, 1.998 GHz, 8.01 mW, buffer included), an estimate.
+The figure of merit, FoM = -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), is 176.3 dB at tt
+(-119.45 dBc/Hz, 1.997 GHz, 8.20 mW, buffer included), an estimate.
 
 ## 7. Start-up
 
@@ -234,11 +254,18 @@ out_of_range. A part that reports out_of_range, or whose done stays low, is reje
 
 ## 10. Open items
 
-The following items are unmet and stand in `signoff/pending`.
-- The largest device terminal pair across a 0-to-63 code step is 1.9818 V at fast_hot against
-  1.98 V: the macro's own VDD - VSS rings over the source's 1.98 V (doc/failures.md, 3.9, 3.12).
-- At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.9811 V against 1.98 V: a gate
-  driver's GN at VDD against its off gate bus, which ripples about 2 mV under VSS
-  (doc/crossings.md).
-- Stretch rows missed: phase noise -119.2 against -121 dBc/Hz at tt, model drift 2.15 against
-  1.5 % at slow_hot.
+The following item is unmet and stands in `signoff/pending`.
+- At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.98124 V against 1.98 V: a gate
+  driver's node at VDD against its off gate bus, which ripples about 2 mV under VSS, while VDD
+  itself peaks at 1.98014 V there (doc/crossings.md).
+
+The stretch rows are missed: phase noise -119.45 against -121 dBc/Hz at tt, and the model's
+drift 1.72 against 1.5 % at fast_hot, where the transistors drift 1.96 %.
+
+The bank's off plates settle only as ln(t), because nothing but their clamps sets their level
+(doc/failures.md, 4.4). At tt, code 26, the frequency rises by 0.675 MHz for each factor e in
+time, so the count that the tester makes from 3.2 to 28.8 us after a code change reads about
+4 MHz over a 40 ns transient from the operating point, and it depends a little on how long each
+bit has been off. The trim bench starts the off plates at their level during the count, a figure
+taken at tt. The trimmed error stays within the 8 MHz row, but a bias that settles the off
+plates within nanoseconds is still to be added to the bank's cell.

@@ -57,7 +57,13 @@ not run at all (a missing div16 counts 0 and reads as below the band, code 0). S
 rejected, and so is a part whose done stays low.
 
 The trimmed frequency's error is half the bank's step at the chosen code plus the gate's
-quantisation of one count (0.625 MHz) either side. The steps are 3.8 to 8.0 MHz across the band
-and the four corners (model bench, `step_min_mhz` and `step_max_mhz`). The transistor trim bench,
+quantisation of one count (0.625 MHz) either side. The steps are 3.7 to 7.8 MHz across the band
+and the four corners (model bench, `step_min_mhz` and `step_max_mhz`, .ci/run at 80fd249). The transistor trim bench,
 which runs the same search on counts, meets the specification's 8 MHz at every corner
 (doc/datasheet.md, section 4).
+
+The count is taken from 3.2 to 28.8 us after each code change, while the bank's off plates are
+still settling (doc/failures.md, 4.4): the frequency rises by about 0.7 MHz for each factor e in
+time at tt. A count therefore reads higher the longer its bits have been off, by about 0.5 MHz for
+each doubling of that time (from the same fit, not run through a search), and the trim bench
+emulates it with the off plates started at their level during the count.
