@@ -288,7 +288,9 @@ branch left as it was. The change was taken out. Bit 1, with 1.8 pF of hold MIM 
 The row stays in signoff/pending. With the slew-limited drivers of notes 3.17 to 3.22 the pair
 reads 1.98124 V, GU of bit 2 (the G source's node, at VDD behind the off switch) against G2 (tran
 at the crossing). VDD itself peaks at 1.98014 V in the settled window there (mean 1.97910 V, 2f
-ripple 2.31 mV), so the drivers alone cannot meet the row.
+ripple 2.31 mV), so the drivers alone cannot meet the row. With the tank loop's resistance from
+the rc extraction at the top as well (80fd249, `make -k crossings`), it reads 1.98149 V, the same
+pair, with G2 2.8 mV under VSS and VDD peaking at 1.98009 V.
 
 ### 3.17 Slew-limited drivers: the bias
 
