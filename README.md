@@ -227,8 +227,8 @@ off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 ## 5. Open items
 
 One row stands in `signoff/pending`, with its best figure and three recorded attempts in
-doc/failures.md: a settled pair of 1.98124 V at the crossing ff, 1.98 V, -40 C (doc/crossings.md),
-where VDD itself peaks at 1.98014 V. The stretch rows for phase noise (-119.45 against -121 dBc/Hz
+doc/failures.md: a settled pair of 1.98149 V at the crossing ff, 1.98 V, -40 C (doc/crossings.md),
+where VDD itself peaks at 1.98009 V. The stretch rows for phase noise (-119.45 against -121 dBc/Hz
 at tt) and the model's drift (1.72 against 1.5 % at fast_hot, where the transistors drift 1.96 %)
 are missed and gate nothing.
 

@@ -255,9 +255,9 @@ out_of_range. A part that reports out_of_range, or whose done stays low, is reje
 ## 10. Open items
 
 The following item is unmet and stands in `signoff/pending`.
-- At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.98124 V against 1.98 V: a gate
-  driver's node at VDD against its off gate bus, which ripples about 2 mV under VSS, while VDD
-  itself peaks at 1.98014 V there (doc/crossings.md).
+- At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.98149 V against 1.98 V: a gate
+  driver's node at VDD against its off gate bus, which ripples about 3 mV under VSS, while VDD
+  itself peaks at 1.98009 V there (doc/crossings.md).
 
 The stretch rows are missed: phase noise -119.45 against -121 dBc/Hz at tt, and the model's
 drift 1.72 against 1.5 % at fast_hot, where the transistors drift 1.96 %.
