@@ -326,7 +326,8 @@ listed in the following table.
      - build/layout/kasel_core_routes.txt (commit e709f9b): 12.7 and 12.3 squares of metal 5
        and 22.4 squares of metal 4 a side, about 0.35 and 1.03 ohm typical. Weighted by the
        current along them, the top adds 0.18 ohm a side, 0.35 ohm in the loop, 5.8 % of the
-       coil's RL (about 6.0 ohm), so the resistors are kept.
+       coil's RL (about 6.0 ohm), so the resistors are kept. That squares table is no longer
+       written: the top now takes the rc extraction's figure (V2), buses of 14 um.
    * - F2
      - Gate poly resistance is in no view: about 40 ohm a device, 18 % of the tank's loss.
      - high

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from kasel.measure import MeasureError, read_wrdata, require
+from kasel.measure import MeasureError, read_text, read_wrdata, require
 
 CORNERS = ("slow_cold", "fast_hot")
 F_CODE0_MIN = 2.04e9            # own row model_code0_lowest
@@ -29,10 +29,7 @@ TOP_WIRE_F = 8e-15              # spice/kasel_vco.spice: CWTP and CWTN, each sid
 
 
 def model_parameters(log):
-    try:
-        text = open(log).read()
-    except OSError as e:
-        raise MeasureError(f"{log}: cannot read ({e})") from e
+    text = read_text(log)
     p = {}
     for m in re.finditer(r"^model: (\w+)\s+= (\S+)$", text, re.M):
         p[m[1]] = float(m[2])
@@ -42,10 +39,7 @@ def model_parameters(log):
 
 def core_lines(cells):
     """Element lines of the extracted kasel_core in a run's cells.spice."""
-    try:
-        text = open(cells).read()
-    except OSError as e:
-        raise MeasureError(f"{cells}: cannot read ({e})") from e
+    text = read_text(cells)
     m = re.search(r"^\.subckt kasel_core (.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
         raise MeasureError(f"{cells}: no kasel_core")
@@ -146,7 +140,7 @@ def block_runs(folder, corner, out_dir):
     log = deck[:-3] + ".log"
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", deck], cwd=out_dir, stdout=f, stderr=subprocess.STDOUT)
-    if r.returncode != 0 or re.search(r"^Error", open(log).read(), re.M):
+    if r.returncode != 0 or re.search(r"^Error", read_text(log), re.M):
         raise MeasureError(f"ngspice failed on {deck} (see {log})")
     d = read_wrdata(out, scale="frequency")
     require(d, ("cbuf", "cmim"), out)

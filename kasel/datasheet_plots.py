@@ -6,34 +6,19 @@
 Reads the model, trim and tran benches' run folders of one `signoff run` and writes
 doc/datasheet_frequency.png, doc/datasheet_phase_noise.png and doc/datasheet_startup.png."""
 import os
-import re
 import sys
 
 import matplotlib
 import numpy as np
 
 from kasel.leeson import leeson_dbc, psig
-from kasel.measure import MeasureError, read_wrdata, require
+from kasel.measure import MeasureError, log_figures, read_wrdata, require
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 FIGURE = {"figsize": (6.0, 3.6), "dpi": 110}
-
-
-def figures(path):
-    """name = number lines of a bench's log."""
-    try:
-        text = open(path).read()
-    except OSError as e:
-        raise MeasureError(f"{path}: cannot read ({e})") from e
-    out = {}
-    for line in text.splitlines():
-        m = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
-        if m:
-            out[m[1]] = float(m[2])
-    return out
 
 
 def frequency_plot(spec, out):
@@ -45,7 +30,7 @@ def frequency_plot(spec, out):
             raise MeasureError(f"{folder}/model_codes.csv: {len(codes)} codes, not 64")
         line, = ax.plot(codes["code"], codes["f_hz"] * 1e-9, label=f"{corner}, model")
         log = os.path.join(folder, "command.log")
-        f = figures(log)
+        f = log_figures(log)
         names = [f"f_tran_code{c}_ghz" for c in (0, 32, 63)]
         require(f, names, log)
         ax.plot((0, 32, 63), [f[n] for n in names], "o", color=line.get_color(),
@@ -63,7 +48,7 @@ def frequency_plot(spec, out):
 
 def phase_noise_plot(spec, out):
     log = os.path.join(spec, "trim", "tt", "command.log")
-    f = figures(log)
+    f = log_figures(log)
     require(f, ("f_ghz", "noise_factor", "q_loaded", "rp_ohm", "amp_fund_v", "f_corner_hz",
                "pn_1m_dbc"), log)
     offsets = np.logspace(4, 7, 61)

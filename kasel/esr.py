@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kasel.measure import MeasureError, read_wrdata, require
+from kasel.measure import MeasureError, log_figures, read_text, read_wrdata, require
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join("build", "esr")
@@ -65,18 +65,10 @@ def run_bench(parasitics, corner):
 
 
 def read_figures(path):
-    try:
-        text = open(path).read()
-    except OSError as err:
-        raise MeasureError(f"{path}: cannot read ({err})") from err
+    text = read_text(path)
     if re.search(r"^Error", text, re.M):
         raise MeasureError(f"{path}: ngspice reported an error")
-    fig = {}
-    for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M):
-        try:
-            fig[m.group(1)] = float(m.group(2))
-        except ValueError as err:
-            raise MeasureError(f"{path}: {m.group(0)!r} is not a number") from err
+    fig = log_figures(path, text)
     missing = [f"{k}_code{c}" for c in CODES for k in FIGURES if f"{k}_code{c}" not in fig]
     if missing:
         raise MeasureError(f"{path}: {', '.join(missing)} missing")
@@ -156,10 +148,7 @@ def read_devices(cells_path):
 
 def read_op(raw_path):
     """Node voltages of an ngspice ASCII raw file of one operating point."""
-    try:
-        lines = open(raw_path).read().splitlines()
-    except OSError as err:
-        raise MeasureError(f"{raw_path}: cannot read ({err})") from err
+    lines = read_text(raw_path).splitlines()
     try:
         nvars = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
         k_var = lines.index("Variables:")

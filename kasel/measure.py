@@ -19,6 +19,8 @@
 #   of its component at f (trapezoidal integration of v e^(-j 2 pi f t), time origin t = 0; the
 #   window must hold whole cycles of f), and that amplitude's magnitude.
 
+import re
+
 from dataclasses import dataclass
 
 import numpy as np
@@ -26,6 +28,26 @@ import numpy as np
 
 class MeasureError(Exception):
     """A record that cannot give the figure asked for."""
+
+
+def read_text(path):
+    try:
+        with open(path) as fh:
+            return fh.read()
+    except OSError as err:
+        raise MeasureError(f"{path}: cannot read ({err})") from err
+
+
+def log_figures(path, text=None):
+    """The "name = number" lines of a bench's log."""
+    text = read_text(path) if text is None else text
+    out = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", text, re.M):
+        try:
+            out[m[1]] = float(m[2])
+        except ValueError as err:
+            raise MeasureError(f"{path}: {m[0].strip()!r} is not a number") from err
+    return out
 
 
 def require(d, names, path):

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kasel.measure import MeasureError, phasor, read_wrdata
+from kasel.measure import MeasureError, phasor, read_text, read_wrdata
 from kasel.trim_bench import ROOT, code_fields, fill, run_ngspice, transient
 
 F_REF = 2.0e9               # where the coil's and the bits' values are read
@@ -264,7 +264,7 @@ def parameters(env, run_dir, pool):
 
 def header_at(env, run_dir, temp):
     """A copy of the corner's header at another temperature."""
-    text = open(env["SIGNOFF_HEADER"]).read()
+    text = read_text(env["SIGNOFF_HEADER"])
     lines = text.splitlines()
     k = [i for i, line in enumerate(lines) if line.lower().startswith(".temp ")]
     if len(k) != 1:
@@ -348,8 +348,6 @@ def main(argv):
     for t, name in zip(TEMPS, ("cold", "hot")):
         fig[f"err_pct_{name}"] = (f_temp[t] - tran_end[t].f_hz) / tran_end[t].f_hz * 100
         fig[f"f_tran_{name}_ghz"] = tran_end[t].f_hz * 1e-9
-    for i in range(1, 6):
-        fig[f"weight_bit{i}"] = p[f"C{i}_F"] / (2 ** i * p["C0_F"])
     fig["step_max_mhz"] = max(f_model[c] - f_model[c + 1] for c in range(63)) * 1e-6
     fig["step_min_mhz"] = min(f_model[c] - f_model[c + 1] for c in range(63)) * 1e-6
     for k, v in fig.items():

@@ -13,6 +13,7 @@ import numpy as np
 from kasel.leeson import leeson_corner, leeson_dbc, leeson_white_dbc, noise_factor, psig
 from kasel.measure import (MeasureError, Oscillation, fundamental, oscillation, read_wrdata,
                            window_mean)
+from kasel.stress import read_subckts
 from kasel.tester import search
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -56,32 +57,16 @@ def code_fields(code, env):
     return f
 
 
-def subckt_lines(path, name):
-    """Lines of one sub-circuit of a netlist, continuation lines joined, lower case."""
-    lines, body = [], None
-    for raw in open(path):
-        line = raw.strip().lower()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line:
-            lines.append(line)
-    for line in lines:
-        tok = line.split()
-        if body is None and tok[:2] == [".subckt", name]:
-            body = []
-        elif body is not None:
-            if tok[0] == ".ends":
-                return body
-            body.append(tok)
-    raise MeasureError(f"{path}: no .subckt {name}")
-
-
 def bank_plates(netlist):
     """Plate nets of kasel_core's bank by bit: the channel ends of the switches (gates on
     G0..G5) in an extraction, or the A and B nets of the unit cells in the schematic."""
     plates = {b: set() for b in range(6)}
     gates = {f"g{b}": b for b in range(6)}
-    for tok in subckt_lines(netlist, "kasel_core"):
+    subckts = read_subckts([netlist])
+    if "kasel_core" not in subckts:
+        raise MeasureError(f"{netlist}: no .subckt kasel_core")
+    for inst, words in subckts["kasel_core"][1]:
+        tok = [w.lower() for w in [inst] + words]
         if not tok[0].startswith("x"):
             continue
         if len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_01v8" and tok[2] in gates:

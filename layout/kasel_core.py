@@ -62,7 +62,6 @@ CUTS = {
 }
 METALS = ["met1", "met2", "met3", "met4", "met5"]
 CUT_ABOVE = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
-SHEET_MOHM = {"met1": 124, "met2": 124, "met3": 46, "met4": 46, "met5": 27.5}   # res_generic_mN, typical
 
 # Electromigration: the kit's average DC limits at 90 C taken at half for 105 C, and the core's
 # DC current at fast_hot (about 4 mA) rounded up
@@ -1132,11 +1131,7 @@ def draw(layout, name, closed):
         pen.pin("met2", "NGN", nx0, nm_pair["bus_B"][1], nx0 + 2000, nm_pair["bus_B"][3])
         pen.pin("met4", "CFP", cfp[2] - 2000, cfp[1], cfp[2], cfp[3])
         left.pin("met4", "CFN", cfn[2] - 2000, cfn[1], cfn[2], cfn[3])
-    stack_x = (BUS_STACK[0] + BUS_STACK[1]) // 2
-    routes = {net: [("met5", y_top - (strap[0] + strap[1]) // 2, BUS_X[1] - BUS_X[0]),
-                    ("met4", pm_x[1] + stack_x, strap[1] - strap[0])]
-              for net, strap in (("TP", strap_tp), ("TN", strap_tn))}
-    return cell, routes, em, fill
+    return cell, em, fill
 
 
 class SupplyTable:
@@ -1181,22 +1176,6 @@ def write_fill_block(box, path):
     layout.write(str(path))
 
 
-def write_routes(routes, path):
-    lines = ["# Tank routes from the coil port to the farthest device: squares per layer",
-             f"# {'net':<4} {'layer':<6} {'length_um':>10} {'width_um':>9} {'squares':>8} {'mohm_nom':>9}"]
-    for net, segments in routes.items():
-        total = 0.0
-        for layer, length, width in segments:
-            squares = length / width
-            total += squares * SHEET_MOHM[layer]
-            lines.append(f"  {net:<4} {layer:<6} {length / 1000:>10.2f} {width / 1000:>9.2f} "
-                         f"{squares:>8.2f} {squares * SHEET_MOHM[layer]:>9.1f}")
-        lines.append(f"  {net:<4} {'total':<6} {'':>10} {'':>9} {'':>8} {total:>9.1f}")
-    text = "\n".join(lines) + "\n"
-    path.write_text(text)
-    print(text, end="")
-
-
 def picture(gds, png, size=640):
     """A small plan view of the drawn core, with the kit's layer colours."""
     view = lay.LayoutView()
@@ -1210,16 +1189,14 @@ def picture(gds, png, size=640):
 def main(argv):
     out = Path(argv[1] if len(argv) > 1 else "build/layout")
     out.mkdir(parents=True, exist_ok=True)
-    routes = None
     for name, closed in (("kasel_core", True), ("kasel_core_open", False)):
         layout = db.Layout()
         layout.dbu = 0.001
-        cell, routes, em, fill = draw(layout, name, closed)
+        cell, em, fill = draw(layout, name, closed)
         layout.write(str(out / f"{name}.gds"))
         box = cell.dbbox()
         print(f"{name}: {box.width():.2f} x {box.height():.2f} um")
     write_fill_block(fill, out / "kasel_core_fill.gds")
-    write_routes(routes, out / "kasel_core_routes.txt")
     over = em.report(out / "kasel_core_supply.txt")
     picture(out / "kasel_core.gds", DOC / "kasel_core_layout.png")
     if over:

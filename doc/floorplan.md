@@ -108,23 +108,10 @@ fixed units beyond the array draw current through such a neck, because every uni
 its current from a finger at its own edge. In each pair row the TP and TN drain straps are
 metal 2 with a metal-4 strap stitched over them.
 
-Extraction for sign-off is capacitance only, so the routes' series resistance must be added at
-the top level with the kit's metal resistor models. The script prints the drawn squares and
-writes them to build/layout/kasel_core_routes.txt, as given in the following table (typical
-sheet resistance of res_generic_m4 and res_generic_m5, from the coil port to the farthest
-device, `make layout` at commit 315b0b4).
-
-| net | layer | length (um) | width (um) | squares | typical (mohm) |
-|---|---|---|---|---|---|
-| TP | met5 | 126.9 | 14.00 | 9.06 | 249 |
-| TP | met4 | 32.9 | 1.47 | 22.4 | 1032 |
-| TN | met5 | 123.3 | 14.00 | 8.81 | 242 |
-| TN | met4 | 32.9 | 1.47 | 22.4 | 1028 |
-
-The two buses are mirror images. The lengths differ by 3.5 um because the farthest bank finger
-of each net lies at a different height. The metal-4 length runs from the bus to the far end of
-the PMOS pair, and the drains along it draw current over its whole length.
-spice/kasel_vco.spice weights each length by the mean square of the current it carries.
+Extraction for sign-off is capacitance only, so the tank loop's series resistance is added at
+the top level with the kit's metal resistor models. spice/kasel_vco.spice takes each side's
+figure from `make esr` (doc/tank_esr.md), which solves a resistance-and-capacitance extraction at
+f0, in place of the squares of the drawn routes that it took before.
 
 The tank's series resistance inside the core and the wiring capacitance, before and after the
 present routing, are given in the following table. The resistance comes from `make esr`
