@@ -60,12 +60,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xvco.tp xvco.tn xvco.vtop
+save xvco.tp xvco.tn xvco.vtop @@SAVE@@
 tran @@STEP@@ @@STOP@@ 0 @@STEP@@
 let vd = v(xvco.tp) - v(xvco.tn)
 let tp = v(xvco.tp)
 let tn = v(xvco.tn)
 let vtop = v(xvco.vtop)
-wrdata @@OUT@@ vd tp tn vtop
+@@LETS@@
+wrdata @@OUT@@ vd tp tn vtop @@WRITE@@
 .endc
 .end

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from kasel import plates
 from kasel.measure import MeasureError, phasor, read_text, read_wrdata
 from kasel.trim_bench import ROOT, code_fields, fill, run_ngspice, transient
 
@@ -27,6 +28,9 @@ DRIVE_RISE = 5e-9
 DRIVE_WINDOW = 4e-9         # last whole cycles of the drive read
 WORKERS = 2
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32)
+SETTLED_CODES = (0, 32)     # compared with the transistors at the off plates' settled level
+PLATE_TOL = 0.01            # a plate within this of its settled level counts as settled (V)
+SETTLE_RUNS = 4             # runs started at the settled level, at most
 
 
 # ------------------------------------------------------------------------------------------------
@@ -284,6 +288,49 @@ def end_transient(env, run_dir, temp):
     return transient(DRIFT_CODE, env_t, sub).osc
 
 
+# ------------------------------------------------------------------------------------------------
+# Off plates at their settled level
+# ------------------------------------------------------------------------------------------------
+def balance(meas, code, env, run_dir, name):
+    """Shift of each off bit's plates to their settled level, from the record's last cycle."""
+    osc = meas.osc
+    fields = plates.balance_deck(meas.record, osc.t_stop, 1 / osc.f_hz, code,
+                                 env["SIGNOFF_HEADER"], ROOT)
+    fields["OUT"] = name + ".dat"
+    deck = os.path.join(run_dir, name + ".sp")
+    fill("benches/plate_balance.sp", deck, fields)
+    run_ngspice(deck, run_dir)
+    return plates.read_balance(os.path.join(run_dir, name + ".dat"), code)
+
+
+def settled(code, meas, env, run_dir, nets, sides):
+    """The transient at code with its off plates at their settled level: the run from the
+    operating point when every plate there is within PLATE_TOL of it, else runs started at a
+    plate level refined by a secant on each plate's remaining shift against its start (the run
+    from the operating point starts each plate at its DC level). Returns the run, the largest
+    shift found on the run from the operating point, and the number of started runs."""
+    shift = balance(meas, code, env, run_dir, f"balance_code{code:02d}")
+    first = max(abs(v) for v in shift.values())
+    last_cycle = (meas.osc.t_stop - 1 / meas.osc.f_hz, meas.osc.t_stop)
+    level = plates.plate_means(meas.record, last_cycle, code)
+    before = {k: (meas.record[f"p{k[1]}{k[0]}"][0], shift[k]) for k in shift}
+    start = {k: level[k] + shift[k] for k in shift}
+    runs = 0
+    while max(abs(v) for v in shift.values()) > PLATE_TOL:
+        if runs == SETTLE_RUNS:
+            raise MeasureError(f"code {code}: off plates still {max(map(abs, shift.values())):.3f}"
+                               f" V from their settled level after {runs} started runs")
+        runs += 1
+        meas = transient(code, env, run_dir, ics=plates.preset(code, nets, sides, start),
+                         probe=True, tag=f"settled{runs}")
+        shift = balance(meas, code, env, run_dir, f"balance_code{code:02d}_{runs}")
+        for k in start:
+            (x0, r0), x1, r1 = before[k], start[k], shift[k]
+            before[k] = (x1, r1)
+            start[k] = x1 + (r1 * (x1 - x0) / (r0 - r1) if r0 != r1 else r1)
+    return meas, first, runs
+
+
 def weights(env, run_dir):
     """Bit weights alone, from the coil's and the bank's ac at the corner."""
     temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
@@ -315,7 +362,13 @@ def main(argv):
         with ThreadPoolExecutor(WORKERS) as pool:
             p, ls = parameters(env, run_dir, pool)
             f_model, f_temp = run_model(run_dir, p)
-            tran = dict(zip(CODES, pool.map(lambda c: transient(c, env, run_dir).osc, CODES)))
+            runs = dict(zip(CODES, pool.map(
+                lambda c: transient(c, env, run_dir, probe=c in SETTLED_CODES), CODES)))
+            tran = {c: m.osc for c, m in runs.items()}
+            nets = plates.bank_plates(env["SIGNOFF_NETLIST"])
+            sides = plates.plate_sides(env["SIGNOFF_NETLIST"], nets)
+            rest = dict(zip(SETTLED_CODES, pool.map(
+                lambda c: settled(c, runs[c], env, run_dir, nets, sides), SETTLED_CODES)))
             temp = float(env["SIGNOFF_TEMP"])
             others = [t for t in TEMPS if t != temp]
             tran_end = dict(zip(others, pool.map(lambda t: end_transient(env, run_dir, t),
@@ -340,6 +393,13 @@ def main(argv):
     for c in CODES:
         fig[f"err_pct_code{c}"] = err[c]
         fig[f"f_tran_code{c}_ghz"] = tran[c].f_hz * 1e-9
+    err_rest = {c: (f_model[c] - m.osc.f_hz) / m.osc.f_hz * 100 for c, (m, _, _) in rest.items()}
+    fig["err_pct_settled"] = max(abs(e) for e in err_rest.values())
+    for c, (m, first, started) in rest.items():
+        fig[f"err_pct_settled_code{c}"] = err_rest[c]
+        fig[f"f_settled_code{c}_ghz"] = m.osc.f_hz * 1e-9
+        fig[f"plate_shift_code{c}_mv"] = first * 1e3
+        fig[f"settled_runs_code{c}"] = started
     fig["f_code0_ghz"] = f_model[0] * 1e-9
     fig["f_code63_ghz"] = f_model[63] * 1e-9
     fig["drift_pct"] = abs(f_temp[TEMPS[1]] - f_temp[TEMPS[0]]) / f_model[DRIFT_CODE] * 100

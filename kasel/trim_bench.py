@@ -13,7 +13,7 @@ import numpy as np
 from kasel.leeson import leeson_corner, leeson_dbc, leeson_white_dbc, noise_factor, psig
 from kasel.measure import (MeasureError, Oscillation, fundamental, oscillation, read_wrdata,
                            window_mean)
-from kasel.stress import read_subckts
+from kasel.plates import bank_plates, probes
 from kasel.tester import search
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -57,28 +57,6 @@ def code_fields(code, env):
     return f
 
 
-def bank_plates(netlist):
-    """Plate nets of kasel_core's bank by bit: the channel ends of the switches (gates on
-    G0..G5) in an extraction, or the A and B nets of the unit cells in the schematic."""
-    plates = {b: set() for b in range(6)}
-    gates = {f"g{b}": b for b in range(6)}
-    subckts = read_subckts([netlist])
-    if "kasel_core" not in subckts:
-        raise MeasureError(f"{netlist}: no .subckt kasel_core")
-    for inst, words in subckts["kasel_core"][1]:
-        tok = [w.lower() for w in [inst] + words]
-        if not tok[0].startswith("x"):
-            continue
-        if len(tok) > 5 and tok[5] == "sky130_fd_pr__nfet_01v8" and tok[2] in gates:
-            plates[gates[tok[2]]] |= {tok[1], tok[3]}
-        elif tok[-1] == "kasel_bank_unit" and len(tok) == 10 and tok[3] in gates:
-            plates[gates[tok[3]]] |= {tok[5], tok[6]}
-    for b, nets in plates.items():
-        if len(nets) != 2 << b:
-            raise MeasureError(f"{netlist}: bit {b} has {len(nets)} plate nets, not {2 << b}")
-    return plates
-
-
 def off_rails(env, run_dir):
     """Each bit's off rail level at the operating point (benches/trim_op.sp, code 0)."""
     deck = os.path.join(run_dir, "op_code00.sp")
@@ -114,33 +92,32 @@ class Measurement:
     record: dict = None   # the transient's vectors
 
 
-def transient(code, env, run_dir, preset=None, step=STEP):
-    """One transient at a code. With preset (the bank's plate nets and off rail levels) it is a
-    trim transient. Without it, the run starts from the operating point with the kick and the
-    length that the model bench's block runs were matched against, and has no drift bound.
+def transient(code, env, run_dir, trim=False, step=STEP, ics=None, probe=False, tag="tran"):
+    """One transient at a code. A trim transient has the trim search's kick and length and a
+    drift bound. Otherwise the run has the kick and the length that the model bench's block runs
+    were matched against, and no drift bound. ics holds .ic lines for the bank's plates, and
+    probe adds the off bits' first units (kasel/plates.py) to the record.
 
     The drift bound is a sixth of a tester count and 1/80 of the trim row. A settling of about
     10 ns after the kick, as at tt, still has about its window's drift to go after the window,
     so the bound also caps the error that the run leaves against the tester's settled count."""
-    name = f"tran_code{code:02d}" + ("" if step == STEP else "_half")
+    name = f"{tag}_code{code:02d}" + ("" if step == STEP else "_half")
     fields = code_fields(code, env)
-    if preset is None:
-        fields.update(STOP=MODEL_STOP, KICKP=MODEL_KICK[0], KICKN=MODEL_KICK[1],
-                      PLATES="* no plate preset")
+    if trim:
+        fields.update(STOP=STOP, KICKP=KICK[0], KICKN=KICK[1])
     else:
-        fields.update(STOP=STOP, KICKP=KICK[0], KICKN=KICK[1],
-                      PLATES=plate_preset(code, *preset))
-    fields.update(STEP=step, OUT=name + ".dat")
+        fields.update(STOP=MODEL_STOP, KICKP=MODEL_KICK[0], KICKN=MODEL_KICK[1])
+    fields.update(PLATES=ics or "* no plate preset", STEP=step, OUT=name + ".dat")
+    fields.update(probes(code) if probe else {"SAVE": "", "LETS": "", "WRITE": ""})
     deck = os.path.join(run_dir, name + ".sp")
     fill("benches/trim_tran.sp", deck, fields)
     run_ngspice(deck, run_dir)
     d = read_wrdata(os.path.join(run_dir, name + ".dat"))
-    for k in ("vd", "tp", "tn", "vtop"):
+    for k in ("vd", "tp", "tn", "vtop") + (tuple(fields["WRITE"].split()) if probe else ()):
         if k not in d:
             raise MeasureError(f"{name}.dat: vector {k} missing")
     t = d["time"]
-    osc = oscillation(t, d["vd"], min_cycles=20,
-                      drift_tol_hz=None if preset is None else DRIFT_TOL_HZ)
+    osc = oscillation(t, d["vd"], min_cycles=20, drift_tol_hz=DRIFT_TOL_HZ if trim else None)
     window = (osc.t_start, osc.t_stop)
     return Measurement(osc, fundamental(t, d["vd"], *window, osc.f_hz),
                        *(window_mean(t, d[k], *window) for k in ("tp", "tn", "vtop")), d)
@@ -384,14 +361,16 @@ def design_runs(argv, env, run_dir):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             if argv[0] == "--codes":
                 codes = [int(c) for c in argv[1:]]
-                for c, m in zip(codes, pool.map(lambda c: transient(c, env, run_dir, preset),
-                                                codes)):
+                trim_run = lambda c: transient(c, env, run_dir, True,  # noqa: E731
+                                               ics=plate_preset(c, *preset))
+                for c, m in zip(codes, pool.map(trim_run, codes)):
                     print(f"f_code{c} = {m.osc.f_hz:.9g}")
                     print(f"amp_code{c} = {m.osc.amp_v:.6g}")
             else:
                 c = int(argv[1])
                 full, half = (m.osc for m in pool.map(
-                    lambda step: transient(c, env, run_dir, preset, step), (STEP, "2p")))
+                    lambda step: transient(c, env, run_dir, True, step,
+                                           plate_preset(c, *preset)), (STEP, "2p")))
                 print(f"f_step4p_code{c} = {full.f_hz:.9g}")
                 print(f"f_step2p_code{c} = {half.f_hz:.9g}")
                 print(f"half_step_diff_mhz = {abs(full.f_hz - half.f_hz) * 1e-6:.4g}")
@@ -414,7 +393,8 @@ def main():
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
     try:
         preset = preset_for(env, run_dir)
-        res, runs = trim_search(lambda code: transient(code, env, run_dir, preset), seed)
+        res, runs = trim_search(lambda code: transient(code, env, run_dir, True,
+                                                       ics=plate_preset(code, *preset)), seed)
         meas = runs[res.code]
         chosen = meas.osc
         decks = (noise_deck(res.code, meas, env, run_dir), cycle_deck(res.code, meas, env, run_dir))

@@ -13,6 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kasel import trim_bench  # noqa: E402
+from kasel.plates import bank_plates  # noqa: E402
+from test_plates import extracted_core  # noqa: E402
 from kasel.measure import MeasureError  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/kasel_vco.spice"}
@@ -47,7 +49,7 @@ def test_code_fields_maps_bit_b_to_Db(code, high):
 @pytest.mark.parametrize("template, extra", [
     ("benches/trim_tran.sp", {"STEP": "4p", "STOP": trim_bench.STOP, "OUT": "tran_code32.dat",
                               "PLATES": ".ic v(xvco.xcore.u0_00a)=0.9", "KICKP": "0.664",
-                              "KICKN": "0.624"}),
+                              "KICKN": "0.624", "SAVE": "", "LETS": "", "WRITE": ""}),
     ("benches/trim_noise.sp", {"OUT": "noise_code32", "FLO": "1.8e+09", "FHI": "2.2e+09",
                                "TPM": "0.55", "TNM": "0.56", "VTM": "1.2"}),
     ("benches/trim_cycle.sp", {"INSTANTS": "op"}),
@@ -311,110 +313,74 @@ def test_a_failed_run_off_the_path_is_ignored():
     assert res.code == reference.code and 16 not in runs
 
 
-# ---- off plate preset
-
-def extracted_core(short_bit=None):
-    lines = [".subckt kasel_core TP TN VTOP VBP G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS"]
-    k = 0
-    for b in range(6):
-        for u in range(1 << b):
-            if b == short_bit and u == 0:
-                continue
-            lines.append(f"X{k} net_a{b}_{u} G{b} net_b{b}_{u} VSS sky130_fd_pr__nfet_01v8 "
-                         f"ad=2.32 pd=16.58\n+ as=2.32 ps=16.58 w=8 l=0.15")
-            k += 1
-    lines += ["X999 xtail_vnr xtail_vnr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1",
-              "X998 net_a0_0 R0 R0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2",
-              ".ends kasel_core", ".subckt kasel_buf TP TN VBP OUTP OUTN VDD VSS",
-              "X0 a G0 b VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15", ".ends kasel_buf"]
-    return "\n".join(lines) + "\n"
-
-
-def schematic_core():
-    lines = [".subckt kasel_core TP TN VTOP VBP G0 G1 G2 G3 G4 G5 R0 R1 R2 R3 R4 R5 VDD VSS"]
-    for b in range(6):
-        for u in range(1 << b):
-            lines.append(f"XU{b}_{u:02d} TP TN G{b} R{b} U{b}_{u:02d}A U{b}_{u:02d}B VDD VSS "
-                         "kasel_bank_unit")
-    return "\n".join(lines + [".ends kasel_core"]) + "\n"
-
-
-@pytest.mark.parametrize("text", [extracted_core(), schematic_core()])
-def test_bank_plates_by_bit(tmp_path, text):
-    path = tmp_path / "cells.spice"
-    path.write_text(text)
-    plates = trim_bench.bank_plates(str(path))
-    assert [len(plates[b]) for b in range(6)] == [2, 4, 8, 16, 32, 64]
-    assert all(n.startswith(("net_a5", "net_b5", "u5_")) for n in plates[5])
-
-
-def test_bank_plates_fail_on_a_missing_unit_or_core(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(extracted_core(short_bit=3))
-    with pytest.raises(MeasureError, match="bit 3 has 14 plate nets"):
-        trim_bench.bank_plates(str(path))
-    path.write_text(".subckt kasel_buf A B\n.ends kasel_buf\n")
-    with pytest.raises(MeasureError, match="no .subckt kasel_core"):
-        trim_bench.bank_plates(str(path))
-
-
-def test_plate_preset_covers_the_off_bits_only(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(extracted_core())
-    plates = trim_bench.bank_plates(str(path))
-    rails = {b: 0.80 + 0.001 * b for b in range(6)}
-    text = trim_bench.plate_preset(26, plates, rails)          # bits 1, 3 and 4 on
-    lines = text.splitlines()
-    assert len(lines) == 2 * (1 + 4 + 32)
-    assert ".ic v(xvco.xcore.net_a5_7)=0.9060" in lines
-    assert ".ic v(xvco.xcore.net_a0_0)=0.9010" in lines
-    assert not any("net_a1_" in x or "net_b3_" in x or "net_a4_" in x for x in lines)
-    assert trim_bench.plate_preset(63, plates, rails).startswith("*")
-
+# ---- transients
 
 @pytest.fixture
 def fake_transient(tmp_path, monkeypatch):
     """run_ngspice stand-in that writes a 45 ns record, steady or chirped by `drift` Hz across
-    the last 20 cycles."""
+    the last 20 cycles, with every vector that the deck writes."""
     state = {"drift": 0.0}
 
     def run(deck, run_dir):
         text = open(deck).read()
-        out = re.search(r"^wrdata (\S+)", text, flags=re.M).group(1)
+        words = re.search(r"^wrdata (.+)$", text, flags=re.M).group(1).split()
         t = np.arange(0, 45e-9, 4e-12)
         rate = state["drift"] / (20 / 2e9)
         vd = 1.4 * np.sin(2 * np.pi * (2e9 * t + 0.5 * rate * t * t))
         columns = {"vd": vd, "tp": 0.644 + vd / 2, "tn": 0.644 - vd / 2,
                    "vtop": np.full_like(t, 1.54)}
-        with open(os.path.join(run_dir, out), "w") as f:
+        columns.update({k: np.full_like(t, 0.5) for k in words[5:]})
+        with open(os.path.join(run_dir, words[0]), "w") as f:
             f.write(" time " + " ".join(columns) + "\n")
             np.savetxt(f, np.column_stack([t] + list(columns.values())), fmt="% .12e")
 
     monkeypatch.setattr(trim_bench, "run_ngspice", run)
+    return tmp_path, state
+
+
+def test_plate_preset_covers_the_off_bits_only(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(extracted_core())
-    preset = (trim_bench.bank_plates(str(path)), {b: 0.8 for b in range(6)})
-    return tmp_path, preset, state
+    plates = bank_plates(str(path))
+    rails = {b: 0.80 + 0.001 * b for b in range(6)}
+    text = trim_bench.plate_preset(26, plates, rails)          # bits 1, 3 and 4 on
+    lines = text.splitlines()
+    assert len(lines) == 2 * (1 + 4 + 32)
+    assert ".ic v(xvco.xcore.net_a5_7)=0.9060" in lines
+    assert ".ic v(xvco.xcore.u0_00a)=0.9010" in lines
+    assert not any("net_a1_" in x or "net_b3_" in x or "net_a4_" in x for x in lines)
+    assert trim_bench.plate_preset(63, plates, rails).startswith("*")
 
 
 def test_trim_and_model_transients(fake_transient):
-    run_dir, preset, state = fake_transient
-    m = trim_bench.transient(26, ENV, str(run_dir), preset)
+    run_dir, state = fake_transient
+    m = trim_bench.transient(26, ENV, str(run_dir), trim=True)
     assert m.osc.f_hz == pytest.approx(2e9, rel=1e-5)
     deck = (run_dir / "tran_code26.sp").read_text()
     assert ".ic v(xvco.tp)=0.664 v(xvco.tn)=0.624" in deck
     assert f"tran 4p {trim_bench.STOP} 0 4p" in deck
-    assert deck.count(".ic v(xvco.xcore.net_") == 74
+    assert ".ic v(xvco.xcore." not in deck
     trim_bench.transient(26, ENV, str(run_dir))
     deck = (run_dir / "tran_code26.sp").read_text()
     assert ".ic v(xvco.tp)=0.7 v(xvco.tn)=0.66" in deck and "tran 4p 40n 0 4p" in deck
-    assert ".ic v(xvco.xcore." not in deck
+
+
+def test_probed_transient_records_the_off_bits_and_takes_the_plate_lines(fake_transient):
+    run_dir, state = fake_transient
+    m = trim_bench.transient(26, ENV, str(run_dir), ics=".ic v(xvco.xcore.u0_00a)=0.8",
+                             probe=True, tag="settled1")
+    deck = (run_dir / "settled1_code26.sp").read_text()
+    assert ".ic v(xvco.xcore.u0_00a)=0.8" in deck
+    # code 26 has bits 1, 3 and 4 on
+    assert {"pa0", "pb0", "g2", "r5", "tpc", "tnc"} <= set(m.record)
+    assert not {"pa1", "pa3", "pa4"} & set(m.record)
+    assert "save xvco.tp xvco.tn xvco.vtop xvco.tpc" in deck
 
 
 def test_trim_transient_fails_on_drift_and_model_transient_does_not(fake_transient):
-    run_dir, preset, state = fake_transient
+    run_dir, state = fake_transient
     state["drift"] = 0.3e6
     with pytest.raises(MeasureError, match="frequency not settled"):
-        trim_bench.transient(26, ENV, str(run_dir), preset)
+        trim_bench.transient(26, ENV, str(run_dir), trim=True)
     assert trim_bench.transient(26, ENV, str(run_dir)).osc.drift_hz == pytest.approx(0.3e6,
                                                                                        rel=0.05)
