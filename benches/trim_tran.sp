@@ -7,10 +7,8 @@
 * released at t = 0, so the coil also carries 40 mV / R_DC (about 9 mA) at t = 0 and the first
 * cycles ring at hundreds of mV. The search reads only the last 20 whole cycles of an envelope and
 * a frequency that have settled, so the size of the kick does not reach a figure. The trim search
-* centres the kick on the tank's mean in oscillation at tt (0.644 V), because the off plates
-* follow TP and TN through their MIMs. Centred at 0.68 V, it left the A plates 35 mV under their
-* preset and the frequency 0.3 MHz low (tt, code 26). The model bench's transients keep 0.70 and
-* 0.66 V, 40 ns and no plate preset, the conditions its block runs were matched against.
+* centres the kick on the tank's mean in oscillation at tt (0.644 V). The model bench's
+* transients keep 0.70 and 0.66 V and 40 ns, the conditions its block runs were matched against.
 .include @@HEADER@@
 .include @@NETLIST@@
 .include @@ROOT@@/spice/kasel_coil.spice
@@ -46,13 +44,7 @@ CLN outn 0 20f
 * ------------------------------------------------------------------------------------------------
 * Off plates
 * ------------------------------------------------------------------------------------------------
-* Each off plate starts at its off rail plus 0.101 V, the level it reaches during the tester's
-* count. Nothing but its clamp, in weak inversion at the bottom of each cycle, sets an off plate's
-* level, so in oscillation the plate climbs as 42 mV ln(t) with no time constant, and the
-* frequency with it (0.675 MHz ln(t) at tt, code 26, 40-500 ns). Started at the operating point,
-* a 40 ns run read 1.998 GHz where the same fit gives 2.002 GHz at 13.9 us, where ln(t) takes
-* its mean over the tester's count (3.2 to 28.8 us after the code is set). The preset is an
-* initial condition only, and no element is added to the macro.
+* Empty but for the model bench's runs started at the plates' settled level (kasel/plates.py)
 @@PLATES@@
 
 .control

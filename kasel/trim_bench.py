@@ -13,16 +13,15 @@ import numpy as np
 from kasel.leeson import leeson_corner, leeson_dbc, leeson_white_dbc, noise_factor, psig
 from kasel.measure import (MeasureError, Oscillation, fundamental, oscillation, read_wrdata,
                            window_mean)
-from kasel.plates import bank_plates, probes
+from kasel.plates import probes
 from kasel.tester import search
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 F_TARGET = 2.000e9
 DF = 1e6                # offset of the phase-noise figure
 STEP = "4p"             # maximum step of the frequency-measuring transients (T0/100 or less)
-STOP = "50n"            # length of each transient (45 ns left -0.080 MHz at fast_hot)
+STOP = "50n"            # length of each transient (doc/failures.md 4.5)
 DRIFT_TOL_HZ = 0.1e6    # fitted frequency change allowed across the 20-cycle window
-PLATE_OVER_RAIL = 0.101 # off plates' preset over their off rail (benches/trim_tran.sp)
 KICK = (0.664, 0.624)   # TP and TN held until t = 0
 MODEL_STOP = "40n"      # the model bench's transients
 MODEL_KICK = (0.70, 0.66)
@@ -55,31 +54,6 @@ def code_fields(code, env):
     f = {f"D{b}": ("vdd" if code >> b & 1 else "0") for b in range(6)}
     f.update(HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT)
     return f
-
-
-def off_rails(env, run_dir):
-    """Each bit's off rail level at the operating point (benches/trim_op.sp, code 0)."""
-    deck = os.path.join(run_dir, "op_code00.sp")
-    fill("benches/trim_op.sp", deck, code_fields(0, env))
-    run_ngspice(deck, run_dir)
-    rails = {}
-    for line in open(deck[:-3] + ".log"):
-        tok = line.split()
-        if len(tok) == 3 and tok[0].startswith("rail") and tok[1] == "=":
-            rails[int(tok[0][4:])] = float(tok[2])
-    if sorted(rails) != list(range(6)):
-        raise MeasureError(f"{deck}: off rail levels missing")
-    return rails
-
-
-def plate_preset(code, plates, rails):
-    """.ic lines that start every off plate at its off rail plus PLATE_OVER_RAIL."""
-    lines = []
-    for b in range(6):
-        if not code >> b & 1:
-            level = rails[b] + PLATE_OVER_RAIL
-            lines += [f".ic v(xvco.xcore.{net})={level:.4f}" for net in sorted(plates[b])]
-    return "\n".join(lines) if lines else "* every bit on: no off plate"
 
 
 @dataclass
@@ -345,10 +319,6 @@ def trim_search(measure, seed, workers=WORKERS):
     return search(lookup, rng=np.random.default_rng(seed)), runs
 
 
-def preset_for(env, run_dir):
-    return bank_plates(env["SIGNOFF_NETLIST"]), off_rails(env, run_dir)
-
-
 def design_runs(argv, env, run_dir):
     """Runs recorded outside CI, in a folder that a signoff run of this bench left (its
     header.spice and cells.spice): `--codes 0 63` prints each code's transient frequency;
@@ -357,20 +327,16 @@ def design_runs(argv, env, run_dir):
         print(f"trim: unknown option {argv[0]}", file=sys.stderr)
         return 2
     try:
-        preset = preset_for(env, run_dir)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             if argv[0] == "--codes":
                 codes = [int(c) for c in argv[1:]]
-                trim_run = lambda c: transient(c, env, run_dir, True,  # noqa: E731
-                                               ics=plate_preset(c, *preset))
-                for c, m in zip(codes, pool.map(trim_run, codes)):
+                for c, m in zip(codes, pool.map(lambda c: transient(c, env, run_dir, True), codes)):
                     print(f"f_code{c} = {m.osc.f_hz:.9g}")
                     print(f"amp_code{c} = {m.osc.amp_v:.6g}")
             else:
                 c = int(argv[1])
                 full, half = (m.osc for m in pool.map(
-                    lambda step: transient(c, env, run_dir, True, step,
-                                           plate_preset(c, *preset)), (STEP, "2p")))
+                    lambda step: transient(c, env, run_dir, True, step), (STEP, "2p")))
                 print(f"f_step4p_code{c} = {full.f_hz:.9g}")
                 print(f"f_step2p_code{c} = {half.f_hz:.9g}")
                 print(f"half_step_diff_mhz = {abs(full.f_hz - half.f_hz) * 1e-6:.4g}")
@@ -392,9 +358,7 @@ def main():
     seed = int(env.get("SIGNOFF_SEED") or 0)
     temp_k = float(env["SIGNOFF_TEMP"]) + 273.15
     try:
-        preset = preset_for(env, run_dir)
-        res, runs = trim_search(lambda code: transient(code, env, run_dir, True,
-                                                       ics=plate_preset(code, *preset)), seed)
+        res, runs = trim_search(lambda code: transient(code, env, run_dir, True), seed)
         meas = runs[res.code]
         chosen = meas.osc
         decks = (noise_deck(res.code, meas, env, run_dir), cycle_deck(res.code, meas, env, run_dir))

@@ -32,7 +32,8 @@ SIZES = {
     "unit_mim":       {"w": 3.29,   "l": 3.29},             # XCA, XCB
     "switch":         {"w": 8.0,    "l": 0.15},             # XMS, nfet_01v8
     "plate_pulldown": {"w": 2.0,    "l": 0.15},             # XMBA, XMBB, nfet_01v8_lvt
-    "plate_clamp":    {"w": 0.42,   "l": 2.0},              # XMCA, XMCB, nfet_01v8_lvt
+    "plate_clamp":    {"w": 0.42,   "l": 0.5},              # XMCA, XMCB, nfet_01v8_lvt
+    "plate_sink":     {"w": 0.42,   "l": 4.0},              # XMKA, XMKB, nfet_01v8
     "fixed_mim":      {"w": gen_core.FIX_W, "l": gen_core.FIX_W, "count": gen_core.fix_count()},  # XCF00..
     "bits":           {"count": 6},                         # unit cells 2**bit for bit 0..5
 }
@@ -388,8 +389,10 @@ def pair_row(pen, yb, kind, size, rail, nets, tap_kind, links=None):
 # ------------------------------------------------------------------------------------------------
 # Floorplan constants (nm); the vertical axis is x = 0
 # ------------------------------------------------------------------------------------------------
-CONTROL = [f"G{b}" for b in range(6)] + [f"R{b}" for b in range(6)] + ["VSS"]
-CHANNEL = CONTROL + ["VDD", "VBP", "VG"]
+# VDD runs in the middle of each bank bundle: as its outer track, beside a TP strip, it carried
+# the tank's fundamental into VDD (doc/failures.md 4.8).
+CONTROL = [f"G{b}" for b in range(6)] + ["VDD"] + [f"R{b}" for b in range(6)] + ["VSS"]
+CHANNEL = [f"G{b}" for b in range(6)] + [f"R{b}" for b in range(6)] + ["VSS", "VDD", "VBP", "VG"]
 TRACK_W, TRACK_P = 330, 630
 CHANNEL_X0 = -snap((len(CHANNEL) * TRACK_P - (TRACK_P - TRACK_W)) // 2)
 VTOP_X = (5200, 6400)          # met3 risers either side of the channel
@@ -401,11 +404,13 @@ TAIL_PAD = 12000               # outer end of those pads on the tail's source st
 VTOP_PAD = 15000               # outer end of the VTOP riser's pad on the PMOS source strap
 STITCH_CLEAR = 6800            # met3 stitches stay this far from the axis (channel, VTOP risers)
 
-# Bank unit cell, from the unit MIM, switch and plate clamp sizes. Across a column:
-# TP strip | island | plate clamps, pull-downs and switch | island | TN strip.
+# Bank unit cell, from the unit MIM and switch sizes. Across a column:
+# TP strip | island | plate sinks, clamps, pull-downs and switch | island | TN strip.
 UNIT_CW = nm(SIZES["unit_mim"]["w"])
 STRIP_W = UNIT_CW + 280
-BIAS_W = 3 * SD + 2 * nm(SIZES["plate_clamp"]["l"])
+BIAS_W = 4870                  # device column: the switch, a pull-down and a sink either side
+SINK_X = 600                   # a sink's centre from the device column's edge
+SINK_Y = 2700                  # bottom of a sink's source
 SWITCH_Y = 2500
 DEVICE_X = STRIP_W + 2040
 CELL_W = DEVICE_X + BIAS_W + 270 + 600 + 1200 + STRIP_W
@@ -692,7 +697,7 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
     cw = UNIT_CW
     wsw, wc, wp, lp = nm(sw["w"]), nm(clamp["w"]), nm(pull["w"]), nm(pull["l"])
     top = SWITCH_Y + wsw
-    g, rail = (f"G{bit}", f"R{bit}") if bit is not None else ("VSS", "VSS")
+    g, rail, vdd = (f"G{bit}", f"R{bit}", "VDD") if bit is not None else ("VSS", "VSS", "VSS")
     a, b = ("A", "B") if bit is not None else ("VSS", "VSS")
     X = lambda x: ox + x
     Y = lambda y: oy + y
@@ -701,13 +706,16 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
     tap = tap_strip(pen, X(xb), X(xb + BIAS_W), Y(505), "p")
     stubs = [("VSS", Y(340), Y(670), tap[0])]
     cuts(pen, "via1", tap[0] + 85, Y(430), tap[2] - 85, Y(580), 150, 170)
-    # plate clamps: A | gate | RAIL | gate | B, gates on the rail
-    clamps = mos_row(pen, X(xb), Y(1500), "nlvt", nm(clamp["l"]), wc, [rail, rail], [a, rail, b], ["B", "B"])
+    # plate clamps: A | gate | VDD | gate | B, gates on the rail, centred under the switch
+    lc = nm(clamp["l"])
+    xc = xb + snap((BIAS_W - 3 * SD - 2 * lc) // 2)
+    clamps = mos_row(pen, X(xc), Y(1500), "nlvt", lc, wc, [rail, rail], [a, vdd, b], ["B", "B"])
     bar = clamps["bars"][0][2]
-    _, rs = clamps["straps"][1]
-    pen.box("met1", rs[0], bar[1], rs[2], rs[3])
+    cb_y = (bar[1] + bar[3]) // 2
+    stubs.append((rail, cb_y - 160, cb_y + 160, X(xb)))
+    cuts(pen, "via1", bar[0] + 85, bar[1] + 55, bar[2] - 85, bar[3] - 55, 150, 170)
     rc = 1500 + snap(wc // 2)
-    stubs.append((rail, Y(rc - 160), Y(rc + 160), X(xb)))
+    stubs.append((vdd, Y(rc - 160), Y(rc + 160), X(xb)))
     for k in ((1,) if bit is not None else (0, 1, 2)):
         _, st = clamps["straps"][k]
         cuts(pen, "via1", st[0] + 55, Y(rc - 75), st[2] - 55, Y(rc + 75), 150, 170)
@@ -749,6 +757,11 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
     else:
         # spare: gates tied to the switch's source-side strap
         pen.box("met1", sa[0], sa[1], sa[2], sbar[3])
+    # plate sinks beside the switch, gates joined to the clamps' bar on poly
+    bar_poly = (xc + SD, xc + 2 * SD + 2 * lc)
+    xm = xb + BIAS_W // 2
+    for xk, strap in ((xb + SINK_X, sa), (xb + BIAS_W - SINK_X, sb)):
+        plate_sink(pen, X, Y, xk, 1 if xk < xm else -1, strap, tap, bar_poly)
     # capacitors and their islands
     if bit is not None:
         cy = Y(CAP_Y)
@@ -777,9 +790,9 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
         x_track = to_local(tracks[net])
         hi = max(x_track) + 100
         if jog:
-            turn = X(CELL_W - (1200, 1800, 2400, 600)[k])
-            level = Y((2500, 3100, 3700, 4300)[k])
-            assert y2 < level if k < 2 else y1 > level
+            turn = X(CELL_W - (1200, 1800, 2400, 3000, 600)[k])
+            level = Y((2500, 3100, 3700, 4300, 4900)[k])
+            assert y2 < level if k < 3 else y1 > level
             pen.box("met2", lo, y1, turn + 160, y2)
             pen.box("met2", turn - 160, min(y1, level - 160), turn + 160, max(y2, level + 160))
             y1, y2, lo = level - 160, level + 160, turn - 160
@@ -787,6 +800,26 @@ def unit_cell(pen, ox, oy, bit, tracks, to_local, jog, probe=None):
         cx = (x_track[0] + x_track[1]) // 2
         cyy = (y1 + y2) // 2
         pen.box("via2", cx - 100, cyy - 100, cx + 100, cyy + 100)
+
+
+def plate_sink(pen, X, Y, xk, toward, strap, tap, bar_poly):
+    """A plate sink at local x xk: source at the bottom to the tap, drain at the top to the
+    switch's plate strap, and a poly leg on the side toward the switch down to the clamps' bar."""
+    sink = SIZES["plate_sink"]
+    w, l = nm(sink["w"]), nm(sink["l"])
+    y0, y1, y2 = SINK_Y, SINK_Y + SD, SINK_Y + SD + l
+    pen.box("diff", X(xk - w // 2), Y(y0), X(xk + w // 2), Y(y2 + SD))
+    pen.box("nsdm", X(xk - w // 2 - 125), Y(y0 - 125), X(xk + w // 2 + 125), Y(y2 + SD + 125))
+    pen.box("poly", X(xk - w // 2 - 130), Y(y1), X(xk + w // 2 + 130), Y(y2))
+    leg = (xk + toward * (w // 2 + 130), xk + toward * (w // 2 + 400))
+    bar_y = 1500 - BAR_GAP - BAR_H
+    pen.box("poly", X(leg[0]), Y(bar_y), X(leg[1]), Y(y1 + 300))
+    end = bar_poly[0] if toward > 0 else bar_poly[1]
+    pen.box("poly", X(leg[0]), Y(bar_y), X(end), Y(bar_y + BAR_H))
+    source = sd_contact(pen, X(xk), Y(y0), Y(y1))
+    drain = sd_contact(pen, X(xk), Y(y2), Y(y2 + SD))
+    pen.box("met1", X(xk - 130), tap[1], X(xk + 130), source[3])
+    pen.box("met1", X(xk - 130), drain[1], strap[2] if toward > 0 else strap[0], drain[3])
 
 
 # Bit of each slot, row 0 at the bottom, column 0 at the left; S is the spare
@@ -838,7 +871,7 @@ def bank(pen, ya):
         bx = px + CELL_W + STRIP_CLEAR
         tracks = {net: (bx + i * TRACK_P, bx + i * TRACK_P + TRACK_W) for i, net in enumerate(CONTROL)}
         tracks_all.append(tracks)
-        reach = {"VSS": ROWS - 1}
+        reach = {"VSS": ROWS - 1, "VDD": ROWS - 1}
         for c in (2 * p, 2 * p + 1):
             for r in range(ROWS):
                 if grid[r][c] is not None:
@@ -958,7 +991,7 @@ def bank_frame(pen, ya, x0, tracks_all, reach_all, collector_y):
             if net not in reach:
                 continue
             cy = collector_y[net]
-            top = y_high if net == "VSS" else ya + (reach[net] + 1) * CELL_H
+            top = y_high if net in ("VSS", "VDD") else ya + (reach[net] + 1) * CELL_H
             pen.box("met3", t1, cy - 200, t2, top)
             pen.box("via2", (t1 + t2) // 2 - 100, cy - 100, (t1 + t2) // 2 + 100, cy + 100)
     xs = [t for tracks in tracks_all for pair in tracks.values() for t in pair]

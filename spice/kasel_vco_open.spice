@@ -18,8 +18,8 @@ XDECAP VDD VSS kasel_decap
 * Inside the core: each side's resistance at code 63 from the coil port to the distributed tank
 * capacitance, from an rc extraction solved at f0 (make esr, doc/tank_esr.md), typed as metal 4
 * of the same squares at 27 C. Code 63 draws the most current through the bank's fingers.
-RTPC TPE TP   sky130_fd_pr__res_generic_m4 w=10 l=44.70
-RTNC TNE TN   sky130_fd_pr__res_generic_m4 w=10 l=47.64
+RTPC TPE TP   sky130_fd_pr__res_generic_m4 w=10 l=41.95
+RTNC TNE TN   sky130_fd_pr__res_generic_m4 w=10 l=48.02
 * Route from the core's edge to the coil's ports: 40 um of metal 4 and 5 stacked, 10 um wide.
 RTP5 TPL  TPE  sky130_fd_pr__res_generic_m5 w=10 l=40
 RTP4 TPL  TPE  sky130_fd_pr__res_generic_m4 w=10 l=40

@@ -13,8 +13,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kasel import trim_bench  # noqa: E402
-from kasel.plates import bank_plates  # noqa: E402
-from test_plates import extracted_core  # noqa: E402
 from kasel.measure import MeasureError  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/kasel_vco.spice"}
@@ -336,20 +334,6 @@ def fake_transient(tmp_path, monkeypatch):
 
     monkeypatch.setattr(trim_bench, "run_ngspice", run)
     return tmp_path, state
-
-
-def test_plate_preset_covers_the_off_bits_only(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(extracted_core())
-    plates = bank_plates(str(path))
-    rails = {b: 0.80 + 0.001 * b for b in range(6)}
-    text = trim_bench.plate_preset(26, plates, rails)          # bits 1, 3 and 4 on
-    lines = text.splitlines()
-    assert len(lines) == 2 * (1 + 4 + 32)
-    assert ".ic v(xvco.xcore.net_a5_7)=0.9060" in lines
-    assert ".ic v(xvco.xcore.u0_00a)=0.9010" in lines
-    assert not any("net_a1_" in x or "net_b3_" in x or "net_a4_" in x for x in lines)
-    assert trim_bench.plate_preset(63, plates, rails).startswith("*")
 
 
 def test_trim_and_model_transients(fake_transient):

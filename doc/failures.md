@@ -164,7 +164,8 @@ the core's large-signal capacitance grows with the swing. C_FIX_PF was cut from 
 At tt, code 0, the frequency rose by 3 MHz between the windows 30-40 ns and 120-150 ns of a 150 ns
 run (scratch run of the whole macro), and not at code 63. The clamps pump the off plates up
 over many cycles, and their junction capacitance falls as they rise. The 40 ns trim transients
-therefore read a code-0 frequency a few MHz under the settled one. Open.
+therefore read a code-0 frequency a few MHz under the settled one. Fixed by the plate sinks of
+4.7.
 
 ### 3.7 The buffer's gates rose above VDD at slow_cold
 
@@ -407,7 +408,7 @@ doubling of time, so the tester's count itself depends on the search's history. 
 The bank needs an off-plate bias whose conductance settles the plate within nanoseconds, for
 example a weak sink of about 0.3 uA a plate that the clamp balances (6.7 uS in weak inversion,
 about 4 ns on a 25 fF plate, about 20 uW over the 126 plates at code 0, estimates). Its noise and
-the plates' new lowest point need runs before it is drawn.
+the plates' new lowest point need runs before it is drawn. Fixed in 4.7, and the preset is gone.
 
 ### 4.5 With the plates preset, 30 ns was too short
 
@@ -425,3 +426,49 @@ released. With the kick centred on 0.644 V the plates kept 0.892 and 0.918 V, th
 code 26). In 45 ns runs with the centred kick the largest drift of a search was +0.032 MHz at
 slow_cold, -0.066 MHz at slow_hot and -0.086 MHz at fast_hot (trim at each corner), too near the
 0.1 MHz bound, so the runs now last 50 ns.
+
+### 4.6 The model was held only against runs from the operating point
+
+The model's parameters came from block runs at the operating point, and model_agreement held it
+against 40 ns transients from the same state, so the two agreed (-0.145 % at slow_hot, code 0)
+while the off plates were still about 0.29 V under their settled level (4.4). The own row
+model_settled_agreement holds the model against transients with every off plate at the level
+where its net DC current over the cycle is zero (kasel/plates.py), at codes 0 and 32. On the
+circuit of 30a9fa0 it failed at slow_hot: the plates sat 0.296 V under their level at 40 ns,
+and with them settled the model read -0.80 % at code 0 (2.1209 against 2.1380 GHz) and -0.36 %
+at code 32 (model at slow_hot, commit 17b9565, three started runs a code).
+
+### 4.7 The off plates' own level: three designs
+
+Each design was first tried in scratch runs of the whole macro on the extraction of 30a9fa0 at
+slow_hot, code 0, with devices added to its netlist, 60 to 80 ns from the operating point.
+
+1. A sink from each plate to VSS gated by the rail (W 0.42 L 2 or 4), with the clamps on the
+   rail as before. The clamps drew the sinks' current through each bit's rail pass device and
+   V_MID's followers, which run in weak inversion. V_MID fell 85 mV, and the rails, and with
+   them the plates, still rose at 75 ns. Stronger followers held V_MID, but the rails sagged 60
+   to 140 mV under it through their pass devices.
+2. Each plate's clamp gated by the other plate, which restores the bottom of the cycle to the
+   rail both ways and draws no DC current. At the operating point nothing held the plates up, so
+   they started at 0 V and climbed 6 mV/ns. With the rail clamp kept beside them they started at
+   0.44 V and still climbed 0.5 V over 70 ns through the rails, and the two gates between the
+   plates lowered code 0 by 14 MHz (2.1125 against 2.1264 GHz at 74 ns).
+3. The clamp as a follower from VDD with its gate on the rail, and the sink of 1, so that neither
+   device loads the rail. The rails held, the plates came within 3 mV of their level by 17 ns at
+   tt and within 26 mV at slow_hot, and the frequency stayed within 0.15 MHz of its 50 ns figure
+   from 35 ns on at every corner. This is the drawn cell:
+   clamp W 0.42 L 0.5 (lvt), sink W 0.42 L 4, about 0.35 uA a plate at slow_hot and 1.3 uA at
+   fast_hot, where V_MID and the string current are highest (dc of one sink at each corner's
+   V_MID).
+
+The model bench's driven runs had to grow from 12 to 20 ns, because the plates now reach their
+level in oscillation about 15 ns after the drive starts: with 12 ns the model read code 0 at
+slow_hot 0.35 % under the transistors, with 20 ns 0.12 % (model at slow_hot).
+
+### 4.8 The bank's VDD track carried the tank into VDD
+
+Drawn as the outer track of each bundle, beside a column's TP strip, the new VDD track gave the
+extraction 30.2 fF from VDD to TP against 12.5 fF to TN. The tank's fundamental then reached
+VDD at 0.46 to 0.53 mV (scratch codestep at fast_hot, 0.03 to 0.05 mV before), and
+codestep_pair_highest read 1.98021 V. VDD now runs in the middle of the bundle, between G5 and
+R0, and VSS stays outside: 15.3 and 12.2 fF, and 1.97982 V (codestep at fast_hot).

@@ -21,7 +21,7 @@ The devices are drawn as listed in the following table (sizes as in spice/kasel_
 | V_G source | XMPM (pfet W 20) on an island at the tail row's right end, with a shorted dummy island at the left end; XMNR and XMNS (nfet W 2 L 1) on the axis and XMVD (pfet W 0.75) beside it; XCG (22 x 22 um) at the bottom |
 | VTOP filter | XCT1 and XCT2 (31 x 31 um) either side of the axis at the bottom |
 | gate bias | XMB1 and XMB2 (nfet_01v8_lvt W 4 L 0.5) on the axis under the PMOS pair |
-| bank | 8 x 8 unit cells (63 and one spare), each two 3.29 um MIMs, a W 8 switch, two lvt plate pull-downs (W 2) and two lvt plate clamps (W 0.42 L 2); 10 fixed 2.09 um MIM units, their count taken from spice/gen_core.py |
+| bank | 8 x 8 unit cells (63 and one spare), each two 3.29 um MIMs, a W 8 switch, two lvt plate pull-downs (W 2), two lvt plate clamps from VDD (W 0.42 L 0.5) and two plate sinks (nfet W 0.42 L 4); 10 fixed 2.09 um MIM units, their count taken from spice/gen_core.py |
 
 ## 2. Placement
 
@@ -55,14 +55,17 @@ spines are tied to the opposite drain straps, which is the cross-coupling.
 
 The unit cells stand in four column pairs. Each column has a TP strip on its left and a TN
 strip on its right (metal 3, a 1 um spine widened to a plate under each MIM), so every column
-sees both tank nodes alike. In a cell the plate clamps sit in one row at the bottom, and the
-switch stands above them with a plate pull-down on either side. The two columns of a pair
-share a bundle of up to thirteen metal-3 control tracks (G0 to G5, R0 to R5, VSS) between
-them, and each cell reaches its bit's tracks by metal-2 stubs. A G or R track is drawn only in
+sees both tank nodes alike. In a cell the plate clamps sit in one row at the bottom, centred
+under the switch, with VDD between them. The switch stands above them with a plate pull-down on
+either side at its top and a plate sink on either side below, each sink's gate joined on poly
+to the clamps' gate bar. The two columns of a pair share a bundle of up to fourteen metal-3
+control tracks (G0 to G5, VDD, R0 to R5, VSS) between them, and each cell reaches its tracks by
+metal-2 stubs. VDD runs in the middle of the bundle, because as its outer track beside a TP
+strip it coupled the tank into VDD (doc/failures.md, 4.8). A G or R track is drawn only in
 the bundles of pairs that hold a cell of its bit, and only up to the highest such cell, which
 keeps bit 0's gates within the antenna rules (section 6). The right column of a pair meets the
 bundle at other heights than the left one, so that the two never share a stub height inside
-it. At the bottom of the array thirteen metal-2 collectors join the four bundles to the
+it. At the bottom of the array fourteen metal-2 collectors join the four bundles to the
 channel.
 
 The bit of each slot is given in the following table (row 7 at the top, column 0 at the left;
@@ -86,8 +89,8 @@ tt). Those 16 slots go to bits 5, 4 and 3 in about their share of the array (10,
 units), and bits 0 to 2 have none, so no bit's weight should move by more than 0.8 % from
 them. Bit 0 sits at row 3, column 2, on the innermost pair outside the bus columns. With bit 0
 at the centre, under a bus, its unit was 2.5 % heavier than bit 1's and bit 1's weight fell to
-0.975 (doc/failures.md, 4.3). The spare cell keeps its switch, pull-downs and clamps with every
-terminal on VSS and has no MIM, so LVS drops it.
+0.975 (doc/failures.md, 4.3). The spare cell keeps its switch, pull-downs, clamps and sinks with
+every terminal on VSS and has no MIM, so LVS drops it.
 
 The fixed MIM units stand in rows above and below the unit cells, one unit per column and
 row. In each row the units of one half have their bottom plate on TP and those of the other

@@ -62,8 +62,7 @@ and the four corners (model bench, `step_min_mhz` and `step_max_mhz`, .ci/run at
 which runs the same search on counts, meets the specification's 8 MHz at every corner
 (doc/datasheet.md, section 4).
 
-The count is taken from 3.2 to 28.8 us after each code change, while the bank's off plates are
-still settling (doc/failures.md, 4.4): the frequency rises by about 0.7 MHz for each factor e in
-time at tt. A count therefore reads higher the longer its bits have been off, by about 0.5 MHz for
-each doubling of that time (from the same fit, not run through a search), and the trim bench
-emulates it with the off plates started at their level during the count.
+The count is taken from 3.2 to 28.8 us after each code change. Each off plate of the bank has a
+level of its own, set by its clamp and sink, which it reaches within a few tens of nanoseconds
+of the change (doc/failures.md, 4.7), so the count does not depend on how long a bit has been
+off. The trim bench's transients start from the operating point.
