@@ -68,4 +68,4 @@ plots:
 	$(PYTHON) -m kasel.datasheet_plots build/signoff/kasel/spec doc
 
 ctable:
-	$(PYTHON) -m kasel.ctable build/signoff/kasel/spec
+	$(PYTHON) -m kasel.ctable $(CURDIR)/build/signoff/kasel/spec

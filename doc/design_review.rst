@@ -11,7 +11,7 @@ Kasel design review
 
 The plan was reviewed seven times: the plan itself (R1 to R13), a second reading of it (C1, C2),
 the first circuit (S1 to S12), the revised plan (T1 to T5), the floorplan of the drawn core (F1
-to F8), the bank's placement after the model bench (P1 to P4), the drawn core (V1 to V11) and the
+to F8), the bank's placement after the model bench (P1 to P4), the drawn core (V1 to V13) and the
 release revision of the plan (W3 to W5). Each finding is listed below
 with the case that fails, its severity, the fix or the reason for none, and the test or run that
 covers it with its result.
@@ -19,7 +19,7 @@ covers it with its result.
 Unless a row says otherwise, results come from the extracted core (kasel_core and
 kasel_core_open extracted by Magic with parasitics "c", the other blocks as schematics) in
 the sign-off run ``signoff run signoff/kasel.toml`` that `.ci/run` made on a clean clone at commit
-80fd249 (the full run). Figures from earlier circuits are marked as such. Severity is high when a locked
+10fc705 (the full run). Figures from earlier circuits are marked as such. Severity is high when a locked
 row or the function fails, medium when a figure or a method is biased, low when only the documents
 or the form are affected.
 
@@ -48,11 +48,11 @@ The findings of the plan's review are listed in the following table.
    * - R2
      - The bank's off plates, pulled to VDD through p+, forward-bias on each peak.
      - high
-     - n+ devices only on the plates. Off plates are clamped from V_MID by devices gated by the
-       rail, on plates pulled down by devices gated by G.
+     - n+ devices only on the plates. Off plates are clamped by followers from VDD gated by the
+       rail and held by sinks gated by the rail, on plates pulled down by devices gated by G.
      - Rows plate_lowest and switch_pair_highest on the probed plates of each bit's first unit
        (tran, code 32, settled window), pair_highest over every device. Full run: plate_lowest
-       0.110 V (slow_cold), switch_pair_highest 1.621 V (fast_hot), pair_highest 1.9794 V
+       0.072 V (slow_cold), switch_pair_highest 1.808 V (fast_hot), pair_highest 1.9796 V
        (fast_hot), all met.
    * - R3
      - Nothing starts a symmetric, noiseless simulation, so a dead run can pass.
@@ -80,8 +80,8 @@ The findings of the plan's review are listed in the following table.
      - high
      - Counts of a 2^9-cycle window (0.625 MHz a count), seeded gate phase, saturation at 0 and
        63 with out_of_range.
-     - tests/test_tester.py, passed. Full run: trim codes 24, 17, 18 and 38 at
-       tt, slow_cold, slow_hot and fast_hot, trim error 2.88 MHz at worst (tt).
+     - tests/test_tester.py, passed. Full run: trim codes 22, 15, 16 and 36 at
+       tt, slow_cold, slow_hot and fast_hot, trim error 2.01 MHz at worst (tt).
    * - R7
      - The count crossing times as a synchronous path.
      - high
@@ -92,14 +92,14 @@ The findings of the plan's review are listed in the following table.
      - The start-up ratio is taken above the oscillation frequency.
      - medium
      - Ratio taken where Im(Y_core + Y_tank) = 0.
-     - startup prints f_ss. Full run: f_ss 1.742 GHz (slow_hot, code 63) to 2.291 GHz (fast_hot,
+     - startup prints f_ss. Full run: f_ss 1.740 GHz (slow_hot, code 63) to 2.248 GHz (fast_hot,
        code 0).
    * - R9
      - Start-up targets ignore the coil's corners.
      - high
      - Targets set at slow_hot, code 63.
      - Rows startup_code63 and startup_code63_mismatch at every corner. Full run: startup_code63
-       2.35 at slow_hot. Under mismatch 2.33 (slow_hot, sample 6), mean 3.31 over 48 samples.
+       2.35 at slow_hot. Under mismatch 2.33 (slow_hot, sample 7), mean 3.32 over 48 samples.
    * - R10
      - The phase-noise target needs more swing, and the formula dropped the 1/f^3 term.
      - medium
@@ -110,20 +110,20 @@ The findings of the plan's review are listed in the following table.
      - The tail's bias cannot settle inside a 150 ns transient.
      - medium
      - tran lasts 300 ns and its envelope must settle.
-     - tran prints startup_ns. Full run: startup_ns 46 (fast_hot) to 125 (slow_cold). Every envelope
+     - tran prints startup_ns. Full run: startup_ns 46 (fast_hot) to 126 (slow_cold). Every envelope
        settled.
    * - R12
      - The CI time budget left out samples and fault reruns.
      - low
      - Trim transients of 50 ns from a kick, circuit faults aimed at startup and at bank ac.
-     - .ci/run prints its wall time. Full run: 3329 s of wall time on 8 cores (the aim is 30
-       minutes), with a codestep run beside it for its first 21 minutes.
+     - .ci/run prints its wall time. Full run: 6745 s of wall time on 8 cores (the aim is 30
+       minutes), with a make esr run beside it for its first 15 minutes.
    * - R13
      - The MIM spread was understated.
      - high
      - Frequency plan widened. The fixed MIM is re-centred on the extraction (S3).
-     - Trim codes and startup's f_ss at codes 0 and 63 at every corner. Full run: trim codes 17 to
-       38. f_ss at code 0 is 2.163 GHz or more and at code 63 1.935 GHz or less at every corner.
+     - Trim codes and startup's f_ss at codes 0 and 63 at every corner. Full run: trim codes 15 to
+       36. f_ss at code 0 is 2.114 GHz or more and at code 63 1.932 GHz or less at every corner.
 
 3. Second reading (C1, C2)
 ==========================
@@ -185,7 +185,7 @@ The findings of the review of the first circuit are listed in the following tabl
      - The frequency plan has 4 % left for layout capacitance.
      - high
      - Fixed MIM re-centred on the extracted core: C_FIX_PF 0.52 to 0.10 pF (10 units).
-     - Trim codes at every corner. Full run: codes 24, 17, 18 and 38 at tt, slow_cold, slow_hot and
+     - Trim codes at every corner. Full run: codes 22, 15, 16 and 36 at tt, slow_cold, slow_hot and
        fast_hot.
    * - S4
      - The off bank is lossy: code-0 Q 17 at tt.
@@ -193,16 +193,18 @@ The findings of the review of the first circuit are listed in the following tabl
      - Off-plate clamps gated by the rail instead of channels always on.
      - benches/bank_ac.sp, a block bench of the schematic array with the 10 fixed units, run at
        each corner through a scratch configuration that lists it (``signoff sim ... bank_ac
-       --corner C --samples 0``): code-0 Q 1199 (slow_hot) to 1641 (fast_hot), Rp 281 to
-       518 kOhm; code-63 Q 53 (slow_hot) to 96 (fast_hot). Before the fix the code-0 Rp was
-       2.83 kOhm at tt. The array inside the extracted core has no block run of its own.
+       --corner C --samples 0``): code-0 Q 1199 (slow_hot) to 1641 (fast_hot) before the plate
+       sinks. Before the fix the code-0 Rp was 2.83 kOhm at tt. With the sinks (V12) each off
+       clamp carries its sink's current at the DC point, so bank_ac reads a code-0 Q of 9.6 at
+       fast_hot, a loss that in oscillation only flows near the bottom of each cycle. The array
+       inside the extracted core has no block run of its own.
    * - S5
      - The phase-noise estimate is not made at the mean operating point, and QL is biased.
      - medium
      - Mean-point .noise with chokes, QL from the whole resonator, A the fundamental.
      - tests/test_leeson.py and tests/test_trim_bench.py (QL of a synthetic RLC, a factor of 2
        caught). Full run: mean-point estimate -119.5 dBc/Hz at tt and -117.7 dBc/Hz at worst
-       (fast_hot). Loaded Q 4.0 to 5.3, F 4.5 to 7.4.
+       (fast_hot). Loaded Q 4.0 to 5.2, F 4.5 to 7.3.
    * - S6
      - The tail holds a metal-resistor strap between IREF and VBP.
      - low
@@ -212,8 +214,8 @@ The findings of the review of the first circuit are listed in the following tabl
      - The tail mirror's noise reaches the tank.
      - medium
      - 3.9 pF of MIM on VTOP.
-     - trim prints noise_factor_cycle_tail. Full run: the tail's part is -0.021 to 0.001 of a
-       cycle-weighted F of 5.2 to 8.1.
+     - trim prints noise_factor_cycle_tail. Full run: the tail's part is -0.024 to 0.000 of a
+       cycle-weighted F of 5.2 to 8.0.
    * - S8
      - Device stress over 1.98 V at fast_hot (G5 at 2.012 V, a code step at 2.008 V).
      - high
@@ -221,22 +223,22 @@ The findings of the review of the first circuit are listed in the following tabl
        scaled with the cells. The drivers are current-starved stages with MIM loads, slew-limited
        to about 80 ns (V9). Every terminal pair is judged.
      - Rows pair_highest, ramp_over_rail, rail_highest (tran, every corner), codestep rows
-       (fast_hot). Full run: pair_highest 1.9794 V (fast_hot), ramp_over_rail 5.63 mV (tt),
-       rail_highest 1.9953 V, codestep_pair_highest 1.9797 V (VDD - VSS itself),
-       codestep_over_rail 1.21 mV, all met.
+       (fast_hot). Full run: pair_highest 1.9796 V (fast_hot), ramp_over_rail 5.70 mV (tt),
+       rail_highest 1.9954 V, codestep_pair_highest 1.9798 V, codestep_over_rail 1.13 mV, all
+       met.
    * - S9
      - The supply carries 3.5 mA peak-to-peak at 2f and 4f, unseen behind an ideal source.
      - medium
      - Package model (0.2 ohm, 1 nH) in every bench, damped decoupling in the macro
        (kasel_decap).
-     - tran at every corner. Full run: supply ripple 0.34 mV (slow_hot) to 2.01 mV (slow_cold).
+     - tran at every corner. Full run: supply ripple 0.29 mV (slow_hot) to 1.97 mV (slow_cold).
        Every envelope settled.
    * - S10
      - Comments disagree with the waveforms (buffer gate, V_G ripple, the PMOS gate mean).
      - low
      - Buffer level-shift device widened, so the follower gates stay under VDD. Comments quote
        the run that showed each figure.
-     - tran's buf_gate_over_vdd_v. Full run: -0.026 V (slow_cold) to -0.829 V (fast_hot), so every
+     - tran's buf_gate_over_vdd_v. Full run: -0.027 V (slow_cold) to -0.829 V (fast_hot), so every
        follower gate stays under VDD.
    * - S11
      - The trim and pushing kick is larger than described.
@@ -276,7 +278,7 @@ The findings of the review of the revised plan are listed in the following table
      - The mean-point F cannot see the tail.
      - medium
      - Cycle-weighted F, its estimate and the tail's share printed beside.
-     - trim. Full run: cycle-weighted F 5.2 to 8.1, estimate -117.6 to -120.1 dBc/Hz. The tail's
+     - trim. Full run: cycle-weighted F 5.2 to 8.0, estimate -117.7 to -120.2 dBc/Hz. The tail's
        part is 0.001 of F or less.
    * - T3
      - A schematic-only fault inside the drawn core only breaks LVS.
@@ -292,8 +294,8 @@ The findings of the review of the revised plan are listed in the following table
      - medium
      - Damped decoupling. Ramp and code steps judged against the instantaneous internal rail,
        rail overshoot as its own row.
-     - Rows ramp_over_rail and rail_highest. Full run: ramp_over_rail 5.63 mV at worst (tt),
-       rail_highest 1.9953 V (fast_hot), both met.
+     - Rows ramp_over_rail and rail_highest. Full run: ramp_over_rail 5.70 mV at worst (tt),
+       rail_highest 1.9954 V (fast_hot), both met.
    * - T5
      - The count bus cannot be bounded as planned in OpenSTA.
      - high
@@ -395,30 +397,30 @@ alone. Its findings are listed in the following table.
      - Bit 0 and the spare take bit 1's former pair (row 3 column 2, row 4 column 5), 1.58
        pitches from the centre; bit 1 takes bit 3's pair.
      - The placement table in layout/kasel_core.py and doc/floorplan.md, section 3. Full run:
-       bit weights 0.9998 to 1.0119 over the four corners.
+       bit weights 0.9995 to 1.0125 over the four corners.
    * - P2
      - With bits 2 and 3 at half their units under the buses, the bus excess alone uses 1.25 % of
        the 2 % weight rows, measured at tt only.
      - low
      - The 16 bus slots go to bits 5, 4 and 3 (10, 4 and 2 units), none to bits 0 to 2: 0.8 % at
        most. The weight rows run at every corner.
-     - Full run: bit weights 0.9998 to 1.0119 over the four corners (bits 1 and 2 0.9998,
-       bit 5 1.0119 at fast_hot).
+     - Full run: bit weights 0.9995 to 1.0125 over the four corners (bit 2 0.9995 at slow_hot,
+       bit 5 1.0125 at fast_hot).
    * - P3
      - The spare's slot has no MIM, so its neighbours see other surroundings than their mirror
        units.
      - low
      - None. The neighbours' offset is within the weights printed at every corner.
-     - Full run: bit weights 0.9998 to 1.0119 over the four corners (bits 1 and 2 0.9998,
-       bit 5 1.0119 at fast_hot).
+     - Full run: bit weights 0.9995 to 1.0125 over the four corners (bit 2 0.9995 at slow_hot,
+       bit 5 1.0125 at fast_hot).
    * - P4
      - Columns 0 and 7 have no dummy neighbours, and bit 4 has half its units there.
      - low
      - None. An edge offset shows in bit 4's printed weight.
-     - Full run: bit weights 0.9998 to 1.0119 over the four corners (bits 1 and 2 0.9998,
-       bit 5 1.0119 at fast_hot).
+     - Full run: bit weights 0.9995 to 1.0125 over the four corners (bit 2 0.9995 at slow_hot,
+       bit 5 1.0125 at fast_hot).
 
-8. Drawn core (V1 to V11)
+8. Drawn core (V1 to V13)
 =========================
 
 The landed macro with its drawn core was reviewed as netlists, layout and waveforms, and
@@ -454,16 +456,16 @@ re-measured by methods the project does not use. Its findings are listed in the 
        same squares, and adds the route from the core's edge to the coil (40 um of metal 4 and 5
        stacked, 10 um wide). Metal-4 fingers at full width with 40-cut via3 pads, the other net's spines
        narrowed under them, and metal-5 buses 14 um wide.
-     - `make esr` (doc/tank_esr.md): 0.204 and 0.217 ohm at code 63, 0.420 ohm differential
+     - `make esr` (doc/tank_esr.md): 0.191 and 0.219 ohm at code 63, 0.410 ohm differential
        against 0.599 ohm before and the 0.35 ohm target, which is not met (the 127 um bus from
        the top edge to the pairs holds most of it, doc/failures.md 2.5). The route adds 0.071 ohm
-       a side. Full run: startup_code63 2.35 at slow_hot (2.42 with the former 0.18 ohm), 2.33
-       under mismatch, against the 2.3 target.
+       a side. Full run: startup_code63 2.35 at slow_hot, 2.33 under mismatch, against the 2.3
+       target.
    * - V3
      - The tank coupled to the bit-control lines, and TP and TN differed (585 against 553 fF).
      - medium
      - Each G and R track is drawn only where its bit has cells. No VSS shields were drawn.
-     - Extraction in `signoff run signoff/kasel_core.toml`: 628 fF of wiring on TP and 592 fF on TN,
+     - Extraction in `signoff run signoff/kasel_core.toml`: 636 fF of wiring on TP and 600 fF on TN,
        6 % apart against the 1 % aim. Open.
    * - V4
      - Magic's antenna check found a metal-3 ratio of 493 against 400, and no fill blockage
@@ -482,10 +484,10 @@ re-measured by methods the project does not use. Its findings are listed in the 
      - The fixed part's temperature slope comes from large-signal driven runs at code 32 at
        -40 and 105 C. Own rows model_cold_agreement and model_hot_agreement hold the model
        against code-32 transients at both ends.
-     - Full run: the model's drift at code 32 is 0.26 % (slow_cold, slow_hot) to 1.72 %
-       (fast_hot) against the transistors' 0.38 % to 1.96 %, and it is held within 0.29 % of
+     - Full run: the model's drift at code 32 is 0.14 % (slow_cold, slow_hot) to 1.72 %
+       (fast_hot) against the transistors' 0.32 % to 1.97 %, and it is held within 0.29 % of
        the transistors at both ends at every corner. The stretch drift of 1.5 % is missed at
-       fast_hot (1.72 %), where the transistors drift 1.96 %.
+       fast_hot (1.72 %), where the transistors drift 1.97 %.
    * - V6
      - The tail margin was judged at the DC point; in oscillation it is about 15 mV at the 2f
        peaks of VTOP at slow_cold.
@@ -499,24 +501,25 @@ re-measured by methods the project does not use. Its findings are listed in the 
      - The pairs of the core's schematic count on every net that the extraction labels: the
        first unit of each bit, V_G, the V_G source's reference node and the PMOS gates
        (kasel/stress.py). The other 57 units' plates carry no label.
-     - tests/test_stress.py. Full run: pair_highest 1.9794 V at fast_hot, the rail itself. Over
-       the same settled windows the inner nets' largest pair is 1.33 V (VDD to V_G, slow_cold)
-       and 1.28 V at fast_hot (a PMOS gate to its drain), read from the runs' records.
+     - tests/test_stress.py. Full run: pair_highest 1.9796 V at fast_hot, the rail itself. Over
+       the same settled windows the inner nets' largest pair was 1.33 V (VDD to V_G, slow_cold)
+       and 1.28 V at fast_hot (a PMOS gate to its drain), read from the records of the run at
+       80fd249; the plates' largest pair is now VDD to an off plate, 1.808 V at fast_hot.
    * - V8
      - The flicker corner was taken against the core's noise, though it scales the whole F.
      - low
      - f_c is the 1/f coefficient over the total white noise at the tank at f0
        (kasel/leeson.py, leeson_corner).
      - tests/test_leeson.py: a spectrum with a core corner of 200 kHz and a total corner of
-       150 kHz, which the former method overstates by 0.19 dB. Full run: f_c 622 kHz at tt
+       150 kHz, which the former method overstates by 0.19 dB. Full run: f_c 618 kHz at tt
        (715 kHz before).
    * - V9
      - kasel_bank_ctl held res_xhigh_po, outside the device set.
      - medium
      - The turn-off delay is a current-starved stage charging a MIM, biased from a copy of VBP
        through a new VBP pin. Every driver stage is slew-limited to ramps of about 80 ns.
-     - kasel_bank_ctl holds nfet, pfet and MIM only. Full run: codestep_pair_highest 1.9797 V at
-       fast_hot (1.9818 V before), met, and codestep_over_rail 1.21 mV. The crossing pair at
+     - kasel_bank_ctl holds nfet, pfet and MIM only. Full run: codestep_pair_highest 1.9798 V at
+       fast_hot (1.9818 V before), met, and codestep_over_rail 1.13 mV. The crossing pair at
        ff, 1.98 V, -40 C stays in signoff/pending.
    * - V10
      - The datasheet quoted core_startup's 2.53 for the macro, and did not state the ramp rule.
@@ -530,7 +533,19 @@ re-measured by methods the project does not use. Its findings are listed in the 
        devices, and the core is voltage-limited.
      - high
      - None yet.
-     - Not built: the stretch figure stays missed (-119.45 dBc/Hz at tt).
+     - Not built: the stretch figure stays missed (-119.49 dBc/Hz at tt).
+   * - V12
+     - Off plates settled over a millisecond, and the model was never held against the settled
+       circuit (-0.80 %, slow_hot).
+     - high
+     - VDD clamp and sink in each unit; row model_settled_agreement.
+     - Full run: 0.189 % worst; plates within 1.7 mV of their level at 40 ns.
+   * - V13
+     - The start-up time assumed IREF from the ramp's start, and the schematic core's missing
+       wiring was unstated.
+     - low
+     - The datasheet and README name both beside the figures.
+     - Read at the next review.
 
 9. Release revision (W3 to W5)
 ==============================
@@ -561,8 +576,8 @@ concern the release are listed in the following table.
      - medium
      - Trim transients run two at a time from the off plates' count-time level
        (doc/failures.md, 4.4), and the bit-5 fault reruns a bench of bank ac only (weights).
-     - Full run: 3329 s of wall time against the 30-minute aim, which is missed; the faults took
-       109 s (669 s before). The simulated transient per bench is tabled in the README.
+     - Full run: 6745 s of wall time against the 30-minute aim, which is missed; the faults took
+       359 s. The simulated transient per bench is tabled in the README.
    * - W5
      - The phase-noise levers at their targets reach about -121.3 dBc/Hz, not -121.5.
      - medium

@@ -6,8 +6,7 @@
 .subckt kasel_bank_unit TP TN G RAIL A B VDD VSS
 
 * Unit MIMs, bottom plate on the tank node
-* 3.29 um: the code-0 step, the largest, is 8.65 MHz at tt against 9.15 MHz with 3.38 um
-* (trim --codes 0 1, tt)
+* 3.29 um: the code-0 step, the largest, is 6.64 MHz at tt (trim --codes 0 1, tt)
 XCA  A TP   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 XCB  B TN   sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
 

@@ -45,7 +45,7 @@ The blocks are listed in the following table.
 | kasel_core_open | spice/kasel_core_open.spice (generated), layout/kasel_core.py | the same drawing with the cross-coupling on pins NGP, NGN, CFP, CFN, for the start-up and noise benches |
 | kasel_gm | spice/kasel_gm.spice | NMOS lvt W 160 / L 0.25 and PMOS W 240 / L 0.15 pairs, PMOS gates AC-coupled |
 | kasel_tail | spice/kasel_tail.spice | PMOS mirror 1:27, V_G source, VTOP filter |
-| kasel_bank_unit | spice/kasel_bank_unit.spice | two 3.29 um MIMs, W 8 switch, plate pull-downs and clamps |
+| kasel_bank_unit | spice/kasel_bank_unit.spice | two 3.29 um MIMs, W 8 switch, plate pull-downs, clamps and sinks |
 | kasel_bank_ctl | spice/kasel_bank_ctl.spice | six slew-limited bit drivers with hold MIMs, V_MID plate bias |
 | kasel_buf | spice/kasel_buf.spice | AC-coupled lvt source followers |
 | kasel_decap | spice/kasel_decap.spice | 20 pF direct and 40 pF damped VDD-VSS decoupling |
@@ -55,12 +55,15 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below come from `.ci/run` on a clean clone at commit 80fd249 (2026-12-25), whose
+The figures below come from `.ci/run` on a clean clone at commit 10fc705 (2026-12-26), whose
 circuit is the present one. signoff marks every transistor row of signoff/kasel.toml "on the
 schematic" because kasel_bank_ctl, kasel_buf and kasel_decap have no layout. kasel_core and
 kasel_core_open are simulated from their Magic extraction (parasitics "c") in every bench of that
 run, the model bench's block runs included, with the tank loop's resistance of doc/tank_esr.md at
-the top. doc/datasheet.md gives the same run's figures at each corner.
+the top. kasel_core's schematic holds none of the core's own wiring, so a run on it reads the
+band about 300 MHz high and misses the specification's supply-pushing row. Every transistor
+figure, supply pushing included, is taken with the extracted core. doc/datasheet.md gives the
+same run's figures at each corner.
 
 The drawn core passes its own checks in `signoff run signoff/kasel_core.toml` and the project's
 own layout checks, as listed in the following table.
@@ -69,11 +72,11 @@ own layout checks, as listed in the following table.
 |---|---|
 | DRC, KLayout and Magic | no violation in kasel_core and kasel_core_open (density rules not run) |
 | antennas, Magic (`make antenna`) | no violation in kasel_core and kasel_core_open |
-| LVS, Netgen | 470 devices match, 18 ports (kasel_core) and 22 ports (kasel_core_open) |
+| LVS, Netgen | 596 devices match, 18 ports (kasel_core) and 22 ports (kasel_core_open) |
 | supply junctions (`make layout`) | every strap and via array within the kit's limits taken at half |
-| tank series resistance at code 63 (`make esr`) | 0.204 ohm (TP) and 0.217 ohm (TN), 0.420 ohm differential |
+| tank series resistance at code 63 (`make esr`) | 0.191 ohm (TP) and 0.219 ohm (TN), 0.410 ohm differential |
 | supply drops at fast_hot (`make esr`) | 8.5 mV to the tail's sources, 4.9 mV to the NMOS pair's, 6.5 mV to the PMOS pair's |
-| core_startup | start-up ratio at code 63 with the coil and the buffer input attached: 2.51 at slow_hot (at least 2) |
+| core_startup | start-up ratio at code 63 with the coil and the buffer input attached: 2.50 at slow_hot (at least 2) |
 | planted layout fault | the lower TP bus drawn on metal 1 across the pairs' metal-1 straps, caught by LVS (TN, VTOP and VSS shorted) |
 
 The rows of signoff/kasel.toml are listed in the following table with the worst figure over the
@@ -83,35 +86,36 @@ at tt (trim).
 
 | row | limit | worst | where | mismatch mean | status |
 |---|---|---|---|---|---|
-| start-up margin, code 0 | >= 2 | 3.32 | slow_hot | | met |
+| start-up margin, code 0 | >= 2 | 3.15 | slow_hot | | met |
 | start-up margin, code 63 | >= 2 | 2.35 | slow_hot | | met |
-| start-up margin, code 0, mismatch | >= 2 | 3.29 | slow_hot, sample 6 | 4.33 | met |
-| start-up margin, code 63, mismatch | >= 2 | 2.33 | slow_hot, sample 6 | 3.31 | met |
-| trim error | <= 8 MHz | 2.88 MHz | tt | | met |
-| trim error, mismatch | <= 8 MHz | 2.83 MHz | tt, sample 3 | 2.10 MHz | met |
+| start-up margin, code 0, mismatch | >= 2 | 3.13 | slow_hot, sample 7 | 4.06 | met |
+| start-up margin, code 63, mismatch | >= 2 | 2.33 | slow_hot, sample 7 | 3.32 | met |
+| trim error | <= 8 MHz | 2.01 MHz | tt | | met |
+| trim error, mismatch | <= 8 MHz | 2.22 MHz | tt, sample 3 | 1.73 MHz | met |
 | tank amplitude at the trimmed code | >= 0.8 V peak | 1.17 V | slow_hot | | met |
 | phase noise at 1 MHz (Leeson estimate) | <= -110 dBc/Hz | -117.7 dBc/Hz | fast_hot | | met |
-| phase noise at 1 MHz, stretch | <= -121 dBc/Hz | -119.45 dBc/Hz | tt | | missed (stretch) |
-| supply pushing at code 32 | <= 80 MHz/V | 60.7 MHz/V | tt | | met |
-| supply power | <= 12 mW | 8.20 mW | tt | | met |
-| buffer output swing | >= 0.4 V peak | 0.473 V | slow_hot | | met |
-| model against transistors, codes 0, 32, 63 | <= 0.5 % | 0.177 % | slow_cold | | met |
+| phase noise at 1 MHz, stretch | <= -121 dBc/Hz | -119.49 dBc/Hz | tt | | missed (stretch) |
+| supply pushing at code 32 | <= 80 MHz/V | 60.5 MHz/V | tt | | met |
+| supply power | <= 12 mW | 8.28 mW | tt | | met |
+| buffer output swing | >= 0.4 V peak | 0.472 V | slow_hot | | met |
+| model against transistors, codes 0, 32, 63 | <= 0.5 % | 0.189 % | slow_cold | | met |
 | model drift at code 32, -40 to 105 C, stretch | <= 1.5 % | 1.72 % | fast_hot | | missed (stretch) |
-| model against transistors at code 32, -40 and 105 C (own rows) | within 0.5 % | 0.291 % | fast_hot, -40 C | | met |
-| model band: code 0 / code 63 (own rows) | >= 2.04 / <= 1.96 GHz | 2.113 / 1.896 GHz | slow_cold / fast_hot | | met |
-| bit weights C_i / (2^i C_0) (own rows) | 0.98 to 1.02 | 0.9998 to 1.0119 | fast_hot | | met |
+| model against transistors at code 32, -40 and 105 C (own rows) | within 0.5 % | 0.286 % | fast_hot, -40 C | | met |
+| model against transistors, codes 0 and 32, off plates settled (own row) | <= 0.5 % | 0.189 % | slow_cold | | met |
+| model band: code 0 / code 63 (own rows) | >= 2.04 / <= 1.96 GHz | 2.108 / 1.893 GHz | slow_cold / fast_hot | | met |
+| bit weights C_i / (2^i C_0) (own rows) | 0.98 to 1.02 | 0.9995 to 1.0125 | slow_hot / fast_hot | | met |
 | logic bench failures | 0 | 0 (192 searches) | | | met |
 | reset test, unknown outputs | 0 | 0 | | | met |
 | flow: route violations | 0 | 0 | | | met |
 | flow: setup / hold slack, slow (ss 1.60 V 100 C) | >= 0 ns | 0.427 / 0.368 ns | | | met |
 | flow: setup / hold slack, fast (ff 1.95 V -40 C) | >= 0 ns | 3.765 / 0.150 ns | | | met |
-| bank plate lowest point | >= -0.3 V | 0.110 V | slow_cold | | met |
-| switch terminal pair on the plates | <= 1.98 V | 1.621 V | fast_hot | | met |
-| device terminal pair, settled | <= 1.98 V | 1.9794 V | fast_hot | | met |
-| excess over the rail on the supply ramp | <= 10 mV | 5.63 mV | tt | | met |
-| highest internal VDD - VSS | <= 2.01 V | 1.9953 V | fast_hot | | met |
-| device terminal pair across code steps | <= 1.98 V | 1.9797 V | fast_hot | | met |
-| excess over the rail across code steps | <= 10 mV | 1.21 mV | fast_hot | | met |
+| bank plate lowest point | >= -0.3 V | 0.072 V | slow_cold | | met |
+| switch terminal pair on the plates | <= 1.98 V | 1.808 V | fast_hot | | met |
+| device terminal pair, settled | <= 1.98 V | 1.9796 V | fast_hot | | met |
+| excess over the rail on the supply ramp | <= 10 mV | 5.70 mV | tt | | met |
+| highest internal VDD - VSS | <= 2.01 V | 1.9954 V | fast_hot | | met |
+| device terminal pair across code steps | <= 1.98 V | 1.9798 V | fast_hot | | met |
+| excess over the rail across code steps | <= 10 mV | 1.13 mV | fast_hot | | met |
 
 Both configurations end in SIGNOFF PASS. The device pairs are judged on every net of the blocks
 outside the core and on the core's ports, the first unit of each bit, V_G, the V_G source's
@@ -127,9 +131,12 @@ is VDD - VSS itself. Each planted fault is caught by the row listed in the follo
 | trim_bracket_off_by_one | the upper bracket formed as code OR 1 in place of code + 1 | logic_bench, 34 failed checks |
 | tank_bus_on_metal1 | the lower TP bus on metal 1 across the pairs' straps | LVS of kasel_core |
 
-The run took 3329 s of wall time on 8 cores, of which the faults took 109 s, with one codestep
-run beside it for its first 21 minutes. That misses the 30-minute aim. The simulated transient
-of the run is listed in the following table (ns, each corner or sample).
+The run took 6745 s of wall time on 8 cores (785 minutes of CPU), of which the faults took
+359 s, with a `make esr` run beside it for its first 15 minutes. That misses the 30-minute aim:
+each transient of the whole macro costs about a third more CPU than before the bank's plate
+sinks and clamps (a 10 ns run at tt, 40 against 30 s), and the model's driven runs last 20 ns
+instead of 12. The simulated transient of the run is listed in the following table (ns, each
+corner or sample).
 
 | bench | runs | transient per run | total |
 |---|---|---|---|
@@ -137,37 +144,38 @@ of the run is listed in the following table (ns, each corner or sample).
 | codestep | fast_hot | 300 | 300 |
 | pushing | tt | 2 x 40 | 80 |
 | trim | 4 corners and 6 samples at tt | 6 x 50 (7 at fast_hot) | 3050 |
-| model | 4 corners | 3 x 40, 1 or 2 x 40 at the other temperature end, 20 driven runs x 12 | 1640 |
+| model | 4 corners | 3 x 40, 1 or 2 x 40 at the other temperature end, 20 driven runs x 20 | 2280 |
 | startup, weights, logic, reset, flow, faults | | none | 0 |
-| all | | | 6270 |
+| all | | | 6910 |
 
-The whole run holds 6.27 us of simulated transient against the 6 us budget, which is missed.
+The whole run holds 6.91 us of simulated transient against the 6 us budget, which is missed.
 
 Each corner of the same run is listed in the following table.
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| start-up margin, code 0 / 63 | 4.56 / 3.56 | 5.45 / 4.11 | 3.32 / 2.35 | 4.01 / 3.25 |
-| f_ss at code 0 / 63 (GHz) | 2.246 / 1.853 | 2.208 / 1.782 | 2.163 / 1.742 | 2.291 / 1.935 |
-| frequency at code 0 / 63 (GHz, 40 ns transient) | 2.141 / 1.811 | 2.114 / 1.745 | 2.124 / 1.747 | 2.186 / 1.895 |
-| model error at code 0 / 32 / 63 (%) | -0.00 / +0.16 / +0.07 | -0.04 / +0.15 / +0.18 | -0.15 / -0.08 / +0.02 | +0.00 / +0.05 / +0.03 |
-| model drift at code 32, model / transistors (%) | 1.20 / 1.30 | 0.26 / 0.38 | 0.26 / 0.38 | 1.72 / 1.96 |
+| start-up margin, code 0 / 63 | 4.25 / 3.56 | 5.17 / 4.11 | 3.15 / 2.35 | 3.69 / 3.25 |
+| f_ss at code 0 / 63 (GHz) | 2.197 / 1.850 | 2.162 / 1.780 | 2.114 / 1.740 | 2.248 / 1.932 |
+| frequency at code 0 / 63 (GHz, 40 ns transient) | 2.131 / 1.809 | 2.106 / 1.743 | 2.114 / 1.745 | 2.176 / 1.893 |
+| model error at code 0 / 32 / 63 (%) | +0.07 / +0.18 / +0.06 | +0.09 / +0.19 / +0.15 | -0.12 / -0.08 / -0.02 | +0.01 / +0.03 / +0.01 |
+| off plates' shift to their settled level at 40 ns, code 0 (mV) | 0.05 | 0.65 | 1.72 | 0.08 |
+| model drift at code 32, model / transistors (%) | 1.18 / 1.28 | 0.14 / 0.32 | 0.14 / 0.32 | 1.72 / 1.97 |
 | tail margin at the DC point (V) | 0.113 | 0.066 | 0.119 | 0.201 |
-| trim code | 24 | 17 | 18 | 38 |
-| trim error (MHz) | 2.88 | 2.18 | 1.29 | 2.20 |
-| tank amplitude (V peak) | 1.45 | 1.45 | 1.17 | 1.31 |
-| loaded Q | 4.65 | 5.28 | 3.98 | 4.34 |
-| phase noise at 1 MHz, mean point (dBc/Hz) | -119.45 | -120.4 | -118.2 | -117.7 |
-| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.1 | -120.0 | -117.6 | -118.4 |
-| noise factor F, mean point / cycle-weighted / DC | 7.40 / 6.32 / 9.12 | 7.43 / 8.09 / 10.9 | 4.50 / 5.24 / 7.15 | 6.95 / 5.97 / 8.17 |
-| flicker corner against the total noise (kHz) | 622 | 955 | 476 | 510 |
-| frequency at code 32 (GHz, tran) | 1.952 | 1.901 | 1.910 | 2.024 |
-| buffer output swing (V peak) | 0.572 | 0.619 | 0.473 | 0.479 |
-| supply power (mW) | 8.20 | 7.15 | 7.46 | 9.30 |
-| start-up time (ns) | 87 | 125 | 88 | 46 |
-| device terminal pair, settled (V) | 1.800 | 1.620 | 1.620 | 1.9794 |
+| trim code | 22 | 15 | 16 | 36 |
+| trim error (MHz) | 2.01 | 0.95 | 0.38 | 0.44 |
+| tank amplitude (V peak) | 1.45 | 1.45 | 1.17 | 1.30 |
+| loaded Q | 4.57 | 5.22 | 3.96 | 4.27 |
+| phase noise at 1 MHz, mean point (dBc/Hz) | -119.49 | -120.5 | -118.3 | -117.7 |
+| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.1 | -120.1 | -117.7 | -118.3 |
+| noise factor F, mean point / cycle-weighted / DC | 7.24 / 6.23 / 8.93 | 7.33 / 8.00 / 10.7 | 4.46 / 5.19 / 7.09 | 6.80 / 5.90 / 8.04 |
+| flicker corner against the total noise (kHz) | 618 | 952 | 474 | 506 |
+| frequency at code 32 (GHz, tran) | 1.946 | 1.896 | 1.904 | 2.017 |
+| buffer output swing (V peak) | 0.571 | 0.619 | 0.472 | 0.475 |
+| supply power (mW) | 8.28 | 7.17 | 7.50 | 9.46 |
+| start-up time, IREF at 150 uA from the start of the supply ramp (ns) | 87 | 126 | 88 | 46 |
+| device terminal pair, settled (V) | 1.800 | 1.620 | 1.620 | 1.9796 |
 | highest internal VDD - VSS (V) | 1.815 | 1.634 | 1.633 | 1.995 |
-| supply ripple (mV) | 1.13 | 2.01 | 0.34 | 0.85 |
+| supply ripple (mV) | 1.14 | 1.97 | 0.29 | 0.80 |
 
 The tank's differential capacitance by contributor at the band's two ends, from `make ctable` on
 the same run, is listed in the following table (fF). The remainder is the driven runs' large-signal
@@ -179,16 +187,16 @@ coil's L 3 % off the wrong way.
 | contributor | slow_cold, code 0 | slow_cold, code 63 | fast_hot, code 0 | fast_hot, code 63 |
 |---|---|---|---|---|
 | coil (interwinding and oxide) | 53.8 | 53.8 | 53.8 | 53.8 |
-| pairs, coupling MIMs and the off bank (remainder) | 676.0 | 676.0 | 667.4 | 667.4 |
-| bank, switched units | 0 | 565.8 | 0 | 377.2 |
+| pairs, coupling MIMs and the off bank (remainder) | 676.1 | 676.1 | 674.0 | 674.0 |
+| bank, switched units | 0 | 565.8 | 0 | 371.7 |
 | fixed MIM | 121.6 | 121.6 | 81.9 | 81.9 |
 | buffer input | 5.8 | 5.8 | 5.0 | 5.0 |
-| wiring (extracted, and the top's route loads) | 330.1 | 330.1 | 330.1 | 330.1 |
-| third harmonic (driven runs) | 53.5 | 53.5 | 19.4 | 19.4 |
-| total | 1240.9 | 1806.7 | 1157.6 | 1534.7 |
-| frequency (GHz, model) | 2.113 | 1.748 | 2.186 | 1.896 |
-| margin to the band's rows | 90.2 | 370.1 | 171.6 | 99.3 |
-| margin with the coil's L 3 % off | 51.4 | 325.6 | 132.9 | 54.9 |
+| wiring (extracted, and the top's route loads) | 334.5 | 334.5 | 334.5 | 334.5 |
+| third harmonic (driven runs) | 54.2 | 54.2 | 18.1 | 18.1 |
+| total | 1246.1 | 1811.9 | 1167.4 | 1539.1 |
+| frequency (GHz, model) | 2.108 | 1.745 | 2.177 | 1.893 |
+| margin to the band's rows | 84.9 | 375.3 | 161.7 | 103.7 |
+| margin with the coil's L 3 % off | 46.2 | 330.9 | 123.0 | 59.3 |
 
 No run of the schematic core was made at this commit, so the tables have no schematic column.
 The crossings outside the locked corners are in doc/crossings.md.
@@ -228,21 +236,17 @@ off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 One row stands in `signoff/pending`, with its best figure and three recorded attempts in
 doc/failures.md: a settled pair of 1.98149 V at the crossing ff, 1.98 V, -40 C (doc/crossings.md),
-where VDD itself peaks at 1.98009 V. The stretch rows for phase noise (-119.45 against -121 dBc/Hz
-at tt) and the model's drift (1.72 against 1.5 % at fast_hot, where the transistors drift 1.96 %)
+where VDD itself peaks at 1.98009 V. It was measured on the circuit of 80fd249, and the crossings
+were not rerun on the present one. The stretch rows for phase noise (-119.49 against -121 dBc/Hz
+at tt) and the model's drift (1.72 against 1.5 % at fast_hot, where the transistors drift 1.97 %)
 are missed and gate nothing.
 
 The following parts of the release are open.
-- The core's tank series resistance is 0.420 ohm differential against the 0.35 ohm target. Most
+- The core's tank series resistance is 0.410 ohm differential against the 0.35 ohm target. Most
   of it is the metal-5 bus from the coil ports at the top edge down to the pairs, so the target
   needs a floorplan with the ports nearer the pairs or the bank fed from both ends
   (doc/failures.md, 2.5).
-- The bank's off plates climb as ln(t) with no time constant, because only their clamps set
-  their level (doc/failures.md, 4.4). The trim bench starts them at their count-time level, a
-  figure taken at tt. The model bench's transients and driven runs start from the operating
-  point, so they read a few MHz under the tester's settled count. The cell needs an off-plate
-  bias that settles within nanoseconds.
-- TP and TN carry 628 and 592 fF of extracted wiring, 6 % apart against the 1 % aim. No VSS
+- TP and TN carry 636 and 600 fF of extracted wiring, 6 % apart against the 1 % aim. No VSS
   shields are drawn beside the control bundles.
 - The fill-block layers are drawn as a cell of their own, kasel_core_fill, which no cell places
   yet, because Magic drops the metal under them from the extraction (doc/failures.md, 2.6).
@@ -251,7 +255,11 @@ The following parts of the release are open.
   output device) are not built, and the datasheet has no noise budget by device.
 - The rc extraction's closed-loop f0 is 2 to 3 % under the capacitance-only one, mostly through
   the pairs' gate resistance (doc/tank_esr.md). Its effect in oscillation was not measured.
-- CI took 3329 s against the 30-minute aim, and 6.27 us of simulated transient against 6 us.
+- The start-up and noise benches take each off plate's clamp at its DC point, where it carries
+  its sink's current, so they count the off bank as lossier than it is in oscillation, where the
+  clamp conducts only near the bottom of each cycle (code-0 Q of the array at the DC point 9.6 at
+  fast_hot, bank_ac). The plate level's own noise as FM is a hand estimate (doc/failures.md, 4.7).
+- CI took 6745 s against the 30-minute aim, and 6.91 us of simulated transient against 6 us.
 
 ## 6. Repository
 

@@ -23,7 +23,8 @@ limits, but no row of a crossing is part of `.ci/run`.
 ## 2. Results
 
 The figures below come from `make -k crossings -j4` on the circuit of commit 80fd249 on
-2026-12-25, all 15 runs completed (29 minutes of wall time). signoff marks each row "on the
+2026-12-25, all 15 runs completed (29 minutes of wall time). They were not rerun after the bank's
+plate sinks and VDD clamps (commit 10fc705), so they describe the circuit before them. signoff marks each row "on the
 schematic" for the same reason as in the README: the bit drivers, the buffer and the decoupling
 have no layout.
 

@@ -5,7 +5,7 @@
 Kasel is a 2.0 GHz LC oscillator hard macro for SKY130 (sky130A), trimmed once at test. A
 complementary cross-coupled core (an lvt NMOS pair and a PMOS pair with AC-coupled gates) drives
 a 4.7 nH metal-5 spiral coil with a Q of 8 at 2 GHz. A 6-bit binary-weighted bank of switched MIM
-capacitors tunes the tank from 2.11-2.19 GHz at code 0 to 1.74-1.90 GHz at code 63. A PMOS tail
+capacitors tunes the tank from 2.11-2.18 GHz at code 0 to 1.74-1.89 GHz at code 63. A PMOS tail
 mirror runs the core at 27 times a 150 uA reference, and a differential source-follower buffer
 drives the radio's divider. A counter-based search (`rtl/kasel_trim.sv`, in the radio's digital
 section) counts the oscillator divided by 16 against a 20 MHz tester clock and latches the code
@@ -27,7 +27,7 @@ The macro consists of the blocks shown in the following diagram.
 ```
 
 The drawn core (pairs, tail mirror and the bank's 63 unit cells with the fixed MIM) measures
-174.3 x 199.1 um. Its layout is shown below.
+176.8 x 199.9 um. Its layout is shown below.
 
 ![kasel_core layout](kasel_core_layout.png)
 
@@ -72,55 +72,63 @@ Each figure below holds at the four corners of the specification: tt (1.80 V, 27
 
 ## 4. Electrical characteristics
 
-The figures below come from `.ci/run` on a clean clone at commit 80fd249, `signoff run
+The figures below come from `.ci/run` on a clean clone at commit 10fc705, `signoff run
 signoff/kasel.toml`. "Extracted" figures simulate kasel_core from its Magic extraction (parasitic
 capacitance) with the tank loop's series resistance at the top level (doc/tank_esr.md), and with
 the bit drivers, the buffer, the decoupling and the coil model as schematics. "Model" figures
 come from the real-number model with its parameters from block runs on the same extracted
-netlists. Min and max are over the four corners, typ is tt.
+netlists. kasel_core's schematic holds none of the core's own wiring, so a run on it reads the
+band high and misses the specification's supply-pushing row. Every transistor figure, supply
+pushing included, is taken with the extracted core. Min and max are over the four corners, typ
+is tt.
 
 The oscillator's characteristics are listed in the following table.
 
 | parameter | view | min | typ | max | unit |
 |---|---|---|---|---|---|
-| frequency at code 0 | extracted, 40 ns transient | 2.114 | 2.141 | 2.186 | GHz |
-| frequency at code 63 | extracted, 40 ns transient | 1.745 | 1.811 | 1.895 | GHz |
-| step between adjacent codes | model | 3.72 | | 7.80 | MHz |
-| trimmed frequency error, \|f - 2.000 GHz\| | extracted, trim search on counts | 1.29 | 2.88 | 2.88 | MHz |
-| trimmed frequency error, 6 mismatch samples at tt | extracted | 1.62 | | 2.83 | MHz |
-| trim code | extracted | 17 | 24 | 38 | |
+| frequency at code 0 | extracted, 40 ns transient | 2.106 | 2.131 | 2.176 | GHz |
+| frequency at code 63 | extracted, 40 ns transient | 1.743 | 1.809 | 1.893 | GHz |
+| step between adjacent codes | model | 3.65 | | 7.63 | MHz |
+| trimmed frequency error, \|f - 2.000 GHz\| | extracted, trim search on counts | 0.38 | 2.01 | 2.01 | MHz |
+| trimmed frequency error, 6 mismatch samples at tt | extracted | 1.30 | | 2.22 | MHz |
+| trim code | extracted | 15 | 22 | 36 | |
 | differential tank amplitude at the trimmed code | extracted | 1.17 | 1.45 | 1.45 | V peak |
-| phase noise at 1 MHz offset, trimmed | estimate, extracted | | -119.45 | -117.7 | dBc/Hz |
-| start-up margin, code 0 (core gm over tank loss) | extracted | 3.32 | 4.56 | 5.45 | |
+| phase noise at 1 MHz offset, trimmed | estimate, extracted | | -119.49 | -117.7 | dBc/Hz |
+| start-up margin, code 0 (core gm over tank loss) | extracted | 3.15 | 4.25 | 5.17 | |
 | start-up margin, code 63 | extracted | 2.35 | 3.56 | 4.11 | |
 | start-up margin, code 63, 12 mismatch samples a corner | extracted | 2.33 | | | |
-| start-up time from the supply ramp, code 32 | extracted | 46 | 87 | 125 | ns |
-| supply pushing at code 32 | extracted | | 60.7 | | MHz/V |
-| supply power, buffer included | extracted | 7.15 | 8.20 | 9.30 | mW |
-| buffer output swing into 20 fF a side | extracted | 0.473 | 0.572 | 0.619 | V peak |
+| start-up time from the supply ramp, code 32, IREF at 150 uA from the ramp's start | extracted | 46 | 87 | 126 | ns |
+| supply pushing at code 32 | extracted | | 60.5 | | MHz/V |
+| supply power, buffer included | extracted | 7.17 | 8.28 | 9.46 | mW |
+| buffer output swing into 20 fF a side | extracted | 0.472 | 0.571 | 0.619 | V peak |
 
 The start-up margin is the whole macro's: the core's negative conductance over the tank's loss
 (coil, bank, buffer, wiring and the tank loop's series resistance) at the frequency where the
 closed circuit's susceptance is zero. The start-up time is to 90 % of the settled amplitude after
-a 20 ns supply ramp. The 40 ns transients start from the operating point, before the bank's off
-plates have risen, so they read a few MHz under the frequency that the tester counts after
-3.2 us (section 10).
+a 20 ns supply ramp, with IREF at 150 uA from the start of the ramp. Most of it is IREF pulling
+the tail mirror's gate node (VBP, with its bypass MIMs and the 1:27 output device) down from
+VDD, so the start-up time grows by the time that the radio's bias takes to deliver IREF.
+
+Each off plate of the bank has a level of its own, set by a clamp from VDD and a sink in its
+unit cell, which it reaches within about 20 ns of a code change or of start-up. The 40 ns
+transients therefore read the frequency that the tester counts 3.2 us after a code change.
 
 During the supply ramp and a code step every device terminal pair stays within 10 mV of the
 macro's own VDD - VSS, and that rail stays under 2.01 V. Over the settled window every pair
-stays within 1.98 V (1.9794 V at fast_hot, VDD - VSS itself).
+stays within 1.98 V (1.9796 V at fast_hot, VDD - VSS itself).
 
 The model's characteristics are listed in the following table.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| model against transistors at codes 0, 32 and 63, largest \|error\| | 0.047 | 0.159 | 0.177 | % |
-| model against transistors at code 32, at -40 and 105 C, largest \|error\| | 0.079 | 0.197 | 0.291 | % |
-| frequency drift at code 32, -40 to 105 C (stretch 1.5 %) | 0.26 | 1.20 | 1.72 | % |
-| frequency drift at code 32, -40 to 105 C, transistors | 0.38 | 1.30 | 1.96 | % |
-| bit weights C_i / (2^i C_0), bits 1 to 5 | 0.9998 | | 1.0119 | |
-| code 0 frequency | 2.113 | 2.140 | 2.186 | GHz |
-| code 63 frequency | 1.747 | 1.812 | 1.896 | GHz |
+| model against transistors at codes 0, 32 and 63, largest \|error\| | 0.033 | 0.178 | 0.189 | % |
+| model against transistors at codes 0 and 32, off plates at their settled level | 0.033 | 0.178 | 0.189 | % |
+| model against transistors at code 32, at -40 and 105 C, largest \|error\| | 0.109 | 0.225 | 0.286 | % |
+| frequency drift at code 32, -40 to 105 C (stretch 1.5 %) | 0.14 | 1.18 | 1.72 | % |
+| frequency drift at code 32, -40 to 105 C, transistors | 0.32 | 1.28 | 1.97 | % |
+| bit weights C_i / (2^i C_0), bits 1 to 5 | 0.9995 | | 1.0125 | |
+| code 0 frequency | 2.108 | 2.132 | 2.177 | GHz |
+| code 63 frequency | 1.744 | 1.810 | 1.893 | GHz |
 
 ## 5. Frequency model
 
@@ -137,9 +145,9 @@ parameter from block runs on the extracted core at the same corner, never from t
 whole-circuit frequency that it is compared with:
 - L, RL and C_coil from an ac run of the coil alone, at 2.0 GHz;
 - C_i, bit i's on less off capacitance, from ac runs of the oscillator at codes 0 and 2^i;
-- C_fix from the core, bank and buffer driven by a floating differential sine across the coil
-  at code 0, at the amplitude where their conductance balances the coil's (found by a secant
-  through 1.25 and 1.65 V);
+- C_fix from the core, bank and buffer driven for 20 ns by a floating differential sine across
+  the coil at code 0, at the amplitude where their conductance balances the coil's (found by a
+  secant through 1.25 and 1.65 V); the bank's off plates reach their level within the drive;
 - C_harm from the same runs with the tank's third harmonic added, its voltage set by two Newton
   steps toward no third-harmonic current from the source;
 - K_bank from the same large-signal runs at code 63 (the core's capacitance falls with the
@@ -148,9 +156,12 @@ whole-circuit frequency that it is compared with:
   105 C;
 - the fixed part's temperature term from the same driven runs at code 32 at -40 and 105 C, less
   the bits' own small-signal term, so the amplitude's fall with temperature is counted. Own
-  rows hold the model against code-32 transients at both ends.
+  rows hold the model against code-32 transients at both ends, and against transients at codes
+  0 and 32 with every off plate at the level where its net DC current over the cycle is zero
+  (kasel/plates.py; on the present circuit the 40 ns runs from the operating point are already
+  within 2 mV of it).
 
-The third harmonic matters. At tt it sets 121 mV on the tank at code 0 and adds 32 fF (2.6 % of
+The third harmonic matters. At tt it sets 119 mV on the tank at code 0 and adds 31 fF (2.7 % of
 the tank's capacitance, 1.3 % of the frequency), which a pure-sine describing function misses.
 The model's parameters at each corner are listed in the following table (the same run).
 
@@ -159,25 +170,25 @@ The model's parameters at each corner are listed in the following table (the sam
 | L | 4.536 | 4.536 | 4.536 | 4.536 | nH |
 | RL | 6.03 | 5.40 | 8.98 | 6.06 | ohm |
 | C_coil | 53.8 | 53.8 | 53.8 | 53.8 | fF |
-| C_fix | 1121.6 | 1133.6 | 1140.3 | 1084.4 | fF |
-| C_harm | 31.6 | 53.5 | 20.4 | 19.4 | fF |
-| C_fix_dt | -0.348 | -0.223 | -0.223 | -0.390 | fF/K |
-| K_bank | -0.092 | -0.093 | -0.102 | -0.104 | |
-| C_0 | 8.16 | 9.84 | 9.79 | 6.62 | fF |
-| C_5 | 263.5 | 317.4 | 315.8 | 214.4 | fF |
-| balanced amplitude, code 0 / 63 | 1.58 / 1.34 | 1.52 / 1.36 | 1.26 / 1.01 | 1.53 / 1.24 | V peak |
-| balanced amplitude, code 32, -40 / 105 C | 1.63 / 1.26 | 1.43 / 1.13 | 1.43 / 1.13 | 1.78 / 1.37 | V peak |
+| C_fix | 1131.6 | 1138.0 | 1151.5 | 1095.4 | fF |
+| C_harm | 30.8 | 54.2 | 19.8 | 18.1 | fF |
+| C_fix_dt | -0.340 | -0.184 | -0.184 | -0.393 | fF/K |
+| K_bank | -0.015 | -0.020 | -0.031 | -0.034 | |
+| C_0 | 7.44 | 9.10 | 8.99 | 6.05 | fF |
+| C_5 | 240.5 | 293.8 | 290.0 | 195.9 | fF |
+| balanced amplitude, code 0 / 63 | 1.57 / 1.34 | 1.52 / 1.36 | 1.26 / 1.02 | 1.51 / 1.24 | V peak |
+| balanced amplitude, code 32, -40 / 105 C | 1.63 / 1.26 | 1.44 / 1.13 | 1.44 / 1.13 | 1.78 / 1.36 | V peak |
 
 The model's error at each code is listed in the following table (model less transistors over
 transistors).
 
 | code | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| 0 | -0.004 % | -0.045 % | -0.145 % | +0.001 % |
-| 32 | +0.159 % | +0.148 % | -0.079 % | +0.047 % |
-| 63 | +0.074 % | +0.177 % | +0.017 % | +0.026 % |
-| 32 at -40 C | +0.197 % | +0.148 % | +0.045 % | +0.291 % |
-| 32 at 105 C | +0.098 % | +0.028 % | -0.079 % | +0.047 % |
+| 0 | +0.070 % | +0.094 % | -0.117 % | +0.012 % |
+| 32 | +0.178 % | +0.189 % | -0.080 % | +0.033 % |
+| 63 | +0.061 % | +0.154 % | -0.019 % | +0.010 % |
+| 32 at -40 C | +0.225 % | +0.189 % | +0.109 % | +0.286 % |
+| 32 at 105 C | +0.116 % | +0.003 % | -0.080 % | +0.033 % |
 
 The frequency against code at the four corners, model and transistors, is shown below.
 
@@ -198,22 +209,22 @@ The estimate at each corner is listed in the following table.
 
 | figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| phase noise at 1 MHz, mean point (dBc/Hz) | -119.45 | -120.4 | -118.2 | -117.7 |
-| phase noise at 1 MHz, white noise only (dBc/Hz) | -121.6 | -123.3 | -119.9 | -119.5 |
-| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.1 | -120.0 | -117.6 | -118.4 |
-| noise factor F, mean point | 7.40 | 7.43 | 4.50 | 6.95 |
-| loaded Q | 4.65 | 5.28 | 3.98 | 4.34 |
-| tank amplitude (V peak) | 1.45 | 1.45 | 1.17 | 1.31 |
-| flicker corner (kHz) | 622 | 955 | 476 | 510 |
+| phase noise at 1 MHz, mean point (dBc/Hz) | -119.49 | -120.5 | -118.3 | -117.7 |
+| phase noise at 1 MHz, white noise only (dBc/Hz) | -121.6 | -123.4 | -120.0 | -119.5 |
+| phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.1 | -120.1 | -117.7 | -118.3 |
+| noise factor F, mean point | 7.24 | 7.33 | 4.46 | 6.80 |
+| loaded Q | 4.57 | 5.22 | 3.96 | 4.27 |
+| tank amplitude (V peak) | 1.45 | 1.45 | 1.17 | 1.30 |
+| flicker corner (kHz) | 618 | 952 | 474 | 506 |
 
 The estimate against offset at tt is shown below. The specification's stretch figure of -121
-dBc/Hz at tt is missed by 1.55 dB, of which the flicker term takes 2.1 dB. The noise budget by
+dBc/Hz at tt is missed by 1.51 dB, of which the flicker term takes 2.1 dB. The noise budget by
 device is not yet given.
 
 ![phase noise at tt, estimate](datasheet_phase_noise.png)
 
 The figure of merit, FoM = -L(1 MHz) + 20 log(f0 / 1 MHz) - 10 log(P / 1 mW), is 176.3 dB at tt
-(-119.45 dBc/Hz, 1.997 GHz, 8.20 mW, buffer included), an estimate.
+(-119.49 dBc/Hz, 1.998 GHz, 8.28 mW, buffer included), an estimate.
 
 ## 7. Start-up
 
@@ -257,15 +268,8 @@ out_of_range. A part that reports out_of_range, or whose done stays low, is reje
 The following item is unmet and stands in `signoff/pending`.
 - At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.98149 V against 1.98 V: a gate
   driver's node at VDD against its off gate bus, which ripples about 3 mV under VSS, while VDD
-  itself peaks at 1.98009 V there (doc/crossings.md).
+  itself peaks at 1.98009 V there (doc/crossings.md). It was measured on the circuit of 80fd249
+  and not rerun on the present one.
 
-The stretch rows are missed: phase noise -119.45 against -121 dBc/Hz at tt, and the model's
-drift 1.72 against 1.5 % at fast_hot, where the transistors drift 1.96 %.
-
-The bank's off plates settle only as ln(t), because nothing but their clamps sets their level
-(doc/failures.md, 4.4). At tt, code 26, the frequency rises by 0.675 MHz for each factor e in
-time, so the count that the tester makes from 3.2 to 28.8 us after a code change reads about
-4 MHz over a 40 ns transient from the operating point, and it depends a little on how long each
-bit has been off. The trim bench starts the off plates at their level during the count, a figure
-taken at tt. The trimmed error stays within the 8 MHz row, but a bias that settles the off
-plates within nanoseconds is still to be added to the bank's cell.
+The stretch rows are missed: phase noise -119.49 against -121 dBc/Hz at tt, and the model's
+drift 1.72 against 1.5 % at fast_hot, where the transistors drift 1.97 %.

@@ -459,7 +459,10 @@ slow_hot, code 0, with devices added to its netlist, 60 to 80 ns from the operat
    from 35 ns on at every corner. This is the drawn cell:
    clamp W 0.42 L 0.5 (lvt), sink W 0.42 L 4, about 0.35 uA a plate at slow_hot and 1.3 uA at
    fast_hot, where V_MID and the string current are highest (dc of one sink at each corner's
-   V_MID).
+   V_MID). The level's own noise, the sink's and the clamp's shot noise on the plate's DC
+   conductance I/nUt, moves the frequency as FM that the differential .noise does not see: about
+   60 nV/rtHz a plate and 0.38 MHz/V a plate (14 MHz over 0.296 V at code 0, 4.6) give about
+   -135 dBc/Hz at 1 MHz at code 0 (hand estimate, 126 plates uncorrelated, not simulated).
 
 The model bench's driven runs had to grow from 12 to 20 ns, because the plates now reach their
 level in oscillation about 15 ns after the drive starts: with 12 ns the model read code 0 at

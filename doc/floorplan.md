@@ -212,25 +212,23 @@ diffusion, poly, metal 1 and metal 2 are not drawn.
 
 ## 7. Extracted figures
 
-The figures below come from `signoff run signoff/kasel_core.toml` on commit e709f9b, which
-ended in SIGNOFF PASS. The cell measures 174.3 x 199.1 um (34,704 um2). Magic extracts 605 MOS
-fingers (215 pfet_01v8, 324 nfet_01v8_lvt, 66 nfet_01v8, the shorted dummies included) and
-143 MIMs from each cell, with 1,312 wiring capacitors. One 40 ns transient of the whole macro
-with the extracted kasel_core_open takes about one minute of one core (the trim bench's runs at
-tt took one to one and a half minutes each, four runs sharing the machine).
+The figures below come from `signoff run signoff/kasel_core.toml` on commit 10fc705, which
+ended in SIGNOFF PASS. The cell measures 176.8 x 199.9 um (35,348 um2). Magic extracts 733 MOS
+fingers (215 pfet_01v8, 324 nfet_01v8_lvt, 194 nfet_01v8, the shorted dummies included) and
+143 MIMs from each cell, with 1,294 wiring capacitors.
 
 The wiring adds capacitance to the tank, mostly the bank's spines and fingers. At code 63 the
-core_startup bench finds the oscillation 11.6 % lower than on the schematic at tt, which the
+core_startup bench finds the oscillation 12.5 % lower than on the schematic at tt, which the
 fixed MIM was re-centred against (doc/failures.md, 2.1). The bench's figures are given in the
 following table. The schematic columns come from `signoff sim signoff/kasel_core.toml
 core_startup --schematic --samples 0` on the same commit.
 
 | corner | gm_ratio_code63, extracted | f_ss_code63, extracted (GHz) | gm_ratio_code63, schematic | f_ss_code63, schematic (GHz) |
 |---|---|---|---|---|
-| tt | 3.79 | 1.874 | 4.37 | 2.120 |
-| slow_cold | 4.37 | 1.801 | 4.96 | 2.016 |
-| slow_hot | 2.53 | 1.764 | 2.98 | 1.972 |
-| fast_hot | 3.46 | 1.960 | 4.01 | 2.244 |
+| tt | 3.75 | 1.855 | 4.37 | 2.120 |
+| slow_cold | 4.32 | 1.784 | 4.96 | 2.016 |
+| slow_hot | 2.50 | 1.747 | 2.98 | 1.972 |
+| fast_hot | 3.42 | 1.937 | 4.01 | 2.244 |
 
 The loss of G_m is small. The lower frequency lowers the coil's parallel resistance, which
 scales about as the square of the frequency, and that costs most of the start-up ratio.

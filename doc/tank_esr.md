@@ -4,14 +4,14 @@
 
 ## 1. Tank series resistance
 
-The figures below come from `make esr` at commit eb0238f. kasel_core_open is extracted twice by Magic, with capacitance only and with resistance and capacitance, and benches/esr.sp solves each at the tt corner. f0 is the frequency where the closed core with the coil has Im(Y) = 0. With the cross-coupling held at its operating point and the coil off, 1 A differential drives TP and TN, and each side's series resistance is the real part of its impedance on the resistance extraction less that on the capacitance-only one. Magic extracts at nominal sheet resistance.
+The figures below come from `make esr` at commit 10fc705. kasel_core_open is extracted twice by Magic, with capacitance only and with resistance and capacitance, and benches/esr.sp solves each at the tt corner. f0 is the frequency where the closed core with the coil has Im(Y) = 0. With the cross-coupling held at its operating point and the coil off, 1 A differential drives TP and TN, and each side's series resistance is the real part of its impedance on the resistance extraction less that on the capacitance-only one. Magic extracts at nominal sheet resistance.
 
 The series resistance of each side at f0 is listed in the following table, with the open core's differential capacitance at f0 on both extractions and the f0 that the resistance extraction gives on its own. spice/kasel_vco.spice and spice/kasel_vco_open.spice take each side's code-63 figure.
 
 | code | f0 (GHz) | TP (ohm) | TN (ohm) | differential (ohm) | core C, c (pF) | core C, rc (pF) | f0, rc (GHz) |
 |---|---|---|---|---|---|---|---|
-| 0 | 2.2575 | 0.0698 | 0.0142 | 0.0840 | 0.7509 | 0.7578 | 2.1918 |
-| 63 | 1.8605 | 0.2035 | 0.2169 | 0.4204 | 1.2630 | 1.2705 | 1.8221 |
+| 0 | 2.2084 | 0.1229 | 0.0891 | 0.2120 | 0.8023 | 0.8095 | 2.1469 |
+| 63 | 1.8580 | 0.1910 | 0.2186 | 0.4096 | 1.2672 | 1.2748 | 1.8199 |
 
 The resistance extraction also holds the pairs' gate poly and contact resistance, which the capacitance-only view leaves out. The open core's capacitance differs little between the two, so most of the lower closed-loop f0 comes through the cross-coupled pairs, whose small-signal gm the gate's RC delays. In oscillation the core's conductance is about the start-up ratio smaller than at the DC point, so the large-signal shift should be that much smaller. No transient was run on the resistance extraction to measure it.
 
@@ -21,5 +21,5 @@ The drops below are the largest differences between a pin of the core and the so
 
 | corner | core supply (mA) | VDD to tail sources (mV) | VSS to NMOS pair sources (mV) | VTOP to PMOS pair sources (mV) |
 |---|---|---|---|---|
-| tt | 4.113 | 8.23 | 4.73 | 6.31 |
-| fast_hot | 4.263 | 8.53 | 4.89 | 6.53 |
+| tt | 4.253 | 8.23 | 4.73 | 6.31 |
+| fast_hot | 4.418 | 8.53 | 4.89 | 6.53 |
