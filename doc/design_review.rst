@@ -574,8 +574,9 @@ concern the release are listed in the following table.
    * - W4
      - Slow slews and a slow gate bias would break the transient budget.
      - medium
-     - Trim transients run two at a time from the off plates' count-time level
-       (doc/failures.md, 4.4), and the bit-5 fault reruns a bench of bank ac only (weights).
+     - Trim transients run two at a time, from the operating point since the off plates reach
+       their level by themselves (V12), and the bit-5 fault reruns a bench of bank ac only
+       (weights).
      - Full run: 6745 s of wall time against the 30-minute aim, which is missed; the faults took
        359 s. The simulated transient per bench is tabled in the README.
    * - W5
