@@ -110,8 +110,9 @@ the tail mirror's gate node (VBP, with its bypass MIMs and the 1:27 output devic
 VDD, so the start-up time grows by the time that the radio's bias takes to deliver IREF.
 
 Each off plate of the bank has a level of its own, set by a clamp from VDD and a sink in its
-unit cell, which it reaches within about 20 ns of a code change or of start-up. The 40 ns
-transients therefore read the frequency that the tester counts 3.2 us after a code change.
+unit cell. It reaches that level within about 20 ns of start-up, and after a code change long
+before the tester's count starts 3.2 us later, so the 40 ns transients read the frequency that
+the tester counts.
 
 During the supply ramp and a code step every device terminal pair stays within 10 mV of the
 macro's own VDD - VSS, and that rail stays under 2.01 V. Over the settled window every pair
