@@ -235,9 +235,9 @@ off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 ## 5. Open items
 
 One row stands in `signoff/pending`, with its best figure and three recorded attempts in
-doc/failures.md: a settled pair of 1.98149 V at the crossing ff, 1.98 V, -40 C (doc/crossings.md),
-where VDD itself peaks at 1.98009 V. It was measured on the circuit of 80fd249, and the crossings
-were not rerun on the present one. The stretch rows for phase noise (-119.49 against -121 dBc/Hz
+doc/failures.md: a settled pair of 1.98132 V at the crossing ff, 1.98 V, -40 C (doc/crossings.md),
+where VDD itself peaks at 1.98009 V (tran at that crossing on the circuit of 10fc705). The other
+crossing runs were not repeated on the present circuit. The stretch rows for phase noise (-119.49 against -121 dBc/Hz
 at tt) and the model's drift (1.72 against 1.5 % at fast_hot, where the transistors drift 1.97 %)
 are missed and gate nothing.
 

@@ -23,8 +23,9 @@ limits, but no row of a crossing is part of `.ci/run`.
 ## 2. Results
 
 The figures below come from `make -k crossings -j4` on the circuit of commit 80fd249 on
-2026-12-25, all 15 runs completed (29 minutes of wall time). They were not rerun after the bank's
-plate sinks and VDD clamps (commit 10fc705), so they describe the circuit before them. signoff marks each row "on the
+2026-12-25, all 15 runs completed (29 minutes of wall time). After the bank's plate sinks and VDD
+clamps (commit 10fc705) only the tran run at ff_cold_highvdd was repeated, and the table gives
+its figures in that column (marked *); the other runs describe the circuit before them. signoff marks each row "on the
 schematic" for the same reason as in the README: the bit drivers, the buffer and the decoupling
 have no layout.
 
@@ -39,19 +40,19 @@ have no layout.
 | loaded Q | 5.67 | 4.41 | 4.62 | 6.22 | 3.51 |
 | phase noise at 1 MHz, mean point (dBc/Hz) | -120.3 | -117.9 | -119.2 | -120.3 | -117.0 |
 | phase noise at 1 MHz, cycle-weighted F (dBc/Hz) | -120.2 | -118.1 | -121.6 | -120.4 | -116.7 |
-| frequency at code 32 (GHz, tran) | 1.960 | 2.038 | 1.983 | 2.019 | 1.913 |
-| buffer output swing (V peak) | 0.593 | 0.441 | 0.608 | 0.561 | 0.456 |
-| supply power (mW) | 7.12 | 7.43 | 8.91 | 7.10 | 9.34 |
-| start-up time (ns) | 107 | 70 | 79 | 99 | 48 |
-| device terminal pair, settled (V) | 1.6207 | 1.6196 | 1.98149 | 1.6212 | 1.9791 |
-| excess over the rail on the ramp (mV) | 5.28 | 3.32 | 6.53 | 5.45 | 3.80 |
-| highest internal VDD - VSS (V) | 1.634 | 1.632 | 1.997 | 1.633 | 1.997 |
-| supply ripple (mV) | 2.94 | 1.06 | 2.21 | 4.12 | 0.19 |
-| bank plate lowest point (V) | 0.101 | 0.178 | 0.072 | 0.092 | 0.399 |
-| switch terminal pair on the plates (V) | 1.481 | 1.419 | 1.849 | 1.490 | 1.536 |
+| frequency at code 32 (GHz, tran) | 1.960 | 2.038 | 1.977 * | 2.019 | 1.913 |
+| buffer output swing (V peak) | 0.593 | 0.441 | 0.607 * | 0.561 | 0.456 |
+| supply power (mW) | 7.12 | 7.43 | 9.10 * | 7.10 | 9.34 |
+| start-up time (ns) | 107 | 70 | 79 * | 99 | 48 |
+| device terminal pair, settled (V) | 1.6207 | 1.6196 | 1.98132 * | 1.6212 | 1.9791 |
+| excess over the rail on the ramp (mV) | 5.28 | 3.32 | 6.56 * | 5.45 | 3.80 |
+| highest internal VDD - VSS (V) | 1.634 | 1.632 | 1.997 * | 1.633 | 1.997 |
+| supply ripple (mV) | 2.94 | 1.06 | 2.17 * | 4.12 | 0.19 |
+| bank plate lowest point (V) | 0.101 | 0.178 | 0.080 * | 0.092 | 0.399 |
+| switch terminal pair on the plates (V) | 1.481 | 1.419 | 1.898 * | 1.490 | 1.536 |
 
 Every row is met at every crossing with two exceptions. The stretch phase-noise row (-121 dBc/Hz)
-is missed at all five, as it is at tt. The settled device pair at ff_cold_highvdd is 1.98149 V
+is missed at all five, as it is at tt. The settled device pair at ff_cold_highvdd is 1.98132 V
 against 1.98 V, and it stands in signoff/pending as kasel_crossings:spec:pair_highest.
 
 The trim search stays inside the code range at every crossing (codes 19 to 40, out_of_range 0).

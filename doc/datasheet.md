@@ -267,10 +267,10 @@ out_of_range. A part that reports out_of_range, or whose done stays low, is reje
 ## 10. Open items
 
 The following item is unmet and stands in `signoff/pending`.
-- At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.98149 V against 1.98 V: a gate
+- At the crossing ff, 1.98 V, -40 C a settled pair reaches 1.98132 V against 1.98 V: a gate
   driver's node at VDD against its off gate bus, which ripples about 3 mV under VSS, while VDD
-  itself peaks at 1.98009 V there (doc/crossings.md). It was measured on the circuit of 80fd249
-  and not rerun on the present one.
+  itself peaks at 1.98009 V there (doc/crossings.md, tran at that crossing on the circuit of
+  10fc705).
 
 The stretch rows are missed: phase noise -119.49 against -121 dBc/Hz at tt, and the model's
 drift 1.72 against 1.5 % at fast_hot, where the transistors drift 1.97 %.
